@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/incaster.toml
 
-CELLS := incaster_iref incaster_vga incaster_core incaster_match
+CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS
 

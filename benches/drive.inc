@@ -16,9 +16,10 @@ vclock clock_source 0 pulse(0 {vdd} 10n 200p 200p 20.633n 41.667n)
 xclockbuf clock_source 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 
 * gain code 8
-vgain3 gain3 0 {vdd}
+vgain3 gain3 vss_die {vdd}
 
-xdut vdd 0 inp inn clk en 0 0 0 gain3 ready rfd rfout incaster
-xpads rfd rfout rfd_board ant 0 board_pads
+xdut vdd_die vss_die inp inn clk en vss_die vss_die vss_die gain3 ready rfd rfout incaster
+xsupply vdd_die vss_die vdd 0 board_supply
+xpads rfd rfout rfd_board ant vss_die board_pads
 xcoil rfd_board vcoil board_coil
 xant ant 0 board_antenna

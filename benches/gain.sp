@@ -16,17 +16,18 @@ rsrcn srcn inn 50
 * line_high is a name of its own, because after an analysis a vector named vdd is the node voltage
 
 * gain lines, set by alter
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
-vt6 t6 0 0
-vt7 t7 0 0
-vt8 t8 0 0
+vt1 t1 vss_die 0
+vt2 t2 vss_die 0
+vt3 t3 vss_die 0
+vt4 t4 vss_die 0
+vt5 t5 vss_die 0
+vt6 t6 vss_die 0
+vt7 t7 vss_die 0
+vt8 t8 vss_die 0
 
-xdut vdd 0 inp inn vdd vdd vdd t1 t2 t3 t4 t5 t6 t7 t8 rfd rfout incaster_path
-xpads rfd rfout rfd_board ant 0 board_pads
+xdut vdd_die vss_die inp inn vdd_die vdd_die vdd_die t1 t2 t3 t4 t5 t6 t7 t8 rfd rfout incaster_path
+xsupply vdd_die vss_die vdd 0 board_supply
+xpads rfd rfout rfd_board ant vss_die board_pads
 xcoil rfd_board vcoil board_coil
 xant ant 0 board_antenna
 

@@ -7,15 +7,16 @@ vdd vdd 0 {vdd}
 vcoil vcoil 0 {vdd}
 
 * enables and gain lines, high in transmit
-venable enable 0 {vdd}
-vgain gain 0 {vdd}
+venable enable vss_die {vdd}
+vgain gain vss_die {vdd}
 
 * quiet source, 100 ohm differential
 rsrcp inp 0 50
 rsrcn inn 0 50
 
-xdut vdd 0 inp inn enable enable enable gain gain gain gain gain gain gain gain rfd rfout incaster_path
-xpads rfd rfout rfd_board ant 0 board_pads
+xdut vdd_die vss_die inp inn enable enable enable gain gain gain gain gain gain gain gain rfd rfout incaster_path
+xsupply vdd_die vss_die vdd 0 board_supply
+xpads rfd rfout rfd_board ant vss_die board_pads
 xcoil rfd_board vcoil board_coil
 
 * a second copy in power-down, without the board, for the chip's own load on the shared pin

@@ -5,6 +5,7 @@ xiref VDD VSS BIAS_EN IB_VGA IB_BAL IB_OUT incaster_iref
 xvga VDD VSS VGA_EN IB_VGA INP INN VGA_OUTP VGA_OUTN T1 T2 T3 T4 T5 T6 T7 T8 incaster_vga
 xcore VDD VSS VGA_EN PA_EN IB_BAL IB_OUT VGA_OUTP VGA_OUTN RFD incaster_core
 xmatch RFD RFOUT VSS incaster_match
+xdecap VDD VSS incaster_decap
 
 * wire estimates between blocks
 * bias lines run about 150 um from the reference to each block
