@@ -3,6 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/incaster.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -11,9 +12,11 @@ CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3
 BENCH ?= tx
 CORNER ?= tt
 
-.PHONY: all netlists ctrl sim run check test pending time-system clean
+.PHONY: all netlists ctrl layout sim run check test pending time-system clean
 
-all: netlists ctrl
+all: netlists ctrl layout
+
+layout: build/layout/incaster_core.gds
 
 netlists: $(NETLISTS)
 
@@ -26,6 +29,14 @@ build/netlist/%.spice: cells/%.sch
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# drawn core, from the kit's device generators
+# the script also prints Magic's full-rule DRC, one line a rule that fails
+build/layout/incaster_core.gds: layout/incaster_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout; see $(@D)/magic.log" >&2; exit 1; }
+	@! grep '^drc:' $(@D)/magic.log
 
 # sequencer, synthesised and written as kit cells
 build/ctrl/incaster_ctrl.json: rtl/incaster_ctrl.sv scripts/synth_ctrl.tcl

@@ -1,0 +1,346 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/incaster_core.tcl
+# writes incaster_core.mag and incaster_core.gds into $LAYOUT_OUT
+
+set out $::env(LAYOUT_OUT)
+cd $out
+foreach stale [glob -nocomplain *.mag *.gds] { file delete $stale }
+load incaster_core -force
+snap internal
+box 0 0 0 0
+
+# units and shapes
+proc u {x} { expr {round($x * 200.0)} }
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc sq {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc hwire {layer x1 x2 y width} { set h [expr {$width / 2.0}]; rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
+proc vwire {layer x y1 y2 width} { set h [expr {$width / 2.0}]; rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
+proc via12 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    sq via1 $x $y 0.26
+}
+proc via23 {x y} { sq m2 $x $y 0.40; sq m3 $x $y 0.40; sq via2 $x $y 0.28 }
+proc via34 {x y} { sq m3 $x $y 0.5; sq m4 $x $y 0.5; sq via3 $x $y 0.32 }
+proc lim1 {x y} { sq li $x $y 0.33; sq m1 $x $y 0.29; sq mcon $x $y 0.17 }
+
+# every stub that rises to a net's track is kept here: net -> list of {x layer}
+set stubs [dict create]
+set row_top 0.0
+proc stub {net x y layer} {
+    global stubs
+    dict lappend stubs $net [list $x $y $layer]
+}
+
+# transistors from the kit's generator, each in its own guard ring
+# the generator alternates gate contacts top and bottom below l = 0.26
+proc mos {name model w l nf x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 guard 1 full_metal 1
+    select cell $name
+    set b [box values]
+    select clear
+    set left [expr {[lindex $b 0] / 200.0}]
+    set bottom [expr {[lindex $b 1] / 200.0}]
+    set right [expr {[lindex $b 2] / 200.0}]
+    set top [expr {[lindex $b 3] / 200.0}]
+    set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
+    set half [expr {ceil(($he + 0.29) / 0.005 - 1e-6) * 0.005}]
+    set pitch [expr {2.0 * $half - 0.29}]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($bottom + $top) / 2.0}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    global row_top
+    set row_top [expr {max($row_top, $top)}]
+    puts "device $name $left $bottom $right $top"
+    return [dict create name $name w $w l $l nf $nf left $left right $right bottom $bottom top $top \
+        cx $cx cy $cy pitch $pitch alternate $alternate]
+}
+
+proc stripe_x {dev j} {
+    expr {[dict get $dev cx] + ($j - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}
+}
+proc finger_x {dev i} {
+    expr {[dict get $dev cx] + ($i + 0.5 - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}
+}
+
+# gate straps on both contact rows, joined left of the ring, rising as m2
+proc gates {dev net} {
+    set w [dict get $dev w]
+    set cy [dict get $dev cy]
+    set nf [dict get $dev nf]
+    set ytop [expr {$cy + $w / 2.0 + 0.275}]
+    set ybot [expr {$cy - $w / 2.0 - 0.275}]
+    set column [expr {[dict get $dev left] - 0.5}]
+    set xlast [expr {[finger_x $dev [expr {$nf - 1}]] + 0.145}]
+    foreach yrow [list $ytop $ybot] { hwire m1 [expr {$column - 0.13}] $xlast $yrow 0.23 }
+    vwire m1 $column [expr {$ybot - 0.115}] [expr {$ytop + 0.115}] 0.26
+    via12 $column $ytop
+    stub $net $column $ytop m2
+}
+
+# source and drain buses: even stripes on one net, odd stripes on one or two others
+proc buses {dev snet dnets} {
+    set w [dict get $dev w]
+    set cy [dict get $dev cy]
+    set nf [dict get $dev nf]
+    set left [dict get $dev left]
+    set right [dict get $dev right]
+    if {$nf == 1} {
+        set ys $cy
+        set yd [list $cy]
+    } elseif {[llength $dnets] == 1} {
+        set ys [expr {$cy + $w / 4.0}]
+        set yd [list [expr {$cy - $w / 4.0}]]
+    } else {
+        set ys [expr {$cy + $w / 4.0}]
+        set yd [list [expr {$cy - 0.1}] [expr {$cy - $w / 4.0 - 0.2}]]
+    }
+    # sources
+    set xs [expr {$left - 1.3}]
+    for {set j 0} {$j <= $nf} {incr j 2} { via12 [stripe_x $dev $j] $ys }
+    hwire m2 $xs [stripe_x $dev [expr {$nf - ($nf % 2)}]] $ys 0.32
+    stub $snet $xs $ys m2
+    # drains, one column each right of the ring
+    set k 0
+    foreach dnet $dnets y $yd {
+        set xd [expr {$right + 0.5 + 0.8 * $k}]
+        for {set j [expr {1 + 2 * $k}]} {$j <= $nf} {incr j [expr {2 * [llength $dnets]}]} {
+            via12 [stripe_x $dev $j] $y
+        }
+        hwire m2 [stripe_x $dev [expr {1 + 2 * $k}]] $xd $y 0.32
+        via23 $xd $y
+        stub $dnet $xd $y m3
+        incr k
+    }
+}
+
+# body tie on the guard ring's left side
+proc body {dev net} {
+    set x [expr {[dict get $dev left] + 0.265}]
+    set y [expr {[dict get $dev bottom] + 0.265}]
+    lim1 $x $y
+    via12 $x $y
+    set xb [expr {[dict get $dev left] - 2.1}]
+    hwire m2 $xb $x $y 0.32
+    stub $net $xb $y m2
+}
+
+proc fet {name model w l nf x y gate source drains bulk} {
+    set dev [mos $name $model $w $l $nf $x $y]
+    gates $dev $gate
+    buses $dev $source $drains
+    body $dev $bulk
+    return $dev
+}
+
+# high-resistance poly, folded into segments joined head to head
+# the extractor adds 0.16 um to each body, so a body is drawn that much shorter
+proc resistor {w l segments x y net_a net_b} {
+    set body [expr {double($l) / $segments - 0.16}]
+    set head 2.16
+    set pitch [expr {$w + 1.5}]
+    for {set s 0} {$s < $segments} {incr s} {
+        set x1 [expr {$x + $s * $pitch}]
+        set x2 [expr {$x1 + $w}]
+        rect xhrpoly $x1 $y $x2 [expr {$y + $body}]
+        rect xpc $x1 [expr {$y - $head}] $x2 $y
+        rect xpc $x1 [expr {$y + $body}] $x2 [expr {$y + $body + $head}]
+        rect li $x1 [expr {$y - $head}] $x2 $y
+        rect li $x1 [expr {$y + $body}] $x2 [expr {$y + $body + $head}]
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set lo($s) [list $xc [expr {$y - $head / 2.0}]]
+        set hi($s) [list $xc [expr {$y + $body + $head / 2.0}]]
+        lim1 {*}$lo($s)
+        lim1 {*}$hi($s)
+    }
+    global row_top
+    set row_top [expr {max($row_top, $y + $body + $head)}]
+
+    # serpentine joints in m1
+    for {set s 1} {$s < $segments} {incr s} {
+        set p [expr {$s - 1}]
+        if {$s % 2} { set a $hi($p); set b $hi($s) } else { set a $lo($p); set b $lo($s) }
+        hwire m1 [lindex $a 0] [lindex $b 0] [lindex $a 1] 0.29
+    }
+    # ends: the first segment's foot and the last segment's free head
+    set last [expr {$segments - 1}]
+    set end_a $lo(0)
+    set end_b [expr {$segments % 2 ? $hi($last) : $lo($last)}]
+    foreach end [list $end_a $end_b] net [list $net_a $net_b] side {-1 1} {
+        set xe [lindex $end 0]
+        set ye [lindex $end 1]
+        via12 $xe $ye
+        set xs [expr {$side < 0 ? $x - 0.9 : $x + $last * $pitch + $w + 0.9}]
+        hwire m2 $xe $xs $ye 0.32
+        stub $net $xs $ye m2
+    }
+    return [expr {$x + $last * $pitch + $w + 1.5}]
+}
+
+# MIM units above the tracks: both plates come down to their tracks in m5
+proc via45 {x y} { sq m4 $x $y 1.6; sq m5 $x $y 1.6; sq via4 $x $y 1.18 }
+proc mim {name w l x y top bottom} {
+    box [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1
+    select cell $name
+    set b [box values]
+    select clear
+    set left [expr {[lindex $b 0] / 200.0}]
+    set base [expr {[lindex $b 1] / 200.0}]
+    # the top plate's m4 is full of via3, so its via4 sits on a tab above the unit
+    set xt [expr {$left + $w / 2.0}]
+    set yt [expr {$base + $l + 2.2}]
+    vwire m4 $xt [expr {$base + $l - 0.5}] [expr {$yt + 0.8}] 1.6
+    via45 $xt $yt
+    stub $top $xt $yt m5
+    set xb [expr {$left + 1.2}]
+    vwire m3 $xb [expr {$base - 2.0}] [expr {$base + 0.5}] 1.6
+    sq via3 $xb [expr {$base - 1.2}] 0.8
+    via45 $xb [expr {$base - 1.2}]
+    stub $bottom $xb [expr {$base - 1.2}] m5
+    return [expr {[lindex $b 2] / 200.0}]
+}
+
+# tracks: one m4 line a net above the devices, each stub rising or falling onto it
+proc tracks {base widths} {
+    global stubs
+    set y $base
+    set ys [dict create]
+    foreach net [lsort [dict keys $stubs]] {
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.6}]
+        set y [expr {$y + $width / 2.0}]
+        dict set ys $net $y
+        set xs {}
+        foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
+        hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y $width
+        foreach s [dict get $stubs $net] {
+            lassign $s x y0 layer
+            switch $layer {
+                m2 { vwire m2 $x $y0 $y 0.32; via23 $x $y; via34 $x $y }
+                m3 { vwire m3 $x $y0 $y 0.40; via34 $x $y }
+                m5 { vwire m5 $x $y0 $y 1.6; via45 $x $y }
+            }
+        }
+        set y [expr {$y + $width / 2.0 + 0.5}]
+    }
+    return $ys
+}
+
+proc pin {name index x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    label $name c m4
+    select area labels
+    port make $index
+    select clear
+}
+
+# placement, left to right in one row
+set gap 4.2
+set x 0.0
+proc next {dev} { global gap; expr {[dict get $dev right] + $gap} }
+
+# enable inverters
+set d [fet inv_bal_p pfet_01v8 2 0.15 1 $x 0 EN_BAL VDD {EN_BAL_N} VDD]; set x [next $d]
+set d [fet inv_bal_n nfet_01v8 1 0.15 1 $x 0 EN_BAL VSS {EN_BAL_N} VSS]; set x [next $d]
+set d [fet inv_out_p pfet_01v8 2 0.15 1 $x 0 EN_OUT VDD {EN_OUT_N} VDD]; set x [next $d]
+set d [fet inv_out_n nfet_01v8 1 0.15 1 $x 0 EN_OUT VSS {EN_OUT_N} VSS]; set x [next $d]
+
+# balun bias and tails
+set d [fet bias_bal nfet_01v8 4 1 1 $x 0 IB_BAL VSS {IB_BAL} VSS]; set x [next $d]
+set d [fet off_bal nfet_01v8 1 0.15 1 $x 0 EN_BAL_N VSS {IB_BAL} VSS]; set x [next $d]
+set d [fet tail_p nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_P} VSS]; set x [next $d]
+set d [fet tail_n nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_N} VSS]; set x [next $d]
+
+# balun pair, common centroid with dummies
+set d [fet pair_dummy_l nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
+set d [fet pair_p_a nfet_01v8 4 0.15 7 $x 0 INP TAIL_P {MIRROR} VSS]; set x [next $d]
+set d [fet pair_n_a nfet_01v8 4 0.15 7 $x 0 INN TAIL_N {BALUN_OUT} VSS]; set x [next $d]
+set d [fet pair_n_b nfet_01v8 4 0.15 7 $x 0 INN TAIL_N {BALUN_OUT} VSS]; set x [next $d]
+set d [fet pair_p_b nfet_01v8 4 0.15 7 $x 0 INP TAIL_P {MIRROR} VSS]; set x [next $d]
+set d [fet pair_dummy_r nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
+set x [expr {[resistor 4 0.8 1 $x 2.5 TAIL_N TAIL_P] + $gap}]
+
+# mirror, diode and output fingers interleaved in pairs
+set d [fet mirror pfet_01v8_lvt 4 0.35 40 $x 0 MIRROR VDD {MIRROR BALUN_OUT} VDD]; set x [next $d]
+set x [expr {[resistor 2 2.7 1 $x 2.5 MIRROR BALUN_OUT] + $gap}]
+
+# output bias
+set x [expr {[resistor 0.5 9.7 2 $x 2.5 GATE REPLICA_GATE] + $gap}]
+set d [fet bias_out nfet_01v8 4 1 1 $x 0 IB_OUT VSS {IB_OUT} VSS]; set x [next $d]
+set d [fet off_out nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {IB_OUT} VSS]; set x [next $d]
+set d [fet bias_sink nfet_01v8 4 1 1 $x 0 IB_OUT VSS {PBIAS} VSS]; set x [next $d]
+set d [fet pbias_diode pfet_01v8 4 1 2 $x 0 PBIAS VDD {PBIAS} VDD]; set x [next $d]
+set d [fet off_pbias pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {PBIAS} VDD]; set x [next $d]
+set d [fet replica_source pfet_01v8 4 1 11 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; set x [next $d]
+set d [fet off_gate nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
+
+# replica beside the output device, with dummies
+set d [fet replica_cascode nfet_01v8 3 0.15 1 $x 0 CASCODE_GATE REPLICA_DRAIN {REPLICA_GATE} VSS]; set x [next $d]
+set d [fet replica_dummy_l nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
+set d [fet replica nfet_01v8 3 0.15 1 $x 0 REPLICA_GATE VSS {REPLICA_DRAIN} VSS]; set x [next $d]
+set d [fet replica_dummy_r nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
+
+# output device and cascode
+set d [fet out nfet_01v8 3 0.15 50 $x 0 GATE VSS {OUT_DRAIN} VSS]; set x [next $d]
+set d [fet cascode nfet_01v8 3 0.15 50 $x 0 CASCODE_GATE OUT_DRAIN {RFD} VSS]; set x [next $d]
+
+# cascode gate divider
+set d [fet divider_switch pfet_01v8 2 0.15 1 $x 0 EN_OUT_N VDD {DIVIDER_TOP} VDD]; set x [next $d]
+set x [expr {[resistor 0.5 6 1 $x 2.5 CASCODE_GATE DIVIDER_TOP] + $gap}]
+set x [expr {[resistor 0.5 71 8 $x 2.5 TERM_TAP CASCODE_GATE] + $gap}]
+set x [expr {[resistor 0.5 9 1 $x 2.5 VSS TERM_TAP] + $gap}]
+
+# termination
+set d [fet term_switch pfet_01v8 5 0.15 48 $x 0 TERM_GATE VDD {TERM_TOP} VDD]; set x [next $d]
+set x [expr {[resistor 4 5.1 1 $x 2.5 RFD TERM_TOP] + $gap}]
+set d [fet term_pass nfet_01v8 1 0.15 1 $x 0 EN_OUT TERM_TAP {TERM_GATE} VSS]; set x [next $d]
+set d [fet term_pullup pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {TERM_GATE} VDD]; set x [next $d]
+set row_right $x
+
+# tracks above the row, capacitors above the tracks
+set widths [dict create VSS 3.0 VDD 2.0 RFD 2.0 OUT_DRAIN 1.2 BALUN_OUT 1.8 GATE 1.8 CASCODE_GATE 1.8]
+set caps_base 0
+foreach {name w l top bottom} {couple_a 30 30 BALUN_OUT GATE couple_b 30 30 BALUN_OUT GATE
+                                cascode_a 30 30 CASCODE_GATE VSS cascode_b 30 30 CASCODE_GATE VSS} {
+    lappend cap_list [list $name $w $l $top $bottom]
+}
+
+set nets [dict keys $stubs]
+foreach cap $cap_list { lappend nets [lindex $cap 3] [lindex $cap 4] }
+set height 0.0
+foreach net [lsort -unique $nets] {
+    set height [expr {$height + ([dict exists $widths $net] ? [dict get $widths $net] : 0.6) + 0.5}]
+}
+set track_base [expr {$row_top + 3.0}]
+set x 0.0
+foreach cap $cap_list {
+    lassign $cap name w l top bottom
+    set x [expr {[mim $name $w $l $x [expr {$track_base + $height + 4.0}] $top $bottom] + 4.0}]
+}
+set track_y [tracks $track_base $widths]
+
+# ports on the tracks, in the schematic's order
+set index 1
+foreach net {VDD VSS EN_BAL EN_OUT IB_BAL IB_OUT INP INN RFD} {
+    set xs {}
+    foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
+    pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
+    incr index
+}
+
+select top cell
+writeall force
+gds write incaster_core.gds
+
+# magic's full rule deck, each rule with its count
+drc style drc(full)
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] { puts "drc: [llength $boxes] $why [lindex $boxes 0]" }
+quit -noprompt
