@@ -9,6 +9,10 @@ OUTPUT_CURRENT_MA = 5.5
 CHIP_CURRENT_MA = 3.0
 LOW, HIGH = 0.6, 1.5
 
+# each reference output, and its spread over corners and mismatch
+REFERENCE_CURRENT_UA = 20.0
+REFERENCE_LOW, REFERENCE_HIGH = 0.7, 1.4
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
