@@ -1,4 +1,6 @@
 incaster loop: return ratio of the reference's beta multiplier, 1 kHz to 10 GHz
+* loop.py writes this deck into the run folder with the kit header, the cells, the board
+* pieces and the copy of incaster_iref with its break, which the deck itself does not include
 
 * supplies through the bond wires, with the on-chip decoupling
 vdd vdd 0 {vdd}
