@@ -57,7 +57,7 @@ def broken_copy(netlist):
                 words[2] = LOAD
                 moved += 1
                 line = " ".join(words)
-            elif any(word.lower() in (LOAD,) for word in words[1:]):
+            elif LOAD in (word.lower() for word in words[1:]):
                 raise MeasurementError(f"{CELL} already has a net {LOAD}")
             body.append(line)
     if body is None:
