@@ -285,7 +285,7 @@ T {precharges kick while disabled} 1240 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MDONE
 L=0.5
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1220 120 0 0 {name=l52 lab=kick}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l53 lab=nbias}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l55 lab=VSS}
-T {discharges kick once the core conducts} 1240 200 0 0 0.2 0.2 {}
+T {discharges kick once the core conducts, wide enough to sink the keeper at ff, 1.98 V, -40 C} 1240 200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MKICK
 L=0.5
