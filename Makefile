@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/incaster.toml
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
@@ -11,13 +12,13 @@ CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3
 BENCH ?= tx
 CORNER ?= tt
 
-.PHONY: all netlists ctrl sim run check test pending time-system clean
+.PHONY: all netlists ctrl sim run check test pending time-system time-bench system-transistors clean
 
 all: netlists ctrl
 
 netlists: $(NETLISTS)
 
-ctrl: build/ctrl/incaster_ctrl.spice
+ctrl: build/ctrl/incaster_ctrl.spice build/ctrl/incaster_ctrl.vvp
 
 # leaf schematics
 # xschem can exit 1 without a netlist where HOME has no .xschem
@@ -34,6 +35,11 @@ build/ctrl/incaster_ctrl.json: rtl/incaster_ctrl.sv scripts/synth_ctrl.tcl
 
 build/ctrl/incaster_ctrl.spice: build/ctrl/incaster_ctrl.json scripts/ctrl_to_spice.py
 	$(PYTHON) scripts/ctrl_to_spice.py $< $(CELL_SPICE) $@ --ports "$(CTRL_PORTS)"
+
+# sequencer for co-simulation, the kit's functional cell models with a unit delay
+build/ctrl/incaster_ctrl.vvp: build/ctrl/incaster_ctrl.json rtl/incaster_ctrl_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s incaster_ctrl_cosim -o $@ \
+	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v build/ctrl/incaster_ctrl.v rtl/incaster_ctrl_cosim.sv
 
 # one bench at one corner, while designing
 sim: all
@@ -61,6 +67,18 @@ time-system: all
 	@mkdir -p build/timing
 	/usr/bin/time -v -o build/timing/system_$(TIME_CORNER).txt signoff sim $(CONFIG) system --corner $(TIME_CORNER) --samples 0
 	@grep -E "User time|System time|Elapsed" build/timing/system_$(TIME_CORNER).txt
+
+# CPU time of one bench at one corner
+time-bench: all
+	@mkdir -p build/timing
+	/usr/bin/time -v -o build/timing/$(BENCH)_$(CORNER).txt signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	@grep -E "User time|System time|Elapsed" build/timing/$(BENCH)_$(CORNER).txt
+
+# the whole-circuit run at tt with the sequencer on transistors, to compare with the co-simulated one
+system-transistors: all
+	@mkdir -p build/timing
+	/usr/bin/time -v -o build/timing/system_transistors_tt.txt signoff sim $(CONFIG) system_transistors --corner tt --samples 0
+	@grep -E "User time|System time|Elapsed" build/timing/system_transistors_tt.txt
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-* whole-circuit drive: supplies, carrier, clock and enable
+* whole-circuit drive: supplies, carrier, clock, gain code and board
 * the clock and the enable reach the pins through kit buffers on a supply of their own
 
 vdd vdd 0 {vdd}
@@ -18,7 +18,6 @@ xclockbuf clock_source 0 0 vdrive vdrive clk sky130_fd_sc_hd__buf_2
 * gain code 8
 vgain3 gain3 vss_die {vdd}
 
-xdut vdd_die vss_die inp inn clk en vss_die vss_die vss_die gain3 ready rfd rfout incaster
 xsupply vdd_die vss_die vdd 0 board_supply
 xpads rfd rfout rfd_board ant vss_die board_pads
 xcoil rfd_board vcoil board_coil

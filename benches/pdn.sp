@@ -5,16 +5,18 @@ incaster pdn: supply current with the enable low, clock and carrier running
 .include ../build/ctrl/incaster_ctrl.spice
 .include drive.inc
 
+xdut vdd_die vss_die inp inn clk en vss_die vss_die vss_die gain3 ready rfd rfout incaster
+
 * enable held low
 venable en 0 0
 
 .control
 set num_threads=1
-save i(vdd) i(vcoil)
-tran 50p 1.1u 0 50p
-meas tran chip_avg avg i(vdd) from=100n to=1.1u
-meas tran coil_avg avg i(vcoil) from=100n to=1.1u
-let idd_ua = -(chip_avg + coil_avg) * 1e6
-print idd_ua
+set wr_singlescale
+set wr_vecnames
+save i(vdd) i(vcoil) v(clk)
+* a first clock cycle and four whole cycles after it
+tran 50p 225n 0 50p
+wrdata pdn.txt i(vdd) i(vcoil) v(clk)
 .endc
 .end

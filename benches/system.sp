@@ -1,9 +1,10 @@
-incaster system: whole circuit from the enable edge at code 8
+incaster system: whole circuit from the enable edge at code 8, sequencer co-simulated
 .include board.sp
 .include ../spice/incaster_path.spice
-.include ../spice/incaster.spice
-.include ../build/ctrl/incaster_ctrl.spice
+.include ../spice/incaster_cosim.spice
 .include drive.inc
+
+xdut vdd_die vss_die inp inn clk en vss_die vss_die vss_die gain3 ready rfd rfout incaster_cosim
 
 * enable edge at 20 ns
 venable enable_source 0 pwl(0 0 20n 0 20.2n {vdd})

@@ -53,11 +53,26 @@ def test_overshoot_counts_as_unsettled(tmp_path):
     assert run(tmp_path)[1]["wake_ns"] == pytest.approx(550.0, abs=1.5)
 
 
-def test_no_ready_withholds_power(tmp_path):
+def test_no_ready_withholds_everything(tmp_path):
     make_run(tmp_path, ready_at=None)
     done, values = run(tmp_path)
-    assert "pout_dbm" not in values
+    assert values == {}
     assert "READY never rises" in done.stdout
+
+
+def test_sequencer_not_loaded_fails(tmp_path):
+    make_run(tmp_path, log="Unable to open input file ./cosim123\nNo. of Data Rows : 1\n")
+    done, values = run(tmp_path)
+    assert done.returncode != 0
+    assert values == {}
+
+
+def test_missing_log_fails(tmp_path):
+    make_run(tmp_path)
+    (tmp_path / "run.log").unlink()
+    done, values = run(tmp_path)
+    assert done.returncode != 0
+    assert values == {}
 
 
 def test_late_ready_withholds_power(tmp_path):

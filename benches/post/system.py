@@ -48,11 +48,25 @@ def figures(table):
             problems.append("the output is still moving at the end of the run")
         else:
             result["wake_ns"] = (settled - edge) * 1e9
+    if ready_at is None:
+        result = {}
     return result, problems
+
+
+def check_log(log_path):
+    """Fail where the sequencer's simulation did not start: its outputs then stay low."""
+    try:
+        with open(log_path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {log_path}: {error.strerror}") from error
+    if "Unable to open input file" in text:
+        raise MeasurementError("Icarus could not open the sequencer's compiled netlist")
 
 
 def main():
     folder = run_folder()
+    check_log(os.path.join(folder, "run.log"))
     result, problems = figures(read_table(os.path.join(folder, "system.txt")))
     if operating_point_fell_back(os.path.join(folder, "run.log")):
         problems.append("the operating point converged only by the transient fallback")

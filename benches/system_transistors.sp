@@ -1,0 +1,23 @@
+incaster system_transistors: whole circuit from the enable edge at code 8, sequencer on transistors
+.include board.sp
+.include ../spice/incaster_path.spice
+.include ../spice/incaster.spice
+.include ../build/ctrl/incaster_ctrl.spice
+.include drive.inc
+
+xdut vdd_die vss_die inp inn clk en vss_die vss_die vss_die gain3 ready rfd rfout incaster
+
+* enable edge at 20 ns
+venable enable_source 0 pwl(0 0 20n 0 20.2n {vdd})
+xenablebuf enable_source 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ant) v(ready) v(en)
+* step at most 1/40 of a carrier period
+tran 25p 1.2u 0 25p
+wrdata system.txt v(ant) v(ready) v(en)
+.endc
+.end
