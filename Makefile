@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/incaster.toml
+CORE_CONFIG := signoff/incaster_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
@@ -59,6 +60,7 @@ sim: all
 # whole sign-off run
 run: all
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -68,7 +70,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: all
-	/usr/bin/time -f "signoff run: %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
+	/usr/bin/time -f "signoff run $(CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
+	/usr/bin/time -f "signoff run $(CORE_CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CORE_CONFIG)
 	@$(MAKE) --no-print-directory pending
 	$(PYTHON) -m pytest -q tests
 
