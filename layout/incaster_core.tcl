@@ -84,39 +84,54 @@ proc gates {dev net} {
     stub $net $column $ytop m2
 }
 
-# source and drain buses: even stripes on one net, odd stripes on one or two others
+# source and drain buses: even stripes on the source net, odd stripes on the drain nets
+# a drain list longer than two is a net for each odd stripe in turn
 proc buses {dev snet dnets} {
     set w [dict get $dev w]
     set cy [dict get $dev cy]
     set nf [dict get $dev nf]
     set left [dict get $dev left]
     set right [dict get $dev right]
+    set odd [expr {($nf + 1) / 2}]
+    if {[llength $dnets] <= 2} {
+        set pattern {}
+        for {set k 0} {$k < $odd} {incr k} { lappend pattern [lindex $dnets [expr {$k % [llength $dnets]}]] }
+    } else {
+        set pattern $dnets
+    }
+    set nets [lsort -unique $pattern]
+    set nets [lsort -command {apply {{a b} { upvar pattern p; expr {[lsearch $p $a] - [lsearch $p $b]}}}} $nets]
     if {$nf == 1} {
         set ys $cy
         set yd [list $cy]
-    } elseif {[llength $dnets] == 1} {
+    } elseif {[llength $nets] == 1} {
         set ys [expr {$cy + $w / 4.0}]
         set yd [list [expr {$cy - $w / 4.0}]]
     } else {
         set ys [expr {$cy + $w / 4.0}]
         set yd [list [expr {$cy - 0.1}] [expr {$cy - $w / 4.0 - 0.2}]]
     }
+
     # sources
     set xs [expr {$left - 1.3}]
     for {set j 0} {$j <= $nf} {incr j 2} { via12 [stripe_x $dev $j] $ys }
     hwire m2 $xs [stripe_x $dev [expr {$nf - ($nf % 2)}]] $ys 0.32
     stub $snet $xs $ys m2
+
     # drains, one column each right of the ring
-    set k 0
-    foreach dnet $dnets y $yd {
+    foreach dnet $nets y $yd k [list 0 1] {
+        if {$dnet eq ""} { break }
         set xd [expr {$right + 0.5 + 0.8 * $k}]
-        for {set j [expr {1 + 2 * $k}]} {$j <= $nf} {incr j [expr {2 * [llength $dnets]}]} {
+        set first ""
+        for {set i 0} {$i < $odd} {incr i} {
+            if {[lindex $pattern $i] ne $dnet} { continue }
+            set j [expr {2 * $i + 1}]
             via12 [stripe_x $dev $j] $y
+            if {$first eq ""} { set first $j }
         }
-        hwire m2 [stripe_x $dev [expr {1 + 2 * $k}]] $xd $y 0.32
+        hwire m2 [stripe_x $dev $first] $xd $y 0.32
         via23 $xd $y
         stub $dnet $xd $y m3
-        incr k
     }
 }
 
@@ -266,8 +281,10 @@ set d [fet pair_p_b nfet_01v8 4 0.15 7 $x 0 INP TAIL_P {MIRROR} VSS]; set x [nex
 set d [fet pair_dummy_r nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set x [expr {[resistor 4 0.8 1 $x 2.5 TAIL_N TAIL_P] + $gap}]
 
-# mirror, diode and output fingers interleaved in pairs
-set d [fet mirror pfet_01v8_lvt 4 0.35 40 $x 0 MIRROR VDD {MIRROR BALUN_OUT} VDD]; set x [next $d]
+# mirror, diode (20 fingers) and output (16 fingers) interleaved in pairs, symmetric about the middle
+set d [fet mirror pfet_01v8_lvt 4 0.35 36 $x 0 MIRROR VDD \
+    {MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR
+     MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR} VDD]; set x [next $d]
 set x [expr {[resistor 2 2.7 1 $x 2.5 MIRROR BALUN_OUT] + $gap}]
 
 # output bias
@@ -281,24 +298,25 @@ set d [fet replica_source pfet_01v8 4 1 11 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; s
 set d [fet off_gate nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
 
 # replica beside the output device, with dummies
-set d [fet replica_cascode nfet_01v8 3 0.15 1 $x 0 CASCODE_GATE REPLICA_DRAIN {REPLICA_GATE} VSS]; set x [next $d]
+set d [fet replica_cascode nfet_01v8_lvt 3 0.15 1 $x 0 CASCODE_BIAS REPLICA_DRAIN {REPLICA_GATE} VSS]; set x [next $d]
 set d [fet replica_dummy_l nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set d [fet replica nfet_01v8 3 0.15 1 $x 0 REPLICA_GATE VSS {REPLICA_DRAIN} VSS]; set x [next $d]
 set d [fet replica_dummy_r nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 
 # output device and cascode
 set d [fet out nfet_01v8 3 0.15 50 $x 0 GATE VSS {OUT_DRAIN} VSS]; set x [next $d]
-set d [fet cascode nfet_01v8 3 0.15 50 $x 0 CASCODE_GATE OUT_DRAIN {RFD} VSS]; set x [next $d]
+set d [fet cascode nfet_01v8_lvt 3 0.15 50 $x 0 CASCODE_GATE OUT_DRAIN {RFD} VSS]; set x [next $d]
 
 # cascode gate divider
 set d [fet divider_switch pfet_01v8 2 0.15 1 $x 0 EN_OUT_N VDD {DIVIDER_TOP} VDD]; set x [next $d]
-set x [expr {[resistor 0.5 6 1 $x 2.5 CASCODE_GATE DIVIDER_TOP] + $gap}]
-set x [expr {[resistor 0.5 71 8 $x 2.5 TERM_TAP CASCODE_GATE] + $gap}]
+set x [expr {[resistor 0.5 1 1 $x 2.5 CASCODE_BIAS DIVIDER_TOP] + $gap}]
+set x [expr {[resistor 0.5 71 8 $x 2.5 TERM_TAP CASCODE_BIAS] + $gap}]
+set x [expr {[resistor 0.5 30 4 $x 2.5 CASCODE_GATE CASCODE_BIAS] + $gap}]
 set x [expr {[resistor 0.5 9 1 $x 2.5 VSS TERM_TAP] + $gap}]
 
 # termination
 set d [fet term_switch pfet_01v8 5 0.15 48 $x 0 TERM_GATE VDD {TERM_TOP} VDD]; set x [next $d]
-set x [expr {[resistor 4 5.1 1 $x 2.5 RFD TERM_TOP] + $gap}]
+set x [expr {[resistor 4 12 1 $x 2.5 RFD TERM_TOP] + $gap}]
 set d [fet term_pass nfet_01v8 1 0.15 1 $x 0 EN_OUT TERM_TAP {TERM_GATE} VSS]; set x [next $d]
 set d [fet term_pullup pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {TERM_GATE} VDD]; set x [next $d]
 set row_right $x
@@ -306,8 +324,8 @@ set row_right $x
 # tracks above the row, capacitors above the tracks
 set widths [dict create VSS 3.0 VDD 2.0 RFD 2.0 OUT_DRAIN 1.2 BALUN_OUT 1.8 GATE 1.8 CASCODE_GATE 1.8]
 set caps_base 0
-foreach {name w l top bottom} {couple_a 30 30 BALUN_OUT GATE couple_b 30 30 BALUN_OUT GATE
-                                cascode_a 30 30 CASCODE_GATE VSS cascode_b 30 30 CASCODE_GATE VSS} {
+foreach {name w l top bottom} {ccouple_a 30 30 BALUN_OUT GATE ccouple_b 30 30 BALUN_OUT GATE
+                                ccascode 18 18 CASCODE_GATE VSS ccascode_feed 11 11 RFD CASCODE_GATE} {
     lappend cap_list [list $name $w $l $top $bottom]
 }
 
