@@ -16,14 +16,15 @@ T {wide so the switch drain stays near VDD at the crest} 3240 180 0 0 0.2 0.2 {}
 T {0.7 mA a side from 20 uA} 440 380 0 0 0.2 0.2 {}
 T {degeneration keeps the pair linear at 0.2 V peak} 840 380 0 0 0.2 0.2 {}
 T {lvt holds saturation at the crest at ss_cold} 840 580 0 0 0.2 0.2 {}
+T {output side 16 of the diode's 20 fingers, so the load resistor carries the difference and the balun output sits below the diode node, which keeps the output side saturated at the crest at ff_hot} 1240 60 0 0 0.2 0.2 {}
 T {node pole above 1.3 GHz at ss_hot} 1240 180 0 0 0.2 0.2 {}
 T {Cw_ capacitors are wire estimates} 1240 380 0 0 0.2 0.2 {}
 T {35 ns gate settling with the coupling capacitor} 1640 -20 0 0 0.2 0.2 {}
 T {110 uA for the 1/50 replica} 2040 580 0 0 0.2 0.2 {}
 T {unit copies of the output device} 2440 380 0 0 0.2 0.2 {}
-T {about 0.92 VDD, open in power-down} 2840 -20 0 0 0.2 0.2 {}
+T {about 0.94 VDD at DC with the switch, open in power-down} 2840 -20 0 0 0.2 0.2 {}
 T {fifty copies match the replica} 2840 580 0 0 0.2 0.2 {}
-T {drain side near 300 ohm with the cascode, no DC current} 3240 380 0 0 0.2 0.2 {}
+T {about 1.05 kohm, 440 ohm with the coil loss, solved with C1 and C2 for output power at ss_hot and return loss at both band edges, no DC current} 3240 380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=EN_BAL}
@@ -242,8 +243,8 @@ C {devices/lab_pin.sym} 820 630 0 1 {name=l46 lab=MIRROR}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l47 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mmirror_out
 L=0.35
-W=80
-nf=20
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -415,7 +416,7 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l88 lab=REPLICA_GATE}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l89 lab=EN_OUT_N}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l91 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=Mreplica_cascode
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=Mreplica_cascode
 L=0.15
 W=3
 nf=1
@@ -426,11 +427,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 170 0 1 {name=l92 lab=REPLICA_GATE}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l93 lab=CASCODE_GATE}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l93 lab=CASCODE_BIAS}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l94 lab=REPLICA_DRAIN}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l95 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=Mreplica
@@ -470,13 +471,13 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l101 lab=EN_OUT_N}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l102 lab=DIVIDER_TOP}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l103 lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=Rcascode_top
-L=6
+L=1
 W=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2800 -30 0 1 {name=l104 lab=DIVIDER_TOP}
-C {devices/lab_pin.sym} 2800 30 0 1 {name=l105 lab=CASCODE_GATE}
+C {devices/lab_pin.sym} 2800 30 0 1 {name=l105 lab=CASCODE_BIAS}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l106 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2800 200 0 0 {name=Rcascode_bottom
 L=71
@@ -484,7 +485,7 @@ W=0.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2800 170 0 1 {name=l107 lab=CASCODE_GATE}
+C {devices/lab_pin.sym} 2800 170 0 1 {name=l107 lab=CASCODE_BIAS}
 C {devices/lab_pin.sym} 2800 230 0 1 {name=l108 lab=TERM_TAP}
 C {devices/lab_pin.sym} 2780 200 0 0 {name=l109 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=Rcascode_tap
@@ -497,10 +498,10 @@ C {devices/lab_pin.sym} 2600 170 0 1 {name=l129 lab=TERM_TAP}
 C {devices/lab_pin.sym} 2600 230 0 1 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l131 lab=VSS}
 T {tap about 0.2 V for the termination switch gate} 2480 250 0 0 0.2 0.2 {}
-T {3.6 pF holds the cascode gate at ac ground} 2840 440 0 0 0.2 0.2 {}
+T {with Ccascode_feed the gate follows about 0.3 of the drain swing, so the cascode and the output device share the crest; 0.91 pF in all, which the match absorbs} 2840 440 0 0 0.2 0.2 {}
 T {3.6 pF loses under 1 dB into the 0.19 pF gate} 1240 640 0 0 0.2 0.2 {}
 T {minimum size, the gate node needs no speed} 3640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 400 0 0 {name=Ccascode model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 400 0 0 {name=Ccascode model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 370 0 1 {name=l110 lab=CASCODE_GATE}
 C {devices/lab_pin.sym} 2800 430 0 1 {name=l111 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=Mout
@@ -521,7 +522,7 @@ C {devices/lab_pin.sym} 2820 570 0 1 {name=l112 lab=OUT_DRAIN}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l113 lab=GATE}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l115 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=Mcascode
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 0 0 0 {name=Mcascode
 L=0.15
 W=3
 nf=1
@@ -532,7 +533,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l116 lab=RFD}
@@ -558,7 +559,7 @@ C {devices/lab_pin.sym} 3180 200 0 0 {name=l121 lab=TERM_GATE}
 C {devices/lab_pin.sym} 3220 230 0 1 {name=l122 lab=TERM_TOP}
 C {devices/lab_pin.sym} 3220 200 0 1 {name=l123 lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 3200 400 0 0 {name=Rterm
-L=5.1
+L=12
 W=4
 model=res_high_po
 spiceprefix=X
@@ -608,3 +609,17 @@ C {devices/lab_pin.sym} 3580 0 0 0 {name=l137 lab=EN_OUT}
 C {devices/lab_pin.sym} 3620 30 0 1 {name=l138 lab=TERM_GATE}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l139 lab=VDD}
 T {switch gate low at the tap, not at VSS, so its oxide stays under 1.98 V at the drain crest} 3560 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 400 0 0 {name=Rcascode_feed
+L=30
+W=0.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 370 0 1 {name=l140 lab=CASCODE_BIAS}
+C {devices/lab_pin.sym} 2600 430 0 1 {name=l141 lab=CASCODE_GATE}
+C {devices/lab_pin.sym} 2580 400 0 0 {name=l142 lab=VSS}
+T {20 kohm keeps the divider off the RF division and the replica cascode off RF, 18 ns with the capacitors} 2480 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=Ccascode_feed model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 570 0 1 {name=l143 lab=RFD}
+C {devices/lab_pin.sym} 2600 630 0 1 {name=l144 lab=CASCODE_GATE}
+T {lvt cascode lifts its source, which takes about 0.1 V off its drain-source crest} 3240 60 0 0 0.2 0.2 {}
