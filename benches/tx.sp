@@ -1,6 +1,8 @@
 incaster tx: output power and supply current at code 8 with the stated input
 .include board.sp
 .include ../spice/incaster_path.spice
+.include probes.inc
+.csparam enable_low={-vdd}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -12,7 +14,10 @@ vinn srcn 0 sin(0 -0.15 915e6)
 rsrcp srcp inp 50
 rsrcn srcn inn 50
 
-xdut vdd_die vss_die inp inn vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die rfd rfout incaster_path
+* output enable tied to the die supply, lowered by alter for the disabled run
+vpa_en pa_en vdd_die dc 0
+
+xdut vdd_die vss_die inp inn vdd_die vdd_die pa_en vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die rfd rfout incaster_path
 xsupply vdd_die vss_die vdd 0 board_supply
 xpads rfd rfout rfd_board ant vss_die board_pads
 xcoil rfd_board vcoil board_coil
@@ -22,10 +27,10 @@ xant ant 0 board_antenna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) i(vdd) i(vcoil) v(rfd) v(vss_die) v(xdut.xcore.gate) v(xdut.xcore.out_drain) v(xdut.xcore.cascode_gate)
-+ v(xdut.xcore.term_top) v(xdut.xcore.term_gate)
-+ @m.xdut.xcore.xmpair_n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xmmirror_out.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xmmirror_out.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(ant) i(vdd) i(vcoil) v(rfd) v(vss_die) v(vdd_die) v(xdut.xcore.gate) v(xdut.xcore.out_drain)
++ v(xdut.xcore.cascode_gate) v(xdut.xcore.term_top) v(xdut.xcore.term_gate) v(xdut.xcore.balun_out)
++ v(xdut.xcore.tail_n) @m.xprobe_pair.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xprobe_mirror.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * carrier on, whole cycles after the coupling networks settle
 tran 25p 80n 0 25p
@@ -33,10 +38,19 @@ let vgd_out = v(xdut.xcore.out_drain) - v(xdut.xcore.gate)
 let vds_out = v(xdut.xcore.out_drain) - v(vss_die)
 let vgd_cas = v(rfd) - v(xdut.xcore.cascode_gate)
 let vds_cas = v(rfd) - v(xdut.xcore.out_drain)
+let vgs_cas = v(xdut.xcore.cascode_gate) - v(xdut.xcore.out_drain)
 let vgd_term = v(xdut.xcore.term_top) - v(xdut.xcore.term_gate)
-let margin_pair = abs(@m.xdut.xcore.xmpair_n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xmpair_n.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mirror = abs(@m.xdut.xcore.xmmirror_out.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xmmirror_out.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-wrdata tx_carrier.txt v(ant) i(vdd) i(vcoil) vgd_out vds_out vgd_cas vds_cas vgd_term margin_pair margin_mirror
+* also the drain-source voltage of the switch gate's pull-up
+let vgs_term = v(vdd_die) - v(xdut.xcore.term_gate)
+let margin_pair = v(xdut.xcore.balun_out) - v(xdut.xcore.tail_n) - abs(@m.xprobe_pair.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mirror = v(vdd_die) - v(xdut.xcore.balun_out) - abs(@m.xprobe_mirror.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+wrdata tx_carrier.txt v(ant) i(vdd) i(vcoil) vgd_out vds_out vgd_cas vds_cas vgs_cas vgd_term vgs_term margin_pair margin_mirror
+
+* output disabled, carrier on
+alter vpa_en dc = enable_low
+tran 25p 30n 0 25p
+wrdata tx_disabled.txt i(vdd) i(vcoil)
+alter vpa_en dc = 0
 
 * carrier off
 alter @vinp[sin] = [ 0 0 915e6 ]

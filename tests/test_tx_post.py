@@ -8,8 +8,9 @@ import pytest
 from conftest import ROOT, sine_rows, write_table
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "tx.py")
-CARRIER = ["time", "v(ant)", "i(vdd)", "i(vcoil)", "vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgd_term",
-           "margin_pair", "margin_mirror"]
+CARRIER = ["time", "v(ant)", "i(vdd)", "i(vcoil)", "vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term",
+           "vgs_term", "margin_pair", "margin_mirror"]
+PEAKS = (1.0, 1.2, 1.3, 1.6, 1.1, 1.5, 1.4)
 OMEGA = 2 * math.pi * 915e6
 
 
@@ -21,11 +22,14 @@ def stress(peaks, margins):
     return extra
 
 
-def make_run(folder, amplitude=0.316228, peaks=(1.0, 1.2, 1.3, 1.6, 1.5), margins=(0.1, 0.2), log="No. of Data Rows : 1\n"):
+def make_run(folder, amplitude=0.316228, peaks=PEAKS, margins=(0.1, 0.2), log="No. of Data Rows : 1\n",
+             disabled_coil=0.0):
     rows = sine_rows(lambda moment: amplitude, 80e-9, extra=stress(peaks, margins))
     write_table(folder / "tx_carrier.txt", CARRIER, rows)
     quiet = [[index * 25e-12, -2.7e-3, -5.5e-3] for index in range(1601)]
     write_table(folder / "tx_quiet.txt", ["time", "i(vdd)", "i(vcoil)"], quiet)
+    disabled = [[index * 25e-12, -2.5e-3, disabled_coil] for index in range(1201)]
+    write_table(folder / "tx_disabled.txt", ["time", "i(vdd)", "i(vcoil)"], disabled)
     (folder / "run.log").write_text(log)
 
 
@@ -48,6 +52,9 @@ def test_known_power_and_current(tmp_path):
     assert values["idd_ma"] == pytest.approx(8.8, abs=0.01)
     assert values["idd_quiet_ma"] == pytest.approx(8.2, abs=0.01)
     assert values["iout_quiet_ma"] == pytest.approx(5.5, abs=0.01)
+    assert values["iout_ma"] == pytest.approx(6.1, abs=0.01)
+    assert values["idd_disabled_ma"] == pytest.approx(2.5, abs=0.01)
+    assert values["idd_drop_ma"] == pytest.approx(6.3, abs=0.01)
 
 
 def test_double_amplitude(tmp_path):
@@ -55,7 +62,8 @@ def test_double_amplitude(tmp_path):
     assert run(tmp_path)[1]["pout_dbm"] == pytest.approx(6.02, abs=0.02)
 
 
-@pytest.mark.parametrize("peaks, worst", [((1.0, 1.2, 1.3, 1.6, 1.5), 1.6), ((1.7, 1.2, 1.3, 1.1, 1.5), 1.7)])
+@pytest.mark.parametrize("peaks, worst", [(PEAKS, 1.6), ((1.7, 1.2, 1.3, 1.1, 1.0, 1.5, 1.4), 1.7),
+                                          ((1.0, 1.2, 1.3, 1.1, 1.0, 1.5, 1.75), 1.75)])
 def test_largest_stress_either_order(tmp_path, peaks, worst):
     make_run(tmp_path, peaks=peaks)
     assert run(tmp_path)[1]["stress_max_v"] == pytest.approx(worst, abs=1e-3)
@@ -68,11 +76,26 @@ def test_least_balun_margin_either_order(tmp_path, margins, least):
 
 
 def test_overstress_withholds_power(tmp_path):
-    make_run(tmp_path, peaks=(1.0, 1.2, 2.05, 1.6, 1.5))
+    make_run(tmp_path, peaks=(1.0, 1.2, 2.05, 1.6, 1.1, 1.5, 1.4))
     done, values = run(tmp_path)
     assert "pout_dbm" not in values
     assert "vgd_cas" in done.stdout
     assert values["stress_max_v"] == pytest.approx(2.05, abs=1e-3)
+
+
+def test_gate_source_overstress_withholds_power(tmp_path):
+    make_run(tmp_path, peaks=(1.0, 1.2, 1.3, 1.6, 1.1, 1.5, 2.01))
+    done, values = run(tmp_path)
+    assert "pout_dbm" not in values
+    assert "vgs_term" in done.stdout
+
+
+def test_supply_current_that_misses_the_coil_is_withheld(tmp_path):
+    make_run(tmp_path, disabled_coil=-5.5e-3)
+    done, values = run(tmp_path)
+    assert "idd_ma" not in values
+    assert values["idd_drop_ma"] == pytest.approx(0.8, abs=0.01)
+    assert "pout_dbm" in values
 
 
 def test_fallback_withholds_everything(tmp_path):
@@ -85,6 +108,14 @@ def test_fallback_withholds_everything(tmp_path):
 def test_missing_quiet_run_fails(tmp_path):
     make_run(tmp_path)
     os.remove(tmp_path / "tx_quiet.txt")
+    done, values = run(tmp_path)
+    assert done.returncode != 0
+    assert values == {}
+
+
+def test_missing_disabled_run_fails(tmp_path):
+    make_run(tmp_path)
+    os.remove(tmp_path / "tx_disabled.txt")
     done, values = run(tmp_path)
     assert done.returncode != 0
     assert values == {}

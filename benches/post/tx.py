@@ -10,8 +10,9 @@ from waves import MeasurementError, column, dbm, fundamental, mean, read_table  
 CYCLES = 27
 QUIET_CYCLES = 18
 STRESS_LIMIT_V = 1.98
-STRESS = ("vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgd_term")
+STRESS = ("vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term", "vgs_term")
 MARGINS = ("margin_pair", "margin_mirror")
+DROP_FRACTION = 0.95
 
 
 def window(time, cycles, frequency=915e6):
@@ -32,7 +33,7 @@ def supply_ma(table, start, stop):
     return 1e3 * mean(time, total, start, stop)
 
 
-def figures(carrier, quiet):
+def figures(carrier, quiet, disabled):
     time = column(carrier, "time")
     start, stop = window(time, CYCLES)
     result = {
@@ -44,6 +45,10 @@ def figures(carrier, quiet):
     result["idd_quiet_ma"] = supply_ma(quiet, quiet_start, quiet_stop)
     result["iout_quiet_ma"] = -1e3 * mean(quiet_time, column(quiet, "i(vcoil)"), quiet_start, quiet_stop)
     result["ichip_quiet_ma"] = -1e3 * mean(quiet_time, column(quiet, "i(vdd)"), quiet_start, quiet_stop)
+    result["iout_ma"] = -1e3 * mean(time, column(carrier, "i(vcoil)"), start, stop)
+    disabled_start, disabled_stop = window(column(disabled, "time"), QUIET_CYCLES)
+    result["idd_disabled_ma"] = supply_ma(disabled, disabled_start, disabled_stop)
+    result["idd_drop_ma"] = result["idd_ma"] - result["idd_disabled_ma"]
     for name in STRESS:
         result[f"{name}_max_v"] = max(in_span(time, column(carrier, name), start, stop))
     result["stress_max_v"] = max(result[f"{name}_max_v"] for name in STRESS)
@@ -55,6 +60,12 @@ def figures(carrier, quiet):
 
 def withheld(result, log):
     problems = check_bias(log, result["iout_quiet_ma"], result["ichip_quiet_ma"])
+
+    # a supply current that misses the coil's share would barely fall with the output disabled
+    if not problems and result["idd_drop_ma"] < DROP_FRACTION * result["iout_ma"]:
+        print(f"withheld: idd_ma, because disabling the output lowers it by {result['idd_drop_ma']:.3f} mA, "
+              f"less than the output current of {result['iout_ma']:.3f} mA")
+        del result["idd_ma"]
     if not problems and result["stress_max_v"] > STRESS_LIMIT_V:
         worst = max(STRESS, key=lambda name: result[f"{name}_max_v"])
         print(f"withheld: pout_dbm, because {worst} reaches {result['stress_max_v']:.3f} V (limit {STRESS_LIMIT_V} V)")
@@ -66,7 +77,8 @@ def main():
     folder = run_folder()
     carrier = read_table(os.path.join(folder, "tx_carrier.txt"))
     quiet = read_table(os.path.join(folder, "tx_quiet.txt"))
-    result = figures(carrier, quiet)
+    disabled = read_table(os.path.join(folder, "tx_disabled.txt"))
+    result = figures(carrier, quiet, disabled)
     return report(result, withheld(result, os.path.join(folder, "run.log")))
 
 
