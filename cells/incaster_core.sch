@@ -16,7 +16,7 @@ T {wide so the switch drain stays near VDD at the crest} 3240 180 0 0 0.2 0.2 {}
 T {0.7 mA a side from 20 uA} 440 380 0 0 0.2 0.2 {}
 T {degeneration keeps the pair linear at 0.2 V peak} 840 380 0 0 0.2 0.2 {}
 T {lvt holds saturation at the crest at ss_cold} 840 580 0 0 0.2 0.2 {}
-T {output side 16 of the diode's 20 fingers, so the load resistor carries the difference and the balun output sits below the diode node, which keeps the output side saturated at the crest at ff_hot} 1240 60 0 0 0.2 0.2 {}
+T {16 fingers against the diode's 20, so the load resistor carries the difference and the balun output sits about 50 mV below the diode node. This keeps the output side saturated at the crest at ff_hot} 1240 60 0 0 0.2 0.2 {}
 T {node pole above 1.3 GHz at ss_hot} 1240 180 0 0 0.2 0.2 {}
 T {Cw_ capacitors are wire estimates} 1240 380 0 0 0.2 0.2 {}
 T {35 ns gate settling with the coupling capacitor} 1640 -20 0 0 0.2 0.2 {}
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 2600 170 0 1 {name=l129 lab=TERM_TAP}
 C {devices/lab_pin.sym} 2600 230 0 1 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l131 lab=VSS}
 T {tap about 0.2 V for the termination switch gate} 2480 250 0 0 0.2 0.2 {}
-T {with Ccascode_feed the gate follows about 0.3 of the drain swing, so the cascode and the output device share the crest; 0.91 pF in all, which the match absorbs} 2840 440 0 0 0.2 0.2 {}
+T {the gate follows about 0.3 of the drain swing through Ccascode_feed, so the output device and the cascode share the crest. The two capacitors total 0.91 pF, which C1 and C2 absorb} 2840 440 0 0 0.2 0.2 {}
 T {3.6 pF loses under 1 dB into the 0.19 pF gate} 1240 640 0 0 0.2 0.2 {}
 T {minimum size, the gate node needs no speed} 3640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 400 0 0 {name=Ccascode model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
@@ -618,7 +618,7 @@ mult=1}
 C {devices/lab_pin.sym} 2600 370 0 1 {name=l140 lab=CASCODE_BIAS}
 C {devices/lab_pin.sym} 2600 430 0 1 {name=l141 lab=CASCODE_GATE}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l142 lab=VSS}
-T {20 kohm keeps the divider off the RF division and the replica cascode off RF, 18 ns with the capacitors} 2480 460 0 0 0.2 0.2 {}
+T {20 kohm isolates the divider and the replica cascode from the RF on the gate, 18 ns with the capacitors} 2480 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=Ccascode_feed model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 570 0 1 {name=l143 lab=RFD}
 C {devices/lab_pin.sym} 2600 630 0 1 {name=l144 lab=CASCODE_GATE}
