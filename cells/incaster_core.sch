@@ -14,11 +14,10 @@ T {cascode gate} 2760 -120 0 0 0.3 0.3 {}
 T {output stage and termination} 3160 -120 0 0 0.3 0.3 {}
 T {wide so the switch drain stays near VDD at the crest} 3240 180 0 0 0.2 0.2 {}
 T {0.7 mA a side from 20 uA} 440 380 0 0 0.2 0.2 {}
-T {degeneration keeps the pair linear at 0.2 V peak} 840 380 0 0 0.2 0.2 {}
+T {degeneration keeps the pair linear at 0.2 V peak; 4/0.8 rather than 2/0.4, because a body under 0.35 um breaks the poly resistor rules} 840 380 0 0 0.2 0.2 {}
 T {lvt holds saturation at the crest at ss_cold} 840 580 0 0 0.2 0.2 {}
 T {16 fingers against the diode's 20, so the load resistor carries the difference and the balun output sits about 50 mV below the diode node. This keeps the output side saturated at the crest at ff_hot} 1240 60 0 0 0.2 0.2 {}
 T {node pole above 1.3 GHz at ss_hot} 1240 180 0 0 0.2 0.2 {}
-T {Cw_ capacitors are wire estimates} 1240 380 0 0 0.2 0.2 {}
 T {35 ns gate settling with the coupling capacitor} 1640 -20 0 0 0.2 0.2 {}
 T {110 uA for the 1/50 replica} 2040 580 0 0 0.2 0.2 {}
 T {unit copies of the output device} 2440 380 0 0 0.2 0.2 {}
@@ -215,8 +214,8 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l38 lab=INN}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l39 lab=TAIL_N}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=Rdegen
-L=0.4
-W=2
+L=0.8
+W=4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -268,11 +267,6 @@ mult=1}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=l52 lab=BALUN_OUT}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l53 lab=MIRROR}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 lab=VSS}
-C {devices/capa.sym} 1200 400 0 0 {name=Cw_balun_out
-m=1
-value=20f}
-C {devices/lab_pin.sym} 1200 370 0 1 {name=l55 lab=BALUN_OUT}
-C {devices/lab_pin.sym} 1200 430 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=Ccouple model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l57 lab=BALUN_OUT}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l58 lab=GATE}
@@ -285,11 +279,6 @@ mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l59 lab=REPLICA_GATE}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l60 lab=GATE}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l61 lab=VSS}
-C {devices/capa.sym} 1600 200 0 0 {name=Cw_gate
-m=1
-value=30f}
-C {devices/lab_pin.sym} 1600 170 0 1 {name=l62 lab=GATE}
-C {devices/lab_pin.sym} 1600 230 0 1 {name=l63 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=Mbias_out
 L=1
 W=4
@@ -567,11 +556,6 @@ mult=1}
 C {devices/lab_pin.sym} 3200 370 0 1 {name=l124 lab=TERM_TOP}
 C {devices/lab_pin.sym} 3200 430 0 1 {name=l125 lab=RFD}
 C {devices/lab_pin.sym} 3180 400 0 0 {name=l126 lab=VSS}
-C {devices/capa.sym} 3200 600 0 0 {name=Cw_rfd
-m=1
-value=50f}
-C {devices/lab_pin.sym} 3200 570 0 1 {name=l127 lab=RFD}
-C {devices/lab_pin.sym} 3200 630 0 1 {name=l128 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=Mterm_pass
 L=0.15
 W=1
