@@ -282,6 +282,7 @@ set d [fet pair_dummy_r nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next 
 set x [expr {[resistor 4 0.8 1 $x 2.5 TAIL_N TAIL_P] + $gap}]
 
 # mirror, diode (20 fingers) and output (16 fingers) interleaved in pairs, symmetric about the middle
+set mirror_x $x
 set d [fet mirror pfet_01v8_lvt 4 0.35 36 $x 0 MIRROR VDD \
     {MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR
      MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR} VDD]; set x [next $d]
@@ -304,6 +305,7 @@ set d [fet replica nfet_01v8 3 0.15 1 $x 0 REPLICA_GATE VSS {REPLICA_DRAIN} VSS]
 set d [fet replica_dummy_r nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 
 # output device and cascode
+set out_x $x
 set d [fet out nfet_01v8 3 0.15 50 $x 0 GATE VSS {OUT_DRAIN} VSS]; set x [next $d]
 set d [fet cascode nfet_01v8_lvt 3 0.15 50 $x 0 CASCODE_GATE OUT_DRAIN {RFD} VSS]; set x [next $d]
 
@@ -322,11 +324,11 @@ set d [fet term_pullup pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {TERM_GATE} VDD]; set 
 set row_right $x
 
 # tracks above the row, capacitors above the tracks
+# the coupling capacitor sits over the mirror and the cascode's over the output stage, to keep rf tracks short
 set widths [dict create VSS 3.0 VDD 2.0 RFD 2.0 OUT_DRAIN 1.2 BALUN_OUT 1.8 GATE 1.8 CASCODE_GATE 1.8]
-set caps_base 0
-foreach {name w l top bottom} {ccouple_a 30 30 BALUN_OUT GATE ccouple_b 30 30 BALUN_OUT GATE
-                                ccascode 18 18 CASCODE_GATE VSS ccascode_feed 11 11 RFD CASCODE_GATE} {
-    lappend cap_list [list $name $w $l $top $bottom]
+foreach {name w l top bottom x} [list ccouple_a 30 30 BALUN_OUT GATE $mirror_x ccouple_b 30 30 BALUN_OUT GATE [expr {$mirror_x + 36}] \
+                                 ccascode 18 18 CASCODE_GATE VSS $out_x ccascode_feed 11 11 RFD CASCODE_GATE [expr {$out_x + 24}]] {
+    lappend cap_list [list $name $w $l $top $bottom $x]
 }
 
 set nets [dict keys $stubs]
@@ -336,10 +338,9 @@ foreach net [lsort -unique $nets] {
     set height [expr {$height + ([dict exists $widths $net] ? [dict get $widths $net] : 0.6) + 0.5}]
 }
 set track_base [expr {$row_top + 3.0}]
-set x 0.0
 foreach cap $cap_list {
-    lassign $cap name w l top bottom
-    set x [expr {[mim $name $w $l $x [expr {$track_base + $height + 4.0}] $top $bottom] + 4.0}]
+    lassign $cap name w l top bottom x
+    mim $name $w $l $x [expr {$track_base + $height + 4.0}] $top $bottom
 }
 set track_y [tracks $track_base $widths]
 
