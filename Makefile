@@ -14,7 +14,7 @@ CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3
 BENCH ?= tx
 CORNER ?= tt
 
-.PHONY: all netlists ctrl layout sim run check test pending time-system time-bench system-transistors clean
+.PHONY: all netlists ctrl layout layout-png sim run check test pending time-system time-bench system-transistors clean
 
 all: netlists ctrl layout
 
@@ -39,6 +39,11 @@ build/layout/incaster_core.gds: layout/incaster_core.tcl
 	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout; see $(@D)/magic.log" >&2; exit 1; }
 	@! grep '^drc:' $(@D)/magic.log
+
+# picture of the drawn core for doc/, committed, made again by this target
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout-png: build/layout/incaster_core.gds scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $< doc/incaster_core_layout.png
 
 # sequencer, synthesised and written as kit cells
 build/ctrl/incaster_ctrl.json: rtl/incaster_ctrl.sv scripts/synth_ctrl.tcl

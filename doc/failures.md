@@ -18,6 +18,14 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Slow or inaccurate output bias mirror.** A large 8/1 PMOS mirror took about 40 ns to charge from 20 uA and delayed wake-up, and short lvt units ran the replica 13% high from channel-length modulation. The mirror is now pfet_01v8 units of 4/1.
 
+**Self-biased cascode detuned the match.** The first cut of the self-biased cascode (a standard-threshold cascode with k of about 0.3 and the old C1, C2 and termination) lost 1.2 dB of output power at ss_hot and brought the return loss down to 10.4 dB, because the divider put about 0.17 pF on the drain. The cascode is now lvt, C1 and C2 are about 16% smaller, and the termination resistor is 12 um long (about 1.05 kohm).
+
+**Output current rises at ff with the lvt cascode.** The lvt cascode and the higher gate lift the output device's drain to about 1.4 V DC, while the replica's cascode runs in triode and holds the replica near 0.6 V. Short-channel effects at L = 0.15 um then raise the output current from 6.59 to 7.15 mA at ff_hot and from 5.46 to 5.57 mA at tt. It is kept, because the supply current at tt is 8.9 mA.
+
+**Balun mirror margin at ff_hot.** With equal diode and output halves the mirror's output device kept only 3.5 mV of saturation margin at the crest at ff_hot. The output half is now 16 of the diode's 20 fingers, so the load resistor carries the difference and the balun output sits below the diode node. The margin is now 39 mV on the extracted core at ff_hot and 1.98 V, short of the 50 mV aim, paid from the pair's margin at ss_cold (0.11 V).
+
+**Margins read from device probes.** Once the core is simulated from its extracted layout its devices are renumbered, so tx could no longer read vdsat from the core's devices. Every margin and stress figure is now computed from node voltages, with vdsat from kit probe devices in the bench that copy their counterparts' terminal voltages. These differ from the internal @m figures by about 8 mV, because @m vds is taken inside the nrd and nrs resistances.
+
 ## Reference (incaster_iref)
 
 **Slow settling.** Mirrors of W = 20, L = 2 put about 2.7 pF on the PMOS bias line, and a weak start-up device could not pull it down quickly, so the outputs took 130 to 220 ns to settle. The mirrors are now 10/1 and the start-up device 1/0.5, which settles in 32 to 42 ns.
@@ -25,6 +33,8 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Transient stall on disable.** When EN fell, the gate coupling of the K device pulled the resistor's top about 0.1 V below VSS, and the diffusion resistor's junction model held the time step near 1 ps, so a 1.6 us run made no progress. A clamp on that node and a slower bias pull-down keep the dip to 11 to 23 mV.
 
 **Operating point at zero current.** The start-up acted only on the rising edge of EN, so with EN high from the start the operating point could settle in the zero-current state, and once, with a second copy of the chip in the s22 bench, it did. The bench's bias window caught it and printed no return loss. A 0.42/8 PMOS now holds the start-up node up while the core is off, about 1 uA when enabled, so the only DC solution is the running one and a collapsed core restarts.
+
+**Start-up device left on at the crossed corners.** At ff with 1.98 V, -40 C and high resistors and capacitors the start-up keeper's 1 uA was more than the 1 um MDONE could sink, so the kick node sat at 0.68 V and MKICK fed about 0.9 uA into pbias. The loop's return ratio then peaked at +12.6 dB near 89 MHz and the reference currents still moved by 2 uA after 400 ns. At ss with 1.98 V and -40 C it peaked at -2.3 dB. MDONE is now 4 um wide, which holds the kick node under 20 mV at every corner and crossing, and the loop stays between -6.6 and -7.3 dB with no peaking. The rows bias_loop_supply and bias_startup_supply now run the loop and start-up at both supply ends of every corner.
 
 ## VGA (incaster_vga)
 
@@ -42,6 +52,22 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **No room under the input bias.** nfet_01v8 at L = 0.15 um has a threshold of about 0.7 V, which leaves the tails no headroom under a 1.0 V gate bias. The pair and the cascodes are nfet_01v8_lvt.
 
+## Core layout (layout/incaster_core.tcl)
+
+**Generated poly resistors were not extracted.** The kit's fixed-width high-resistance poly generators drew a body that this Magic release extracted as a plain node, with no device. The resistors are now drawn from xhrpoly bodies with 2.16 um xpc heads, which extract as res_high_po. The extractor adds 0.16 um to each body, so each body is drawn that much shorter.
+
+**Degeneration resistor below the minimum length.** At W = 2, L = 0.4 the drawn body is 0.24 um, under the 0.35 um minimum of the poly resistor rules. The schematic and layout now use W = 4, L = 0.8, the same number of squares.
+
+**Folded resistor short by 7 um.** The 71 um divider resistor, drawn as eight segments, extracted at 64 um, because Tcl divided 71 by 8 as integers. LVS reported the size, and the division is now in floating point.
+
+**Vias too wide for single-finger devices.** A single finger has its source and drain stripes 0.44 um apart, so 0.32 um square via pads broke the met1 and met2 spacing. The pads are now 0.26 um across the stripe and 0.32 um along it.
+
+**GDS write failed on a second run.** A second run loaded the first run's incaster_core.mag, whose generated subcells had never been saved, and Magic refused to write the GDS of a partial tree. The script now deletes old views before it starts and saves every cell.
+
+**Capacitor and transistor with one name.** The cascode bypass capacitor and the cascode transistor were both called cascode, so the capacitor was placed over the transistor and Magic reported overlapping contacts. Capacitor instances now start with c.
+
+**Coupling capacitor far from the balun.** With the capacitors at the left end, the balun output and gate tracks ran about 200 um. Placing the coupling capacitor over the mirror and the cascode's capacitors over the output stage took about 30 fF off the gate and the balun output, half of it the gate's coupling to the EN_OUT_N track, and raised the output power by 0.8 to 0.9 dB at tt and ss_hot (tx, extracted).
+
 ## Sequencer (incaster_ctrl)
 
 **Synthesis check failed on every output.** `check -assert` reported every output as undriven, because the cells were black boxes without port directions. The kit's Liberty is now read with `read_liberty -lib` before the design.
@@ -49,6 +75,18 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Unknown state in RTL simulation.** The asynchronous reset acts on the falling edge of EN, so a simulation that starts with EN already low leaves every register unknown. A bench must start EN unknown or high and then lower it, as the supply ramp does on the chip.
 
 ## Benches
+
+**Parallel bond wires made the operating point singular.** Ideal 1 nH wires in parallel form inductor loops, and ngspice reached the operating point only by its transient fallback, which the bias window withheld. Each wire now has 0.1 ohm in series.
+
+**Undamped decoupling resonated with the bond wires.** With 20 pF between the die's VDD and VSS the output power fell to -0.46 dBm at tt, and with 50 pF it rose to 2.8 dBm, both because the supply loop resonated near the carrier. The decoupling cell is about 93 pF of MOS capacitance behind 2 ohm of poly, which puts the resonance near 580 MHz with a Q of about 1.4.
+
+**The pdn post script looped forever.** waves.first_crossing with after= returns the same crossing again when it lies in the sample interval that straddles the start. The script now finds every rising edge in one pass.
+
+**Two runs of one bench wiped each other.** signoff sim empties its run folder at the start, so the sequencer on transistors could not run under the name system beside the co-simulated view. It is a bench of its own, system_transistors, with no row.
+
+**A missing compiled sequencer passed silently.** d_cosim only prints 'Unable to open input file' and leaves every output low. The system post script now fails on that message and withholds every figure while READY stays low.
+
+**Kick run end.** The last time point of the kick run carried a step artifact of 1.2e-8 V against a floor of 1e-13 V. The run goes to 112 ns and the measurement ends at 110 ns.
 
 **Gain code never changed.** In the gain bench `alter vt1 dc = vdd` read `vdd` as the node vector of the last analysis, which after an `.ac` is the AC voltage of the supply node, 0. The code lines are now set from a `.csparam` of their own name.
 
