@@ -2,13 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and
-again later by reading alone. The table keeps each failing case they showed, its severity, the fix that
-was taken, and the run or test that covers it. The state column says whether that run has been made and
-what it gave. Every figure below is from the schematic (no block is drawn yet), and names its run:
-``signoff sim`` runs are ``make sim BENCH=... CORNER=...``, and the bench figures were repeated by the
-sign-off run of ``make check`` on a clean clone. A block run is a scratch deck of the block's designer,
-on the block's schematic, which is not kept in the project. A finding is closed where its run or test was
-made and holds; it stays open where a part of its run is not built yet or a figure misses.
+again after the first circuit by reading its netlists and benches and running them on a clean clone. The
+table keeps each failing case they showed, its severity, the fix that was taken, and the run or test that
+covers it. The state column says whether that run has been made and what it gave.
+
+incaster_core is drawn (``layout/incaster_core.tcl``) and every bench simulates its extracted netlist
+(capacitance only). The other cells are schematics with their wire estimates. A figure marked extracted
+comes from a run with the drawn core, one marked schematic from a run before the core was drawn. ``signoff
+sim`` runs are ``make sim BENCH=... CORNER=...`` or the same command with ``--at``, one bench at one
+corner. A block run is a scratch deck of the block's designer on the block's schematic, which is not kept
+in the project. A finding is closed where its run or test was made and holds. It stays open where a part
+of its run is not built yet or a figure misses.
 
 .. list-table::
    :header-rows: 1
@@ -24,115 +28,227 @@ made and holds; it stays open where a part of its run is not built yet or a figu
      - The output device's input capacitance (Cgs plus a Miller-multiplied Cgd) was missing from the
        level plan, so the balun node's pole fell to 0.8 to 1.1 GHz and the output power to -1.3 to -4 dBm.
      - breaks pout, function_corners
-     - Cascoded output device (Miller factor about 2), balun at 0.7 mA a side with less degeneration and
-       a 3.6 pF coupling capacitor, node pole kept above 1.3 GHz at ss_hot.
-     - Block run of the core (gate over unloaded balun output at 915 MHz); tx at every corner, later on
-       the extracted core.
-     - Open: closed on the schematic, not yet run on an extracted core. Block run made: node pole 1.36 GHz at ss_hot, gate over unloaded balun output 0.78 to 0.83.
-       tx on the schematic: 0.77 dBm at tt, -0.71 dBm at ss_hot (worst 1.3 dB below tt). Not yet run on
-       an extracted core.
+     - Cascoded output device, balun at 0.7 mA a side with less degeneration and a 3.6 pF coupling
+       capacitor, node pole kept above 1.3 GHz at ss_hot. In the layout the coupling capacitor sits over
+       the mirror, so the balun output and gate tracks stay short.
+     - tx on the extracted core at every corner, at least 1 dB above the -3 dBm row; core_gain on the core
+       alone.
+     - Closed. tx, extracted: 1.27 dBm at tt, -0.47 dBm at ss_hot (worst), 2.5 dB above the row.
+       core_gain, extracted: 4.37 dB at ss_hot (worst), 5.84 dB at tt. The node pole itself (1.36 GHz at
+       ss_hot) comes from a schematic block run and was not measured on the extracted core.
    * - R2
      - With an output resistance of a few hundred ohm, a diode replica at 0.7 V ran the output device 10 to
        58% high and the driven supply current reached 9.8 to 12.6 mA.
      - breaks supply_current
-     - Cascode on the output device and on its replica, both built from the same 3 um unit; driven mean
-       current budgeted with margin.
-     - tx at tt: supply current with and without the carrier, quiescent output current against 5.5 mA.
-     - Closed. Run (tx, tt): 9.06 mA with the carrier, 8.50 mA without, output current 5.46 mA (0.7% under
-       design).
+     - Cascode on the output device and on its replica, both built from the same 3 um unit, drawn as 3 um
+       fingers in the layout; driven mean current budgeted with margin.
+     - tx at tt: supply current with and without the carrier; the project's row output_current holds the
+       quiescent output current to 5.5 mA within 5% at tt.
+     - Closed. tx, extracted, tt: 9.01 mA with the carrier, output current 5.60 mA (1.8% over design). The
+       planted layout fault (one 150 um finger) gives 6.41 mA and fails output_current.
    * - R3
      - The bare drain reached 2.6 V at ff_cold, 2.2 V across a gate oxide.
      - reliability
-     - The cascode divides the swing. tx prints the largest gate-drain and drain-source voltage of both
-       output devices and of the termination switch.
-     - tx at every corner.
-     - Closed. Run at all five corners: largest 1.875 V (cascode drain-source, ff_cold), under 1.98 V.
+     - The cascode divides the swing, now with its gate following part of the drain swing (C1).
+     - tx at every corner, at both supply and both temperature ends (device_stress).
+     - Closed. See C1.
    * - R4
      - Solved with 50 ohm directly at RFOUT, the network gave 8.9 to 9.9 dB at 928 MHz at ss.
      - breaks return_loss
-     - C1 and C2 solved with both bond wires, the pads, the stage's own output admittance and the MIM
-       corners; drain-side resistance about 300 ohm.
-     - s22 at every corner, later on the extracted core, at least 11 dB.
-     - Open: closed on the schematic, not yet run on an extracted core. Run on the schematic at all five corners: worst 13.9 dB (ss_hot). Not yet run on an extracted core.
+     - C1 and C2 solved again with both bond wires, the pads, the divider at the drain and the stage's
+       own output admittance; termination about 1.05 kohm.
+     - s22 on the extracted core at every corner, 902 to 928 MHz, at least 11 dB.
+     - Closed. s22, extracted: 22.8 dB at tt, 14.0 dB worst (ff_cold).
    * - R5
      - At the crest at ss_cold the balun's output-side device left saturation by about 0.13 V.
      - degrades pout, im3
      - pfet_01v8_lvt mirror; headroom taken at the crest with the corner's own currents.
-     - tx prints the least VDS - VDSAT of the output-side pair device and mirror device over a cycle;
-       the model's AM-AM at ss_cold.
-     - Open. tx run at all corners: 0.13 V at ss_cold. The mirror device has -1 mV at ff_hot, where the VGA's
-       output common mode is 1.66 V; this is open. The model is not built yet.
+     - tx prints the least VDS - VDSAT of the pair and mirror devices over a cycle; the model's AM-AM at
+       ss_cold.
+     - Open in one part: the model is not built yet. tx, extracted: least pair margin 0.111 V (ss_cold,
+       1.62 V), least mirror margin 39 mV (ff_hot, 1.98 V). See C2.
    * - R6
      - A poly reference resistor let the current fall to about 0.55 of typical at ss_cold.
      - degrades pout at ss_cold
      - n+ diffusion reference resistor.
-     - Reference block run at every corner; tx at ss_cold and ss_hot with the output current printed.
-     - Open. Block run: reference output 0.85 to 1.14 of typical (a poly resistor gave 0.72 to 1.37). tx output
-       current 4.41 mA at ss_cold, 5.14 mA at ss_hot, 6.59 mA at ff_hot. The rule that the overdrive stays
-       1.5 times the gate drive is met at tt, ss_hot and ff_hot but not at ss_cold (1.49) or ff_cold (1.42),
-       by 2 Id/gm in the block run; this is open.
+     - startup prints the reference currents at every corner; tx prints the output current.
+     - Closed for the reference. startup, schematic reference: 17.0 uA at ss_cold to 22.7 uA at ff_hot.
+       tx, extracted: output current 4.41 mA (ss_cold) to 7.22 mA (ff_hot). The overdrive rule is C5.
    * - R7
      - A reset between codes could draw a new mismatch sample for each code.
      - breaks the check
      - The code is set by alter on the sources of T1 to T8 with no reset; code 8 is measured again after a
        return to code 0.
      - gain, ten mismatch samples at tt.
-     - Closed. Run: the repeat of code 8 agrees to better than 1e-4 dB in every sample; worst step error 0.21 dB.
+     - Closed. Run: the repeat of code 8 agrees to better than 1e-4 dB in every sample; worst step error
+       0.21 dB (schematic).
    * - R8
      - One board file held the 50 ohm load, so a 50 ohm port read a perfect match as 9.5 dB, and the
        coil's current was missed by a supply current taken at VDD alone.
      - breaks the check
      - Board in named pieces; the antenna resistor is the port; supply current is VDD plus the coil supply.
-     - Project test with a 50 ohm and a 100 ohm dummy in place of the chip; tx prints the chip and coil
-       currents apart.
-     - Open in one part: the tx run with the output disabled was not made. Test run: 180 dB (the floor of the measurement) and 9.54 dB. tx at tt: chip 3.04 mA and coil 5.46 mA
-       without the carrier. A tx run with the output disabled was not made.
+     - Project test with a 50 ohm and a 100 ohm dummy in place of the chip; tx with the output disabled.
+     - Closed. Test run: 180 dB (the floor of the measurement) and 9.54 dB. See C4 for the disabled run.
    * - R9
      - A reference stuck at zero settles at once, and benches could pass on an unbiased stage; ngspice
        falls back to a transient operating point silently.
      - breaks the check
-     - tx, gain and s22 print no figure unless the output device's current and the chip current are in
-       their windows and the operating point was not the transient fallback.
-     - Project tests of the post scripts (dead bias, fallback); the planted start-up fault with the startup
-       bench.
-     - Open: the window is in place, its planted fault is not. Tests run and pass. In one s22 run the reference settled at zero current and the window withheld
-       the return loss, which led to the start-up fix listed among the design failures. The startup bench and its planted
-       fault are not built yet.
+     - Every block bench prints no figure unless its operating point is in a window of its design value and
+       was not the transient fallback; startup measures settling against the expected current.
+     - Project tests of the post scripts; the planted start-up fault (MKICK's drain on nbias) with the
+       startup bench at every corner.
+     - Closed. With the fault the reference stays near 1e-16 A and startup prints no figure at any of the
+       five corners, so bias_startup fails.
    * - R10
      - The whole-circuit run was priced at 5 minutes, and takes 8 to 14.
      - CI time
-     - System run of 1.2 us with a step of 25 ps (1/44 of a carrier period); its CPU time at ss_cold is
-       measured by ``make time-system``.
+     - System run of 1.2 us at a 25 ps step, with the sequencer co-simulated (C3).
      - CI log; ``make time-system``.
-     - Closed. Run: 23.2 CPU minutes at ss_cold (``make time-system``) and 24.4 at tt (with a CI run beside it);
-       the whole check took 137 CPU minutes, 26 minutes on 8 cores. The system run is more than twice the
-       plan's estimate, so the check will pass 30 minutes once every bench is built.
+     - Closed. See C3.
    * - R11
      - With K = 4 the beta multiplier's return ratio was -3.5 dB, 0.5 dB inside bias_loop.
      - degrades bias_loop margin
      - K = 8.
-     - loop at every corner.
-     - Open: the loop bench is not built yet. Block run (two-injection method): -6.9 to -7.0 dB over the five corners, no peaking. The loop bench
-       is not built yet.
+     - loop (double injection at MN2's gate) at every corner and both supply ends.
+     - Closed. loop: -6.6 to -7.3 dB at every corner, supply end and crossing, largest at 1 kHz with no
+       peaking (after X1).
    * - S1
      - In power-down the 480 ohm termination and the coil loss stay on the shared antenna pin, about
        54 ohm, so a receiver on the same pin loses about 3.5 dB.
      - degrades the receiver
-     - PMOS switch at the VDD end of the termination, open in power-down and counted in its value. s22
-       prints the antenna-side admittance with every enable low, and the project's row shared_pin_load
-       holds the chip's own power-down conductance at RFOUT to 0.5 mS (0.1 dB to a 50 ohm receiver).
+     - PMOS switch at the VDD end of the termination, open in power-down. The project's row
+       shared_pin_load holds the chip's own power-down conductance at RFOUT to 0.5 mS.
      - s22 at every corner.
-     - Closed. Run at all five corners: chip's own conductance 0.11 to 0.22 mS; with the switch held closed in a
-       block run it was 1.2 to 1.6 mS. At the antenna side the pin shows 8.33 - j7.21 mS at tt, which is
-       the coil's own loss seen through the match. No on-chip switch removes that, and the receiver's match
-       must take it up.
+     - Closed. s22, extracted: 0.30 to 0.38 mS. The antenna side still shows the coil's own loss through
+       the match, which the receiver's match must take up.
    * - S2
      - Device stress at ff_cold had been budgeted with the typical swing, and no row failed above 1.98 V.
      - reliability
-     - tx withholds its pout figure when any gate-drain or drain-source voltage of the output device, its
-       cascode or the termination switch exceeds 1.98 V, and the project's row device_stress holds that
-       voltage to 1.98 V at every corner. The budget was recomputed at ff_cold with its own gm and swing on
-       the schematic, and the termination switch gate was moved to a 0.2 V tap.
+     - tx withholds its output power when any device voltage on an RF node exceeds 1.98 V, and the
+       project's row device_stress holds it.
      - tx at every corner; project test of the withholding.
-     - Closed. Run at all five corners: largest 1.875 V (cascode drain-source, ff_cold), with 1.19 dBm out. Test
-       run and passes.
+     - Closed. See C1.
+   * - C1
+     - At 1.98 V and -40 C the cascode's drain-source voltage was 1.979 V at tt and 2.085 V at ss, and
+       2.00 V at tt into 100 ohm. device_stress passed only because ss was paired with 1.62 V.
+     - reliability
+     - Self-biased lvt cascode: a 0.25 pF MIM from the drain and a 0.66 pF MIM to VSS put about 0.3 of the
+       drain swing on the cascode gate, which is fed from the divider (about 0.94 VDD) through 20 kohm.
+       The divider and the replica cascode's gate sit on their own node, off RF. C1, C2 and the
+       termination were solved again. tx prints every device on an RF node, the cascode's gate-source and
+       the termination switch's gate-source among them.
+     - device_stress over 1.62 and 1.98 V and -40 and 85 C at every corner; vswr (25, 100, 40 + j30 and
+       40 - j30 ohm) with the row vswr_stress at 1.98 V and both temperature ends.
+     - Closed. tx, extracted: largest 1.779 V (termination switch gate-drain, 1.98 V, -40 C); the cascode's
+       drain-source is 1.64 V at ss, 1.98 V, -40 C (schematic, against 2.09 V before). vswr, extracted:
+       largest 1.864 V (cascode drain-source into 100 ohm at ss, 1.98 V, -40 C; 2.42 V on the first
+       circuit).
+   * - C2
+     - The mirror's output-side device had -1 mV of VDS - VDSAT at the crest at ff_hot.
+     - degrades pout, im3
+     - The mirror's output side is 16 of the diode's 20 fingers, so the balun output sits below the diode
+       node. Margins come from node voltages and kit probe devices in the bench, because the extracted
+       core's devices cannot be read.
+     - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V.
+     - Closed for the row, open for the aim. tx, extracted: least 39 mV (mirror, ff_hot, 1.98 V), short of
+       the 50 mV aim; the pair keeps 0.111 V at ss_cold.
+   * - C3
+     - The five system runs took 120 of the check's 145 CPU minutes, the sequencer on transistors 93% of
+       each.
+     - CI time
+     - The system bench co-simulates the synthesised netlist in Icarus through d_cosim, behind kit buffers
+       on transistors. pdn keeps the sequencer on transistors over four whole clock cycles. The bench
+       system_transistors (``make system-transistors``) repeats the tt run on transistors.
+     - CI log; co-simulated against whole-transistor run at tt.
+     - Closed. At tt (schematic core): 0.488 against 0.492 dBm, wake-up 577.0 against 576.0 ns, 181 against
+       1263 CPU seconds. The whole check's time is in the README.
+   * - C4
+     - R8's tx run with the output disabled was never made.
+     - breaks the check (unproven)
+     - tx runs a third transient with PA_EN low and withholds the supply current unless it drops by at
+       least 0.95 times the output current.
+     - tx with PA_EN low, every corner.
+     - Closed. tx, extracted, tt: 9.01 mA on, 2.89 mA with PA_EN low, a drop of 6.12 mA against 5.97 mA of
+       output current; the rest is the output bias.
+   * - C5
+     - The rule of an overdrive at least 1.5 times the gate drive was missed at ss_cold (1.49) and ff_cold
+       (1.42).
+     - degrades im3 at the cold corners
+     - None beyond C1. The lvt cascode lifts the output device's drain, but the ratio at ss_cold is 1.30.
+     - Block run of tx with device reads on the schematic.
+     - Open. Ratio 1.73 at tt, 1.30 at ss_cold, 1.99 at ss_hot, 2.40 at ff_hot, 1.63 at ff_cold. Both output
+       devices stay saturated at the trough (0.098 V and 0.306 V at ss_cold), and at the drive of the im3
+       row the gate swing is 0.64 of this, a ratio of about 2.0. That is an argument, not a run: im3 is
+       judged once the model exists.
+   * - C6
+     - Every bench held VSS and VDD ideal at the die, although the output device's RF current returns
+       through the ground bond wires.
+     - degrades pout, rf_stability (unproven)
+     - board_supply: two VDD and four VSS bond wires, 1 nH and 0.1 ohm each; on-chip decoupling
+       incaster_decap, about 93 pF of MOS capacitance behind 2 ohm, which damps the supply loop's
+       resonance near 580 MHz.
+     - Every bench runs with them; kick at every corner.
+     - Closed. tx at tt on the schematic lost 0.6 dB to the wires alone and 0.3 dB with the damped
+       decoupling. kick, extracted: ringing below the solver's floor (-212 dB or less) at every corner and
+       crossing.
+   * - V1
+     - At 1.98 V a termination switch gate at VSS sees 1.98 V gate to drain at DC.
+     - reliability
+     - The gate sits at a 0.2 V tap; tx prints its gate-drain and gate-source voltages.
+     - device_stress at every corner and supply end.
+     - Closed. tx, extracted: 1.779 V at 1.98 V and -40 C, the largest device voltage of the design.
+   * - V2
+     - The mirror's margin is about abs(Vtp) - vo - vd, so the VGA's common mode is no lever.
+     - breaks the new row
+     - A DC level of the balun output below the diode node (C2).
+     - balun_margin; the pair's margin at ss_cold.
+     - Closed for the row. See C2.
+   * - V3
+     - A vswr bench at the five corners alone never reaches 1.98 V at ss or tt.
+     - breaks the check
+     - vswr runs at 1.98 V and both temperature ends of every process.
+     - vswr_stress with ``at``.
+     - Closed. See C1.
+   * - V4
+     - A self-biased cascode with k near 0.5 raises the Miller factor, drops the balun pole, takes the output
+       device out of saturation at ss_cold and loads the match.
+     - breaks pout, return_loss
+     - k of about 0.3 (0.296 at ss_cold, 0.306 at ff_hot in a block run), 0.91 pF of divider capacitance,
+       C1, C2 and the termination solved again.
+     - tx, s22 and vswr on the extracted core at every corner.
+     - Closed. See R1, R4 and C1.
+   * - X1
+     - Outside the five corners: at ff with 1.98 V, -40 C and high resistors and capacitors the start-up
+       device stayed on, the loop peaked at +12.6 dB near 89 MHz and the reference did not settle; at ss
+       with 1.98 V and -40 C the loop peaked at -2.3 dB.
+     - breaks bias_loop, bias_startup at a crossing
+     - MDONE 4 um wide (was 1 um), so it sinks the keeper's current at every corner.
+     - Crossed corners outside CI, once each; the project's rows bias_loop_supply and bias_startup_supply
+       at both supply ends of every corner in CI.
+     - Closed. See the crossed corners below.
+
+Crossed corners
+---------------
+
+Besides the five locked corners, the shortest bench of each block was run once outside CI at six
+crossings that the specification's ranges allow: ss at 1.98 V and -40 C with high passives, ff at 1.62 V
+and 85 C with low passives, ss at 1.62 V with low passives at both temperature ends, and ff at 1.98 V with
+high passives at both temperature ends. The runs used a scratch configuration with these corners and
+the project's benches, with the drawn core extracted. Only X1 failed, and it was mended. After the fix
+every row held at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Worst at the crossings
+   * - incaster_iref
+     - startup, loop
+     - 41.1 ns; -6.59 dB (ss, 85 C, low passives)
+   * - incaster_vga
+     - gain
+     - range 16.95 dB, step error 0.187 dB
+   * - incaster_core with incaster_match
+     - tx, s22, vswr, kick
+     - see the README
