@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -26,3 +27,15 @@ def sine_rows(amplitude, stop, step=25e-12, frequency=915e6, extra=None):
             row += extra(moment)
         rows.append(row)
     return rows
+
+
+def run_post(script, folder):
+    """Run a post script on a run folder; its figures, without the withheld lines."""
+    done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        if " = " in line and not line.startswith("withheld"):
+            name, number = line.split(" = ")
+            values[name] = float(number)
+    return done, values

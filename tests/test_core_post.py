@@ -1,24 +1,15 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "core.py")
 
 
 def run(folder, log):
     (folder / "run.log").write_text(log)
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line and not line.startswith("withheld"):
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 def test_known_gain(tmp_path):

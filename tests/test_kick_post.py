@@ -1,11 +1,9 @@
 import math
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, write_table
+from conftest import ROOT, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "kick.py")
 NAMES = ["time", "v(ant)", "i(vdd)", "i(vcoil)", "kick"]
@@ -43,14 +41,7 @@ def make_run(folder, antenna, kick=pulse, chip=-3.0e-3, coil=-5.5e-3, stop=112e-
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line and not line.startswith("withheld"):
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 @pytest.mark.parametrize("late, expected", [(1e-3, -40.0), (2e-3, -33.98)])

@@ -1,10 +1,8 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, write_table
+from conftest import ROOT, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "pdn.py")
 PERIOD = 41.667e-9
@@ -31,14 +29,7 @@ def make_run(folder, chip_ua=0.2, coil_ua=0.1, burst_ua=0.0, stop=225e-9, clock=
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 def test_steady_currents_add(tmp_path):

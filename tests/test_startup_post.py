@@ -1,11 +1,9 @@
 import math
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, write_table
+from conftest import ROOT, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "startup.py")
 NAMES = ["time", "enable", "supply", "ib_vga", "ib_bal", "ib_out"]
@@ -31,14 +29,7 @@ def make_run(folder, currents, edge_rises=True, stop=500e-9, log="No. of Data Ro
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line and not line.startswith("withheld"):
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 def test_known_time_constant(tmp_path):

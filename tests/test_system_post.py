@@ -1,10 +1,8 @@
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, sine_rows, write_table
+from conftest import ROOT, sine_rows, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "system.py")
 EDGE = 50e-9
@@ -26,14 +24,7 @@ def make_run(folder, ready_at=700e-9, amplitude=ramp, log="No. of Data Rows : 1\
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 def test_wake_and_power_of_a_ramp(tmp_path):

@@ -1,11 +1,9 @@
 import math
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, sine_rows, write_table
+from conftest import ROOT, sine_rows, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "tx.py")
 CARRIER = ["time", "v(ant)", "i(vdd)", "i(vcoil)", "vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term",
@@ -34,14 +32,7 @@ def make_run(folder, amplitude=0.316228, peaks=PEAKS, margins=(0.1, 0.2), log="N
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 def test_known_power_and_current(tmp_path):

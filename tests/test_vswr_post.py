@@ -1,11 +1,9 @@
 import math
 import os
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, write_table
+from conftest import ROOT, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "vswr.py")
 STRESS = ["vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term", "vgs_term"]
@@ -34,14 +32,7 @@ def make_run(folder, worst=None, log="No. of Data Rows : 1\n", coil=-6.0e-3):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line and not line.startswith("withheld"):
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder)
 
 
 def test_known_worst_load_and_device(tmp_path):
