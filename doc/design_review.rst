@@ -245,10 +245,12 @@ every row held at every crossing.
      - Worst at the crossings
    * - incaster_iref
      - startup, loop
-     - 41.1 ns; -6.59 dB (ss, 85 C, low passives)
+     - settling 41.1 ns; return ratio -6.59 dB (ss, 1.62 V, 85 C, low passives)
    * - incaster_vga
      - gain
      - range 16.95 dB, step error 0.187 dB
    * - incaster_core with incaster_match
      - tx, s22, vswr, kick
-     - see the README
+     - output power -1.19 dBm (ff, 1.62 V, 85 C, low passives); return loss 14.3 dB (same crossing);
+       largest device voltage 1.78 V, and 1.86 V into VSWR 2 (ss, 1.98 V, -40 C, 100 ohm); balun margin
+       27 mV (ff, 1.98 V, 85 C, high passives); ringing -211 dB or less
