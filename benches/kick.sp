@@ -30,7 +30,7 @@ set wr_vecnames
 save v(ant) i(vdd) i(vcoil) @ikick[current]
 * trapezoidal integration adds no damping of its own, so the ringing is the circuit's;
 * the run goes on past 110 ns because the last time point carries a step artifact
-tran 10p 112n 0 10p
+tran 20p 112n 0 20p
 let kick = @ikick[current]
 wrdata kick.txt v(ant) i(vdd) i(vcoil) kick
 .endc

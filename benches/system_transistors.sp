@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ant) v(ready) v(en)
 * step at most 1/40 of a carrier period
-tran 25p 1.2u 0 25p
+tran 25p 1u 0 25p
 wrdata system.txt v(ant) v(ready) v(en)
 .endc
 .end

@@ -102,7 +102,7 @@ of its run is not built yet or a figure misses.
    * - R10
      - The whole-circuit run was priced at 5 minutes, and takes 8 to 14.
      - CI time
-     - System run of 1.2 us at a 25 ps step, with the sequencer co-simulated (C3).
+     - System run at a 25 ps step, with the sequencer co-simulated (C3), now 1.0 us long.
      - CI log; ``make time-system``.
      - Closed. See C3.
    * - R11
@@ -223,8 +223,8 @@ of its run is not built yet or a figure misses.
        with 1.98 V and -40 C the loop peaked at -2.3 dB.
      - breaks bias_loop, bias_startup at a crossing
      - MDONE 4 um wide (was 1 um), so it sinks the keeper's current at every corner.
-     - Crossed corners outside CI, once each; the project's rows bias_loop_supply and bias_startup_supply
-       at both supply ends of every corner in CI.
+     - Crossed corners outside CI, once each; the project's row bias_loop_supply at both supply ends of
+       every corner in CI.
      - Closed. See the crossed corners below.
 
 Crossed corners

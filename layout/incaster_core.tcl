@@ -317,7 +317,8 @@ set x [expr {[resistor 0.5 30 4 $x 2.5 CASCODE_GATE CASCODE_BIAS] + $gap}]
 set x [expr {[resistor 0.5 9 1 $x 2.5 VSS TERM_TAP] + $gap}]
 
 # termination
-set d [fet term_switch pfet_01v8 5 0.15 48 $x 0 TERM_GATE VDD {TERM_TOP} VDD]; set x [next $d]
+# a switch needs no unit match, so twelve 20 um fingers keep the extracted netlist short
+set d [fet term_switch pfet_01v8 20 0.15 12 $x 0 TERM_GATE VDD {TERM_TOP} VDD]; set x [next $d]
 set x [expr {[resistor 4 12 1 $x 2.5 RFD TERM_TOP] + $gap}]
 set d [fet term_pass nfet_01v8 1 0.15 1 $x 0 EN_OUT TERM_TAP {TERM_GATE} VSS]; set x [next $d]
 set d [fet term_pullup pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {TERM_GATE} VDD]; set x [next $d]

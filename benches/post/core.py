@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain of the core alone, printed only with the output stage biased."""
+"""Transconductance of the core alone, printed only with the output stage biased."""
 import os
 import sys
 
@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from operating import LOW, HIGH, OUTPUT_CURRENT_MA, need, printed_values, report, run_folder  # noqa: E402
 from waves import MeasurementError, in_window, operating_point_fell_back  # noqa: E402
 
-# reference, balun and output bias without the VGA
+# balun and output bias, without the reference and the VGA
 CORE_CURRENT_MA = 1.4
 
 
@@ -17,10 +17,10 @@ def main():
     problems = []
     if operating_point_fell_back(log):
         problems.append("the operating point converged only by the transient fallback")
-    in_window("output device current (mA)", need(values, "op_icoil_ma"), LOW * OUTPUT_CURRENT_MA,
+    in_window("output device current (mA)", need(values, "op_iout_ma"), LOW * OUTPUT_CURRENT_MA,
               HIGH * OUTPUT_CURRENT_MA, problems)
     in_window("core current (mA)", need(values, "op_idd_ma"), LOW * CORE_CURRENT_MA, HIGH * CORE_CURRENT_MA, problems)
-    return report({"gain_db": need(values, "gain_db")}, problems)
+    return report({"gm_ms": need(values, "gm_ms")}, problems)
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Operating point at zero current.** The start-up acted only on the rising edge of EN, so with EN high from the start the operating point could settle in the zero-current state, and once, with a second copy of the chip in the s22 bench, it did. The bench's bias window caught it and printed no return loss. A 0.42/8 PMOS now holds the start-up node up while the core is off, about 1 uA when enabled, so the only DC solution is the running one and a collapsed core restarts.
 
-**Start-up device left on at the crossed corners.** At ff with 1.98 V, -40 C and high resistors and capacitors the start-up keeper's 1 uA was more than the 1 um MDONE could sink, so the kick node sat at 0.68 V and MKICK fed about 0.9 uA into pbias. The loop's return ratio then peaked at +12.6 dB near 89 MHz and the reference currents still moved by 2 uA after 400 ns. At ss with 1.98 V and -40 C it peaked at -2.3 dB. MDONE is now 4 um wide, which holds the kick node under 20 mV at every corner and crossing, and the loop stays between -6.6 and -7.3 dB with no peaking. The rows bias_loop_supply and bias_startup_supply now run the loop and start-up at both supply ends of every corner.
+**Start-up device left on at the crossed corners.** At ff with 1.98 V, -40 C and high resistors and capacitors the start-up keeper's 1 uA was more than the 1 um MDONE could sink, so the kick node sat at 0.68 V and MKICK fed about 0.9 uA into pbias. The loop's return ratio then peaked at +12.6 dB near 89 MHz and the reference currents still moved by 2 uA after 400 ns. At ss with 1.98 V and -40 C it peaked at -2.3 dB. MDONE is now 4 um wide, which holds the kick node under 20 mV at every corner and crossing, and the loop stays between -6.6 and -7.3 dB with no peaking. The row bias_loop_supply now runs the loop at both supply ends of every corner.
 
 ## VGA (incaster_vga)
 
@@ -85,6 +85,8 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Two runs of one bench wiped each other.** signoff sim empties its run folder at the start, so the sequencer on transistors could not run under the name system beside the co-simulated view. It is a bench of its own, system_transistors, with no row.
 
 **A missing compiled sequencer passed silently.** d_cosim only prints 'Unable to open input file' and leaves every output low. The system post script now fails on that message and withholds every figure while READY stays low.
+
+**Check over its CPU budget with the drawn core.** The extracted core has 340 devices and 175 capacitors where the schematic had 38 instances with multipliers, so every bench that holds the core ran three to four times slower (tx 38 s a run, system 8 minutes), and the whole check took 106 CPU minutes. The termination switch is now drawn as twelve 20 um fingers, the system run ends at 1.0 us (READY rises at 700 ns, and the output power is taken over the last 100 ns), the start-up run at 300 ns with a 200 ps step limit, and the kick run uses a 20 ps step, at which its ringing envelope was the same as at 10 ps.
 
 **Kick run end.** The last time point of the kick run carried a step artifact of 1.2e-8 V against a floor of 1e-13 V. The run goes to 112 ns and the measurement ends at 110 ns.
 
