@@ -8,11 +8,11 @@ covers it. The state column says whether that run has been made and what it gave
 
 incaster_core is drawn (``layout/incaster_core.tcl``) and every bench simulates its extracted netlist
 (capacitance only). The other cells are schematics with their wire estimates. A figure marked extracted
-comes from a run with the drawn core, one marked schematic from a run before the core was drawn. ``signoff
-sim`` runs are ``make sim BENCH=... CORNER=...`` or the same command with ``--at``, one bench at one
-corner. A block run is a scratch deck of the block's designer on the block's schematic, which is not kept
-in the project. A finding is closed where its run or test was made and holds. It stays open where a part
-of its run is not built yet or a figure misses.
+comes from the sign-off run of ``.ci/run`` on a clean clone of the submitted tree, unless a ``signoff sim``
+run is named (``make sim BENCH=... CORNER=...``, one bench at one corner). One marked schematic comes from
+a run before the core was drawn. A block run is a scratch deck of the block's designer on the block's
+schematic, which is not kept in the project. A finding is closed where its run or test was made and
+holds. It stays open where a part of its run is not built yet or a figure misses.
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +31,12 @@ of its run is not built yet or a figure misses.
      - Cascoded output device, balun at 0.7 mA a side with less degeneration and a 3.6 pF coupling
        capacitor, node pole kept above 1.3 GHz at ss_hot. In the layout the coupling capacitor sits over
        the mirror, so the balun output and gate tracks stay short.
-     - tx on the extracted core at every corner, at least 1 dB above the -3 dBm row; core_gain on the core
-       alone.
-     - Closed. tx, extracted: 1.27 dBm at tt, -0.47 dBm at ss_hot (worst), 2.5 dB above the row.
-       core_gain, extracted: 4.37 dB at ss_hot (worst), 5.84 dB at tt. The node pole itself (1.36 GHz at
-       ss_hot) comes from a schematic block run and was not measured on the extracted core.
+     - tx on the extracted core at every corner, at least 1 dB above the -3 dBm row; core_transconductance
+       on the core alone.
+     - Closed. tx, extracted: 1.23 dBm at tt, -0.51 dBm at ss_hot (worst), 2.5 dB above the row.
+       core_transconductance, extracted: 27.3 mS at ss_hot (worst), 33.6 mS at tt, against 16 mS. The node
+       pole itself (1.36 GHz at ss_hot) comes from a schematic block run and was not measured on the
+       extracted core.
    * - R2
      - With an output resistance of a few hundred ohm, a diode replica at 0.7 V ran the output device 10 to
        58% high and the driven supply current reached 9.8 to 12.6 mA.
@@ -58,22 +59,22 @@ of its run is not built yet or a figure misses.
      - C1 and C2 solved again with both bond wires, the pads, the divider at the drain and the stage's
        own output admittance; termination about 1.05 kohm.
      - s22 on the extracted core at every corner, 902 to 928 MHz, at least 11 dB.
-     - Closed. s22, extracted: 22.8 dB at tt, 14.0 dB worst (ff_cold).
+     - Closed. s22, extracted: 22.9 dB at tt, 14.0 dB worst (ff_cold).
    * - R5
      - At the crest at ss_cold the balun's output-side device left saturation by about 0.13 V.
      - degrades pout, im3
      - pfet_01v8_lvt mirror; headroom taken at the crest with the corner's own currents.
      - tx prints the least VDS - VDSAT of the pair and mirror devices over a cycle; the model's AM-AM at
        ss_cold.
-     - Open in one part: the model is not built yet. tx, extracted: least pair margin 0.111 V (ss_cold,
+     - Open in one part: the model is not built yet. tx, extracted: least pair margin 0.112 V (ss_cold,
        1.62 V), least mirror margin 39 mV (ff_hot, 1.98 V). See C2.
    * - R6
      - A poly reference resistor let the current fall to about 0.55 of typical at ss_cold.
      - degrades pout at ss_cold
      - n+ diffusion reference resistor.
      - startup prints the reference currents at every corner; tx prints the output current.
-     - Closed for the reference. startup, schematic reference: 17.0 uA at ss_cold to 22.7 uA at ff_hot.
-       tx, extracted: output current 4.41 mA (ss_cold) to 7.22 mA (ff_hot). The overdrive rule is C5.
+     - Closed for the reference. startup: 17.0 uA at ss_cold to 22.7 uA at ff_hot. tx, extracted: output
+       current 4.41 mA (ss_cold) to 7.22 mA (ff_hot). The overdrive rule is C5.
    * - R7
      - A reset between codes could draw a new mismatch sample for each code.
      - breaks the check
@@ -139,10 +140,10 @@ of its run is not built yet or a figure misses.
        the termination switch's gate-source among them.
      - device_stress over 1.62 and 1.98 V and -40 and 85 C at every corner; vswr (25, 100, 40 + j30 and
        40 - j30 ohm) with the row vswr_stress at 1.98 V and both temperature ends.
-     - Closed. tx, extracted: largest 1.779 V (termination switch gate-drain, 1.98 V, -40 C); the cascode's
-       drain-source is 1.64 V at ss, 1.98 V, -40 C (schematic, against 2.09 V before). vswr, extracted:
-       largest 1.864 V (cascode drain-source into 100 ohm at ss, 1.98 V, -40 C; 2.42 V on the first
-       circuit).
+     - Closed. tx, extracted: largest 1.777 V (termination switch gate-source, 1.98 V, -40 C); the
+       cascode's drain-source is 1.64 V at ss, 1.98 V, -40 C (against 2.09 V on the first circuit). vswr,
+       extracted: largest 1.861 V (cascode drain-source into 100 ohm at ss, 1.98 V, -40 C; 2.42 V on the
+       first circuit, schematic).
    * - C2
      - The mirror's output-side device had -1 mV of VDS - VDSAT at the crest at ff_hot.
      - degrades pout, im3
@@ -161,7 +162,8 @@ of its run is not built yet or a figure misses.
        system_transistors (``make system-transistors``) repeats the tt run on transistors.
      - CI log; co-simulated against whole-transistor run at tt.
      - Closed. At tt (schematic core): 0.488 against 0.492 dBm, wake-up 577.0 against 576.0 ns, 181 against
-       1263 CPU seconds. The whole check's time is in the README.
+       1263 CPU seconds. The whole check took 78.4 CPU minutes, 11.0 minutes on 8 cores, with the extracted
+       core in every bench (CI run).
    * - C4
      - R8's tx run with the output disabled was never made.
      - breaks the check (unproven)
@@ -189,14 +191,15 @@ of its run is not built yet or a figure misses.
        resonance near 580 MHz.
      - Every bench runs with them; kick at every corner.
      - Closed. tx at tt on the schematic lost 0.6 dB to the wires alone and 0.3 dB with the damped
-       decoupling. kick, extracted: ringing below the solver's floor (-212 dB or less) at every corner and
-       crossing.
+       decoupling. kick, extracted: ringing below the solver's floor (-215.8 dB or less) at every corner,
+       -211 dB or less at the crossings.
    * - V1
      - At 1.98 V a termination switch gate at VSS sees 1.98 V gate to drain at DC.
      - reliability
      - The gate sits at a 0.2 V tap; tx prints its gate-drain and gate-source voltages.
      - device_stress at every corner and supply end.
-     - Closed. tx, extracted: 1.779 V at 1.98 V and -40 C, the largest device voltage of the design.
+     - Closed. tx, extracted: 1.777 V at 1.98 V and -40 C, the largest device voltage of the design outside
+       VSWR 2.
    * - V2
      - The mirror's margin is about abs(Vtp) - vo - vd, so the VGA's common mode is no lever.
      - breaks the new row

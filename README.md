@@ -29,89 +29,136 @@ a synthesised sequencer brings up the bias, then the VGA and balun, then the out
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with the board pieces of
-`benches/board.sp`. All were made by one `make check` run on a clean clone (the sign-off run of
-`signoff/incaster.toml`, whose figures land in `build/signoff/incaster/spec/values.csv`), and the same
-benches run alone with `make sim BENCH=<bench> CORNER=<corner>`. Corners are tt (1.8 V, 27 C), ss_cold and
-ss_hot (ss, 1.62 V, -40 and 85 C, resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85 and
--40 C, low).
+Every figure below is from one run of `.ci/run` on a clean clone of the submitted tree (`make check`:
+the sign-off runs of `signoff/incaster.toml` and `signoff/incaster_core.toml`, whose figures land in
+`build/signoff/*/spec/values.csv`). incaster_core is drawn and every bench simulates its extracted netlist
+(capacitance only, marked extracted below). incaster_iref, incaster_vga, incaster_match, incaster_decap and
+the sequencer's buffers are schematics with their wire estimates. Each bench also runs alone with `make
+sim BENCH=<bench> CORNER=<corner>`. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and
+85 C, resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85 and -40 C, low). Every bench
+carries the board pieces of `benches/board.sp`, among them two VDD and four VSS bond wires of 1 nH. signoff
+prints these rows as met on the schematic, because the other cells are still schematics.
 
-| Figure | Limit | tt | Worst corner | Bench |
+| Corner | Output power (tx) | Output power after READY (system) | Return loss, worst in band (s22) | Wake-up (system) | Core transconductance (core) |
+|---|---|---|---|---|---|
+| tt | 1.23 dBm | 1.23 dBm | 22.9 dB | 597 ns | 33.6 mS |
+| ss_cold | 1.48 dBm | 1.47 dBm | 14.9 dB | 643 ns | 36.7 mS |
+| ss_hot | -0.51 dBm | -0.52 dBm | 14.8 dB | 631 ns | 27.3 mS |
+| ff_hot | 0.21 dBm | 0.22 dBm | 14.4 dB | 560 ns | 31.6 mS |
+| ff_cold | 2.09 dBm | 2.09 dBm | 14.0 dB | 565 ns | 44.2 mS |
+| limit | at least -3 dBm (0 dBm stretch) | at least -3 dBm | at least 10 dB | at most 1000 ns | at least 16 mS |
+
+All are extracted. READY rises 700.5 ns after the enable edge at every corner. The stretch row of 0 dBm is
+missed at ss_hot (-0.51 dBm) and met at the other four corners.
+
+| Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Output power after READY, whole circuit | at least -3 dBm | 0.77 dBm | -0.71 dBm (ss_hot) | system |
-| Wake-up, enable edge to within 1 dB of final output | at most 1000 ns | 576 ns | 617 ns (ss_cold) | system |
-| READY after the enable edge | | 699 ns | | system |
-| Output power, code 8, stated input | at least -3 dBm (0 dBm stretch) | 0.77 dBm | -0.71 dBm (ss_hot) | tx |
-| Output power over ten mismatch samples | at least -3 dBm | -0.28 dBm least | | tx |
-| Supply current, chip and coil, with the carrier | at most 10 mA at tt | 9.06 mA | | tx |
-| Supply current, chip and coil, carrier off | | 8.50 mA (chip 3.04, coil 5.46) | | tx |
-| Gain range, code 8 less code 0 | at least 16 dB | 16.97 dB | 16.96 dB (ss_cold) | gain |
-| Largest step error from 2 dB | at most 0.5 dB | 0.187 dB | 0.23 dB (mismatch sample 9) | gain |
-| Return loss, worst from 902 to 928 MHz | at least 10 dB | 23.1 dB | 13.9 dB (ss_hot) | s22 |
-| Power-down current, clock and carrier running | at most 5 uA at ff_hot | | 0.32 uA (ff_hot) | pdn |
-| Largest gate-drain or drain-source voltage of the output devices and termination switch (row device_stress) | at most 1.98 V | 1.79 V | 1.88 V (ff_cold) | tx |
-| Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.14 mS | 0.22 mS (ss_hot) | s22 |
+| Output power over ten mismatch samples | at least -3 dBm | 0.72 dBm least | tt | tx, extracted |
+| Supply current, chip and coil, with the carrier | at most 10 mA | 9.01 mA | tt | tx, extracted |
+| Supply current with PA_EN low | | 2.89 mA, a drop of 6.12 mA for 5.97 mA of output current | tt | tx, extracted |
+| Quiescent output current (row output_current) | 5.5 mA within 5% | 5.60 mA | tt | tx, extracted |
+| Gain range, code 8 less code 0 | at least 16 dB | 16.94 dB least | ss_hot | gain, extracted |
+| Largest step error from 2 dB | at most 0.5 dB | 0.187 dB; 0.230 dB over mismatch | every corner; tt sample 9 | gain, extracted |
+| Power-down current, clock and carrier running | at most 5 uA | 0.317 uA | ff_hot | pdn, extracted |
+| Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.777 V, termination switch gate-source | 1.98 V, -40 C | tx, extracted |
+| The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.861 V, cascode drain-source into 100 ohm | ss, 1.98 V, -40 C | vswr, extracted |
+| Least balun saturation margin at the crest, 1.62 and 1.98 V (row balun_margin) | at least 0 V | 39 mV (mirror); pair 0.112 V at ss_cold | ff_hot, 1.98 V | tx, extracted |
+| Reference start-up, enable edge to every output within 5% | at most 250 ns | 45.3 ns; 40.3 ns over mismatch | ss_hot; tt | startup, extracted |
+| Return ratio of the reference loop, 1 kHz to 10 GHz, both supply ends | at most -3 dB | -6.82 dB, largest at 1 kHz | ff_hot, 1.62 V | loop, schematic reference |
+| Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -215.8 dB | tt | kick, extracted |
+| Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.362 mS | ff_hot | s22, extracted |
 
-The gains of the nine codes at tt (from the 100 ohm source to the antenna, dB at 915 MHz) are -15.00,
--12.91, -10.72, -8.58, -6.56, -4.43, -2.32, -0.16 and 1.97 (gain, tt).
+The kick figure lies at the solver's floor: the ringing falls about 14 dB a nanosecond and is gone in about
+3 ns, so the figure is a bound. The gains of the nine codes at tt step by 2.0 to 2.2 dB (gain). The rows
+device_stress, vswr_stress, balun_margin, output_current, shared_pin_load and bias_loop_supply are the
+project's own, in `signoff/incaster.toml`; core_transconductance is the drawn core's own row, in
+`signoff/incaster_core.toml`.
 
-Output power over the corners (tx): 0.77 dBm at tt, 1.31 dBm at ss_cold, -0.71 dBm at ss_hot,
--0.60 dBm at ff_hot and 1.19 dBm at ff_cold. The whole circuit gives the same within 0.01 dB after READY
-(system). The stretch row of 0 dBm is missed at ss_hot and ff_hot. The supply current rises to 10.47 mA at
-ff_hot (tx), where the specification states no limit.
+The shortest bench of each block was also run once, outside CI, at six crossings of process, supply,
+temperature and passives (doc/design_review.rst, section Crossed corners). The reference's start-up
+failed there and was mended; after that every row held, the worst output power being -1.19 dBm at ff,
+1.62 V, 85 C with low passives (tx, extracted).
 
-The rows device_stress and shared_pin_load are the project's own, in `signoff/incaster.toml`. With every
-enable low, the antenna side of the RFOUT bond wire presents 8.33 - j7.21 mS at 915 MHz (s22, tt). This is
-the coil's loss seen through the match, and the receiver's match must take it up.
+### Sequencer co-simulated and on transistors
+
+The system bench runs the synthesised sequencer in Icarus through d_cosim, behind kit buffers on
+transistors. `make system-transistors` repeats the tt run with the sequencer as a subcircuit of kit cells.
+
+| View | Output power after READY | Wake-up | READY | CPU | Run |
+|---|---|---|---|---|---|
+| sequencer co-simulated | 0.488 dBm | 577.0 ns | 700.5 ns | 181 s | system, tt, schematic core, 1.2 us |
+| sequencer on transistors | 0.492 dBm | 576.0 ns | 698.9 ns | 1263 s | system_transistors, tt, schematic core, 1.2 us |
+
+Both were made before the core was drawn; the co-simulated run on the extracted core is the one in the
+first table.
+
+## Layout
+
+![incaster_core](doc/incaster_core_layout.png)
+
+`layout/incaster_core.tcl` draws incaster_core with Magic's own sky130 device generators in one row, each
+device in its guard ring: the balun pair as A B B A with dummies at both ends, the mirror's 20 diode and 16
+output fingers interleaved in pairs, the replica beside the output device between dummies, the output
+device's sources strapped to its substrate ring, and one ground. Poly resistors are drawn from their layers
+with their contact heads. Each net has one metal 4 track above the row, the MIM capacitors sit above the
+tracks over the stages they serve, and every port is labelled on its track. The core is 47,000 um2. It
+passes the kit's KLayout DRC, Magic's full rules and LVS in `signoff/incaster_core.toml`. `make layout`
+writes it into `build/layout/`, and `make layout-png` makes the picture above (`scripts/layout_png.py`).
 
 ## Set-up and use
 
-The kit must be in `$PDK_ROOT` (default `/opt/pdk`) with xschem, Yosys with read_slang, ngspice 45 and
-Python 3 on the path. Sign-off is done by `signoff`, a tool that this project needs and does not contain.
-Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list in `signoff/pending`.
+The kit must be in `$PDK_ROOT` (default `/opt/pdk`) with xschem, Yosys with read_slang, ngspice 45 with its
+d_cosim code model and Icarus library (ivlng), Icarus Verilog, Magic and Python 3 on the path. Sign-off is
+done by `signoff`, a tool that this project needs and does not contain. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=system CORNER=tt` | builds everything from source and runs the whole circuit, sequencer included, at the typical corner |
-| `make check` | builds everything, runs `signoff run signoff/incaster.toml`, prints `signoff/pending` and runs the project's tests |
+| `make check` | builds everything, runs `signoff run` on both configurations, prints `signoff/pending` and runs the project's tests |
+| `make sim BENCH=<bench> CORNER=<corner>` | one bench at one corner (tx, gain, s22, vswr, kick, startup, loop, system, pdn) |
+| `make layout` | draws the core into `build/layout/` |
+| `make system-transistors` | the tt system run with the sequencer on transistors, timed |
+| `make time-system` | CPU time of the system run at ss_cold (`TIME_CORNER=tt` for the typical corner) |
+| `make test` | the project's own tests |
 
-Other targets: `make sim BENCH=<tx|gain|s22|system|pdn> CORNER=<corner>` for one bench at one corner,
-`make test` for the project's own tests, and `make time-system` for the CPU time of the whole-circuit run
-at ss_cold (`TIME_CORNER=tt` for the typical corner). CI runs `.ci/run`, which installs what it needs and
-calls `make check`.
+CI runs `.ci/run`, which installs what it needs, checks for the tools and co-simulation libraries of the
+machine image, and calls `make check`.
 
 ## Sign-off state
 
-`signoff run` ends SIGNOFF OPEN. The benches that are not built yet (startup, loop, kick, model, logic,
-flow), the drawn core, the datasheet and the four planted faults are listed in `signoff/pending`, each with
-its reason. Output power and return loss are binding after extraction; until the core is drawn they are
-held to the schematic.
+`signoff run signoff/incaster.toml` ends SIGNOFF OPEN: 21 of its 28 rows pass, and the 7 that fail are the
+rows of the model (im3, model_agreement), the logic bench and reset test, and the flow, all listed in
+`signoff/pending`. The two planted faults in it are caught: a start-up device with its drain on the wrong
+net fails bias_startup, and an output device drawn as one 150 um finger fails output_current while DRC and
+LVS pass. `signoff run signoff/incaster_core.toml` ends SIGNOFF PASS. Still pending are the model and its
+fault, the logic and its fault, the flow and the datasheet.
 
 ## CI time
 
-The whole-circuit run is the critical path. It takes 48,300 time points (1.2 us at a 25 ps step) with
-about 1,000 transistors, most of them in the sequencer's 25 flip-flops.
-
-| Run | CPU time | Source |
+| Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| system at ss_cold | 23.2 min | `make time-system`, with little else running |
-| system at tt | 24.4 min | `make time-system TIME_CORNER=tt`, while a `make check` used the other cores |
-| whole `signoff run` (5 corners, 10 mismatch samples for tx and gain) | 137 min, 26 min elapsed on 8 cores | `make check` on a clean clone, with the tt timing run beside it |
+| whole `.ci/run` | 78.4 min (4,640 s user, 67 s system) | 11.0 min |
+| `signoff run signoff/incaster.toml` | 77.7 min | 10.5 min |
+| `signoff run signoff/incaster_core.toml` | 0.4 min | 0.1 min |
 
-The plan priced a system run at 10 CPU minutes and the whole check at about 150 CPU minutes with every
-bench built. The system runs take more than twice that, so the check will exceed 30 minutes on 8 cores once
-the model, startup, loop and kick benches and the planted faults are added.
+The check is budgeted at 100 CPU minutes, about 50 minutes on a 2-core machine. The extracted core has
+340 devices and 175 capacitors, where the schematic had 38 instances with multipliers, so each bench that
+holds it runs three to four times slower than on the schematic. The largest parts are the five system runs
+(about 5 CPU minutes each), tx with its 45 runs over corners, samples and supply and temperature ends, and
+vswr. The model's block runs and its fault, the logic and the flow are not in the check yet, and with the
+plan's prices for them (about 40 CPU minutes) the check would pass its budget.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf schematics (xschem): incaster_iref, incaster_vga, incaster_core, incaster_match |
-| `spice/` | hand-written levels above them: incaster_path (analog path) and incaster (top) |
-| `rtl/` | incaster_ctrl, the sequencer |
-| `scripts/` | synthesis of the sequencer and its conversion to a SPICE subcircuit of kit cells |
-| `benches/` | ngspice decks, the board pieces and the post scripts that make each figure |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements and the conversion, with their inputs in `tests/cases/` |
-| `doc/` | design review table and design failures |
+| `cells/` | leaf schematics (xschem): incaster_iref, incaster_vga, incaster_core, incaster_match, incaster_decap |
+| `layout/` | the Magic Tcl script that draws incaster_core |
+| `spice/` | hand-written levels: incaster_path (analog path), incaster (top, sequencer on transistors) and incaster_cosim (top, sequencer co-simulated) |
+| `rtl/` | incaster_ctrl, the sequencer, and its co-simulation wrapper |
+| `scripts/` | synthesis of the sequencer, its conversion to a SPICE subcircuit of kit cells, and the layout picture |
+| `benches/` | ngspice decks, the board pieces, the loop command and the post scripts that make each figure |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurements and the conversion, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures and the layout picture |
