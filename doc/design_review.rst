@@ -190,11 +190,12 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        incaster_decap, about 93 pF of MOS capacitance behind 2 ohm, which damps the supply loop's
        resonance near 580 MHz.
      - Every bench runs with them; kick at every corner.
-     - Closed. tx at tt on the schematic lost 0.6 dB to the wires alone and 0.3 dB with the damped
-       decoupling. kick, extracted: ringing below the solver's floor (-215.8 dB or less) at every corner,
-       -211 dB or less at the crossings. Open in one part: at ff_cold the die's own supply carries 1.963 to
-       1.996 V of carrier ripple (a scratch copy of tx, extracted), so a device across the whole supply
-       sees up to 16 mV over 1.98 V at the crest. tx does not print the die supply.
+     - Open in one part. tx at tt on the schematic lost 0.6 dB to the wires alone and 0.3 dB with the
+       damped decoupling. kick, extracted: ringing below the solver's floor (-215.8 dB or less) at every
+       corner, -211 dB or less at the crossings. At ff_cold and 1.98 V the die's own supply swings from
+       1.963 to 1.996 V with the carrier (a scratch copy of tx, extracted), so a device across the whole
+       supply sees up to 16 mV over 1.98 V at the crest. tx does not print the die supply, and no fix was
+       tried.
    * - V1
      - At 1.98 V a termination switch gate at VSS sees 1.98 V gate to drain at DC.
      - reliability
