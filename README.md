@@ -86,11 +86,11 @@ transistors. `make system-transistors` repeats the tt run with the sequencer as 
 
 | View | Output power after READY | Wake-up | READY | CPU | Run |
 |---|---|---|---|---|---|
-| sequencer co-simulated | 0.488 dBm | 577.0 ns | 700.5 ns | 181 s | system, tt, schematic core, 1.2 us |
-| sequencer on transistors | 0.492 dBm | 576.0 ns | 698.9 ns | 1263 s | system_transistors, tt, schematic core, 1.2 us |
+| sequencer co-simulated | 1.233 dBm | 596.7 ns | 700.5 ns | 277 s | `make time-system TIME_CORNER=tt`, extracted |
+| sequencer on transistors | 1.237 dBm | 594.5 ns | 698.9 ns | 1,290 s | `make system-transistors`, extracted |
 
-Both were made before the core was drawn; the co-simulated run on the extracted core is the one in the
-first table.
+The two ran side by side on the same machine, both at tt for 1.0 us. The READY time differs by the
+co-simulation's unit gate delay and bridges.
 
 ## Layout
 
