@@ -161,9 +161,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        on transistors. pdn keeps the sequencer on transistors over four whole clock cycles. The bench
        system_transistors (``make system-transistors``) repeats the tt run on transistors.
      - CI log; co-simulated against whole-transistor run at tt.
-     - Closed. At tt (schematic core): 0.488 against 0.492 dBm, wake-up 577.0 against 576.0 ns, 181 against
-       1263 CPU seconds. The whole check took 78.4 CPU minutes, 11.0 minutes on 8 cores, with the extracted
-       core in every bench (CI run).
+     - Closed. At tt, extracted, side by side (``make time-system TIME_CORNER=tt`` and ``make
+       system-transistors``): 1.233 against 1.237 dBm, wake-up 596.7 against 594.5 ns, 277 against 1,290
+       CPU seconds. The whole check took 78.4 CPU minutes, 11.0 minutes on 8 cores, with the extracted core
+       in every bench (CI run).
    * - C4
      - R8's tx run with the output disabled was never made.
      - breaks the check (unproven)
