@@ -203,7 +203,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - The gate sits at a 0.2 V tap; tx prints its gate-drain and gate-source voltages.
      - device_stress at every corner and supply end.
      - Closed. tx, extracted: 1.777 V at 1.98 V and -40 C, the largest device voltage of the design outside
-       VSWR 2.
+       VSWR 2. tx prints the devices on nodes that swing past the supply (output device, cascode,
+       termination switch and its pull-up). The balun, bias and enable devices stay between the die's
+       rails, so they are bounded by the die supply, which tx does not print (C6).
    * - V2
      - The mirror's margin is about abs(Vtp) - vo - vd, so the VGA's common mode is no lever.
      - breaks the new row

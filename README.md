@@ -101,8 +101,8 @@ device in its guard ring: the balun pair as A B B A with dummies at both ends, t
 output fingers interleaved in pairs, the replica beside the output device between dummies, the output
 device's sources strapped to its substrate ring, and one ground. Poly resistors are drawn from their layers
 with their contact heads. Each net has one metal 4 track above the row, the MIM capacitors sit above the
-tracks over the stages they serve, and every port is labelled on its track. The core is 47,000 um2. It
-passes the kit's KLayout DRC, Magic's full rules and LVS in `signoff/incaster_core.toml`. `make layout`
+tracks over the stages they serve, and every port is labelled on its track. The core is 47,000 um2, and it
+passes the kit's KLayout DRC, Magic's full rules and LVS (both in the CI run of `signoff/incaster_core.toml`). `make layout`
 writes it into `build/layout/`, and `make layout-png` makes the picture above (`scripts/layout_png.py`).
 
 ## Set-up and use

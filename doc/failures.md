@@ -86,6 +86,8 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **A missing compiled sequencer passed silently.** d_cosim only prints 'Unable to open input file' and leaves every output low. The system post script now fails on that message and withholds every figure while READY stays low.
 
+**Core configuration signed on schematics.** The first bench of signoff/incaster_core.toml drove the core from the schematic reference and loaded it with the schematic match and decoupling, so its row could only be met on the schematic and the configuration failed. The bench now holds the core alone, fed by 20 uA sources where the reference's outputs connect and with its drain held at VDD, and its figure is the core's transconductance.
+
 **Check over its CPU budget with the drawn core.** The extracted core has 340 devices and 175 capacitors where the schematic had 38 instances with multipliers, so every bench that holds the core ran three to four times slower (tx 38 s a run, system 8 minutes), and the whole check took 106 CPU minutes. The termination switch is now drawn as twelve 20 um fingers, the system run ends at 1.0 us (READY rises at 700 ns, and the output power is taken over the last 100 ns), the start-up run at 300 ns with a 200 ps step limit, and the kick run uses a 20 ps step, at which its ringing envelope was the same as at 10 ps.
 
 **Kick run end.** The last time point of the kick run carried a step artifact of 1.2e-8 V against a floor of 1e-13 V. The run goes to 112 ns and the measurement ends at 110 ns.
