@@ -24,4 +24,7 @@ let rl_high_edge_db = rl[26]
 print rl_band_min_db
 print rl_low_edge_db
 print rl_high_edge_db
+set wr_singlescale
+set wr_vecnames
+wrdata s22_band.txt rl
 .endc

@@ -14,9 +14,9 @@ xenablebuf enable_source 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(ready) v(en)
+save v(ant) v(ready) v(en) v(xdut.bias_en) v(xdut.vga_en) v(xdut.pa_en)
 * step at most 1/40 of a carrier period
 tran 25p 1u 0 25p
-wrdata system.txt v(ant) v(ready) v(en)
+wrdata system.txt v(ant) v(ready) v(en) v(xdut.bias_en) v(xdut.vga_en) v(xdut.pa_en)
 .endc
 .end
