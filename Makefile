@@ -14,7 +14,7 @@ CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3
 BENCH ?= tx
 CORNER ?= tt
 
-.PHONY: all netlists ctrl layout layout-png sim run check test pending time-system time-bench system-transistors clean
+.PHONY: all netlists ctrl layout layout-png datasheet-plots sim run check test pending time-system time-bench system-transistors clean
 
 all: netlists ctrl layout
 
@@ -44,6 +44,10 @@ build/layout/incaster_core.gds: layout/incaster_core.tcl
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 layout-png: build/layout/incaster_core.gds scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $< doc/incaster_core_layout.png
+
+# datasheet curves from the last sign-off run, committed, made again by this target
+datasheet-plots: scripts/datasheet_plots.py
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/incaster/spec doc/plots
 
 # sequencer, synthesised and written as kit cells
 build/ctrl/incaster_ctrl.json: rtl/incaster_ctrl.sv scripts/synth_ctrl.tcl
