@@ -14,7 +14,7 @@ CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3
 BENCH ?= tx
 CORNER ?= tt
 
-.PHONY: all netlists ctrl layout layout-png sim run check test pending time-system time-bench system-transistors clean
+.PHONY: all netlists ctrl logic flow layout layout-png sim run check test pending time-system time-bench system-transistors clean
 
 all: netlists ctrl layout
 
@@ -57,6 +57,13 @@ build/ctrl/incaster_ctrl.spice: build/ctrl/incaster_ctrl.json scripts/ctrl_to_sp
 build/ctrl/incaster_ctrl.vvp: build/ctrl/incaster_ctrl.json rtl/incaster_ctrl_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s incaster_ctrl_cosim -o $@ \
 	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v build/ctrl/incaster_ctrl.v rtl/incaster_ctrl_cosim.sv
+
+# sequencer bench in Icarus, and the stock flow on the sequencer
+logic: ctrl
+	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
 
 # one bench at one corner, while designing
 sim: all
