@@ -60,10 +60,10 @@ build/ctrl/incaster_ctrl.vvp: build/ctrl/incaster_ctrl.json rtl/incaster_ctrl_co
 
 # sequencer bench in Icarus, and the stock flow on the sequencer
 logic: ctrl
-	signoff sim $(CONFIG) logic
+	signoff sim $(CONFIG) logic --out build/sim/logic
 
 flow:
-	signoff sim $(CONFIG) flow
+	signoff sim $(CONFIG) flow --out build/sim/flow
 
 # one bench at one corner, while designing
 sim: all
