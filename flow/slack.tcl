@@ -1,4 +1,4 @@
-# worst setup and hold slack of the routed sequencer, slow and fast corners in one session
+# worst slack of the routed sequencer, both corners loaded together
 set results $::env(FLOW_RESULTS)
 
 define_corners slow fast
