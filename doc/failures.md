@@ -74,6 +74,14 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Unknown state in RTL simulation.** The asynchronous reset acts on the falling edge of EN, so a simulation that starts with EN already low leaves every register unknown. A bench must start EN unknown or high and then lower it, as the supply ramp does on the chip.
 
+**A one-stage gain synchroniser passed the logic bench.** The first gain check accepted the new code at any of the first three clock edges, so a synchroniser with one stage missing went unseen. The check now requires the old code for two edges and the new code from the third.
+
+**Codes 9 to 15 failed on a correct design.** They were first checked for exactly the output of code 8 while the model's output was still settling after the previous code. The check now allows a relative difference of 1e-6.
+
+**Model parameters could not be passed down in Icarus.** Icarus 13 cannot bind a string parameter of an instance to a parameter of its parent ("Unable to bind variable"). The testbench takes the parameter file's path as a macro (`-DMODEL_PARAMS`).
+
+**Slack per corner in OpenSTA.** OpenROAD's OpenSTA has no `report_worst_slack -corner`. The flow's slack script takes each corner's worst path from `find_timing_paths -scenes`.
+
 ## Benches
 
 **Parallel bond wires made the operating point singular.** Ideal 1 nH wires in parallel form inductor loops, and ngspice reached the operating point only by its transient fallback, which the bias window withheld. Each wire now has 0.1 ohm in series.
