@@ -113,5 +113,11 @@ model-params: all
 	  grep -h "^model " build/model/$$corner.log; \
 	done
 
+# two tones through the whole path on transistors at tt, set from the model for -9 dBm a tone
+im3-transistors: all
+	@mkdir -p build/timing
+	/usr/bin/time -v -o build/timing/im3_transistors_tt.txt signoff sim $(CONFIG) im3_transistors --corner tt --samples 0
+	@grep -E "User time|System time|Elapsed" build/timing/im3_transistors_tt.txt
+
 clean:
 	rm -rf build

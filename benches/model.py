@@ -4,6 +4,7 @@ import cmath
 import math
 import os
 import re
+import resource
 import string
 import subprocess
 import sys
@@ -35,7 +36,7 @@ SETTLED_DB = 1.0
 # reference outputs, the vga with the reference, and the core's bias without the output device
 REFERENCE_OUTPUTS = ("ib_vga_ua", "ib_bal_ua", "ib_out_ua")
 VGA_CURRENT_MA = 1.6
-CORE_BIAS_MA = 1.2
+CORE_BIAS_MA = 1.6
 
 # drive staircase of the core, as fractions of the stated drive
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.85, 1.0, 1.2, 1.4, 1.6)
@@ -120,9 +121,10 @@ def solve(matrix, vector):
     """Gaussian elimination with partial pivoting."""
     size = len(vector)
     rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    scale = max(abs(value) for row in matrix for value in row)
     for pivot in range(size):
         best = max(range(pivot, size), key=lambda index: abs(rows[index][pivot]))
-        if rows[best][pivot] == 0:
+        if abs(rows[best][pivot]) <= 1e-12 * scale:
             raise MeasurementError("the fit is singular: too few distinct drive levels")
         rows[pivot], rows[best] = rows[best], rows[pivot]
         for index in range(pivot + 1, size):
@@ -211,7 +213,9 @@ def two_tone(table, spacing=SPACING_HZ):
     half = spacing / 2
     lower, upper = abs(component(table, -half)), abs(component(table, half))
     lower_product, upper_product = abs(component(table, -3 * half)), abs(component(table, 3 * half))
-    if lower == 0 or upper == 0:
+    largest = max(abs(complex(real, imaginary)) for real, imaginary in
+                  zip(column(table, "out_i"), column(table, "out_q")))
+    if min(lower, upper) <= 1e-6 * largest:
         raise MeasurementError("the model gives no tone")
     floor = 1e-12 * max(lower, upper)
     result = {
@@ -294,7 +298,11 @@ def write_deck(folder, template, name, header, netlist, values, path=False):
 
 def simulate(folder, deck):
     log = deck[:-3] + ".log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder, stdout=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{os.path.basename(deck)}: {seconds:.1f} s of CPU", file=sys.stderr)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited with {done.returncode}, see {log}")
     with open(log, errors="replace") as handle:
