@@ -39,7 +39,7 @@ VGA_CURRENT_MA = 1.6
 CORE_BIAS_MA = 1.6
 
 # drive staircase of the core, as fractions of the stated drive
-LEVELS = (0.1, 0.3, 0.5, 0.7, 0.85, 1.0, 1.2, 1.4, 1.6)
+LEVELS = (0.1, 0.3, 0.5, 0.7, 0.85, 1.0, 1.2, 1.4, 1.7, 2.0)
 STATED_LEVEL = LEVELS.index(1.0)
 FIRST_CYCLES = 8
 LEVEL_CYCLES = 5
@@ -420,14 +420,17 @@ class Model:
 def tone_search(model, first_guess):
     """Two-tone result with each tone at TONE_DBM, found by scaling the input."""
     tone = first_guess
+    best = -math.inf
     for attempt in range(TONE_TRIES):
         result = two_tone(model.run(f"two_tone_{attempt}", tone=tone))
         miss = result["tone_dbm"] - TONE_DBM
         if abs(miss) <= TONE_TOLERANCE_DB:
             result["tone_input_v"] = tone
             return result
+        best = max(best, result["tone_dbm"])
         tone *= 10 ** (-miss / 20)
-    raise MeasurementError(f"no input gives {TONE_DBM} dBm a tone within {TONE_TRIES} runs")
+    raise MeasurementError(f"no input gives {TONE_DBM} dBm a tone within {TONE_TRIES} runs; "
+                           f"the most was {best:.2f} dBm")
 
 
 def main():

@@ -354,3 +354,10 @@ def test_fallback_operating_point_is_outside(tmp_path):
     log = tmp_path / "core.log"
     log.write_text("Transient op finished successfully\n")
     assert model.reference_problems({"ib_vga_ua": 20, "ib_bal_ua": 20, "ib_out_ua": 20}, str(log), "core")
+
+
+def test_tone_search_beyond_the_swept_drive_fails(tmp_path):
+    values = parameters(c1=1.0)
+    values["amam_drive_max"] = 0.05
+    with pytest.raises(MeasurementError, match="the most was"):
+        model.tone_search(compiled(tmp_path, values), 0.05)
