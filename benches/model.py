@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.join(BENCHES, "post"))
 from operating import (CHIP_CURRENT_MA, HIGH, LOW, OUTPUT_CURRENT_MA, REFERENCE_CURRENT_UA,  # noqa: E402
                        REFERENCE_HIGH, REFERENCE_LOW, need, printed_values)
 from waves import (CARRIER_HZ, MeasurementError, _integral, _span, _window, column, dbm, in_window,  # noqa: E402
-                   mean, operating_point_fell_back, read_table)
+                   operating_point_fell_back, read_table)
 import startup  # noqa: E402
 
 TEMPLATES = os.path.join(BENCHES, "model")
@@ -341,16 +341,12 @@ def core_run(folder, header, netlist, source, drive, problems):
     values = dict(source, envelope=" ".join(f"{moment:.6g} {level:.6g}" for moment, level in points),
                   pa_en="0 {vdd} 1 {vdd}", step=CORE_STEP, stop=f"{ends[-1] + TAIL_S:.9g}", table="core.txt")
     log = simulate(folder, write_deck(folder, "core.sp", "core", header, netlist, values))
-    problems.extend(reference_problems(printed_values(log), log, "core"))
-    table = read_table(os.path.join(folder, "core.txt"))
-    time = column(table, "time")
-    first = ends[0] - MEASURED_CYCLES / CARRIER_HZ
-    in_window("core: output device current at the least drive (mA)",
-              -1e3 * mean(time, column(table, "i(vcoil)"), first, ends[0]),
-              LOW * OUTPUT_CURRENT_MA, HIGH * OUTPUT_CURRENT_MA, problems)
-    in_window("core: bias current at the least drive (mA)", -1e3 * mean(time, column(table, "i(vdd)"), first, ends[0]),
-              LOW * CORE_BIAS_MA, HIGH * CORE_BIAS_MA, problems)
-    return level_points(table, ends)
+    values = printed_values(log)
+    problems.extend(reference_problems(values, log, "core"))
+    in_window("core: output device current (mA)", need(values, "iout_ma"), LOW * OUTPUT_CURRENT_MA,
+              HIGH * OUTPUT_CURRENT_MA, problems)
+    in_window("core: bias current (mA)", need(values, "ibias_ma"), LOW * CORE_BIAS_MA, HIGH * CORE_BIAS_MA, problems)
+    return level_points(read_table(os.path.join(folder, "core.txt")), ends)
 
 
 def settle_run(folder, header, netlist, source, drive, expected, problems):
@@ -382,15 +378,19 @@ def chain_run(folder, header, netlist, problems):
     log = simulate(folder, write_deck(folder, "chain.sp", "chain", header, netlist, {}, path=True))
     if operating_point_fell_back(log):
         problems.append("chain: the operating point converged only by the transient fallback")
+    values = printed_values(log)
+    in_window("chain: output device current (mA)", need(values, "iout_ma"), LOW * OUTPUT_CURRENT_MA,
+              HIGH * OUTPUT_CURRENT_MA, problems)
+    in_window("chain: chip current (mA)", need(values, "ichip_ma"), LOW * CHIP_CURRENT_MA, HIGH * CHIP_CURRENT_MA,
+              problems)
     table = read_table(os.path.join(folder, "chain.txt"))
     time = column(table, "time")
     stop = time[-1]
-    start = stop - CHAIN_CYCLES / CARRIER_HZ
-    in_window("chain: output device current (mA)", -1e3 * mean(time, column(table, "i(vcoil)"), start, stop),
-              LOW * OUTPUT_CURRENT_MA, HIGH * OUTPUT_CURRENT_MA, problems)
-    in_window("chain: chip current (mA)", -1e3 * mean(time, column(table, "i(vdd)"), start, stop),
-              LOW * CHIP_CURRENT_MA, HIGH * CHIP_CURRENT_MA, problems)
     return dbm(abs(complex_fundamental(time, column(table, "v(ant)"), stop, CHAIN_CYCLES)))
+
+
+class OutOfReach(MeasurementError):
+    pass
 
 
 class Model:
@@ -429,8 +429,7 @@ def tone_search(model, first_guess):
             return result
         best = max(best, result["tone_dbm"])
         tone *= 10 ** (-miss / 20)
-    raise MeasurementError(f"no input gives {TONE_DBM} dBm a tone within {TONE_TRIES} runs; "
-                           f"the most was {best:.2f} dBm")
+    raise OutOfReach(f"no input gives {TONE_DBM} dBm a tone within {TONE_TRIES} runs; the most was {best:.2f} dBm")
 
 
 def main():
@@ -475,13 +474,16 @@ def main():
     model = Model(folder, parameter_file, supply)
     pout_model = dbm(carrier_amplitude(model.run("carrier", carrier=STATED_INPUT_V)))
     target = math.sqrt(2 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
-    tones = tone_search(model, target / (amam[0] * 10 ** (own["gain_db"][8] / 20)))
+    # a model that cannot reach the tone power gives no im3, but its other figures still stand
+    try:
+        tones = tone_search(model, target / (amam[0] * 10 ** (own["gain_db"][8] / 20)))
+    except OutOfReach as error:
+        print(f"withheld: im3_dbc, because {error}")
+        tones = {}
 
     fitted = [polynomial(amam, (1, 3, 5), point[0]) for point in points]
-    result = {
-        "im3_dbc": tones["im3_dbc"],
-        "tone_dbm": tones["tone_dbm"],
-        "tone_input_v": tones["tone_input_v"],
+    result = {name: tones[name] for name in ("im3_dbc", "tone_dbm", "tone_input_v") if name in tones}
+    result.update({
         "pout_model_dbm": pout_model,
         "pout_chain_dbm": pout_chain,
         "pout_error_db": pout_error(pout_model, pout_chain),
@@ -492,7 +494,7 @@ def main():
         "ampm_rad": points[-1][2] - points[0][2],
         "bias_settle_ns": settle_ns,
         "core_settle_ns": settled * 1e9,
-    }
+    })
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -359,5 +359,5 @@ def test_fallback_operating_point_is_outside(tmp_path):
 def test_tone_search_beyond_the_swept_drive_fails(tmp_path):
     values = parameters(c1=1.0)
     values["amam_drive_max"] = 0.05
-    with pytest.raises(MeasurementError, match="the most was"):
+    with pytest.raises(model.OutOfReach, match="the most was"):
         model.tone_search(compiled(tmp_path, values), 0.05)

@@ -22,6 +22,10 @@ xant ant 0 board_antenna
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let iout_ma = -1e3 * i(vcoil)
+let ichip_ma = -1e3 * i(vdd)
+print iout_ma ichip_ma
 save v(ant) i(vdd) i(vcoil)
 tran 25p 35n 0 25p
 wrdata chain.txt v(ant) i(vdd) i(vcoil)

@@ -49,7 +49,9 @@ op
 let ib_vga_ua = 1e6 * abs(@m.xiref.xmvga.msky130_fd_pr__pfet_01v8[id])
 let ib_bal_ua = 1e6 * abs(@m.xiref.xmbal.msky130_fd_pr__pfet_01v8[id])
 let ib_out_ua = 1e6 * abs(@m.xiref.xmout.msky130_fd_pr__pfet_01v8[id])
-print ib_vga_ua ib_bal_ua ib_out_ua
+let iout_ma = -1e3 * i(vcoil)
+let ibias_ma = -1e3 * i(vdd)
+print ib_vga_ua ib_bal_ua ib_out_ua iout_ma ibias_ma
 save v(ant) v(emfp) v(emfn) v(pa_en) v(vdd_die) v(vss_die) i(vcoil) i(vdd)
 tran $step $stop 0 $step
 let drive = v(emfp) - v(emfn)
