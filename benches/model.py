@@ -50,7 +50,7 @@ CORE_STEP = "25p"
 
 # PA_EN edge with the carrier on
 EDGE_S = 2e-9
-SETTLE_STOP = "240n"
+SETTLE_STOP = "220n"
 SETTLE_STEP = "50p"
 STEADY_CYCLES = 10
 
