@@ -23,6 +23,7 @@ cw_pa_en pa_en vss_die 10f
 
 * the vga as its open-circuit voltage behind its output impedance, a side
 * the envelope is differential peak volts, and the core's input sees half of it a side
+* the wire to the core is part of the vga's measured output, so it is not added here
 venvelope envelope 0 pwl($envelope)
 bemfp emfp vss_die v = $level + 0.5 * v(envelope) * sin(2 * pi * 915e6 * time)
 bemfn emfn vss_die v = $level - 0.5 * v(envelope) * sin(2 * pi * 915e6 * time)
@@ -30,8 +31,6 @@ rvgap emfp vga_outp $resistance
 cvgap emfp vga_outp $capacitance
 rvgan emfn vga_outn $resistance
 cvgan emfn vga_outn $capacitance
-cw_vga_outp vga_outp vss_die 8f
-cw_vga_outn vga_outn vss_die 8f
 
 xcore vdd_die vss_die enable pa_en ib_bal ib_out vga_outp vga_outn rfd incaster_core
 xmatch rfd rfout vss_die incaster_match
