@@ -473,6 +473,17 @@ def main():
     # the model at the stated input, then with two tones
     model = Model(folder, parameter_file, supply)
     pout_model = dbm(carrier_amplitude(model.run("carrier", carrier=STATED_INPUT_V)))
+
+    # the model at each level of the core's sweep, kept for the datasheet's curves
+    gain8 = 10 ** (own["gain_db"][8] / 20)
+    sweep = []
+    for index, (level, amplitude, phase) in enumerate(points):
+        modelled = carrier_amplitude(model.run(f"sweep_{index}", carrier=level / gain8))
+        sweep.append((level / gain8, level, amplitude, phase, modelled))
+    with open(os.path.join(folder, "sweep.txt"), "w") as handle:
+        handle.write("input_v drive_v core_v core_phase_rad model_v\n")
+        for row in sweep:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     target = math.sqrt(2 * 50 * 1e-3 * 10 ** (TONE_DBM / 10))
     # a model that cannot reach the tone power gives no im3, but its other figures still stand
     try:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Generates the datasheet's curves in doc/plots/ from the run folders of a sign-off run (make datasheet-plots)."""
 import argparse
+import math
 import os
 import sys
 
@@ -12,11 +13,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 from operating import need, printed_values  # noqa: E402
-from waves import MeasurementError, column, cycle_amplitudes, read_table  # noqa: E402
+from waves import MeasurementError, column, cycle_amplitudes, dbm, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 STYLES = {"tt": "k-", "ss_cold": "b--", "ss_hot": "r--", "ff_hot": "r:", "ff_cold": "b:"}
 CODES = range(9)
+STATED_INPUT_V = 0.3
 
 
 def figure(width=5.0, height=3.2):
@@ -66,6 +68,26 @@ def return_loss_plot(runs, path):
     save(plot, path)
 
 
+# output power against the input, transistors and the model
+def transfer_plot(runs, path):
+    plot, axes = figure()
+    for corner in CORNERS:
+        folder = os.path.join(runs, "model", corner)
+        table = read_table(os.path.join(folder, "sweep.txt"))
+        level = [20 * math.log10(value / STATED_INPUT_V) for value in column(table, "input_v")]
+        axes.plot(level, [dbm(value) for value in column(table, "core_v")], STYLES[corner][0] + "o", markersize=3,
+                  fillstyle="none")
+        axes.plot(level, [dbm(value) for value in column(table, "model_v")], STYLES[corner], linewidth=0.9,
+                  label=corner)
+        chain = need(printed_values(os.path.join(folder, "command.log")), "pout_chain_dbm")
+        axes.plot([0], [chain], STYLES[corner][0] + "*", markersize=7)
+    axes.set_xlabel("input relative to 300 mV peak differential (dB)")
+    axes.set_ylabel("output power (dBm)")
+    axes.legend(fontsize=7, title="lines: model; circles: core on transistors;\nstars: whole chain on transistors",
+                title_fontsize=6)
+    save(plot, path)
+
+
 # wake-up from the enable edge
 def wakeup_plot(runs, path, corner="tt"):
     table = read_table(os.path.join(runs, "system", corner, "system.txt"))
@@ -99,6 +121,7 @@ def main():
     os.makedirs(arguments.out, exist_ok=True)
     gain_plot(arguments.runs, os.path.join(arguments.out, "gain_code.png"))
     return_loss_plot(arguments.runs, os.path.join(arguments.out, "return_loss.png"))
+    transfer_plot(arguments.runs, os.path.join(arguments.out, "output_power.png"))
     wakeup_plot(arguments.runs, os.path.join(arguments.out, "wakeup.png"))
     return 0
 
