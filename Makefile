@@ -81,7 +81,7 @@ run: all
 
 pending:
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -66,8 +66,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - pfet_01v8_lvt mirror; headroom taken at the crest with the corner's own currents.
      - tx prints the least VDS - VDSAT of the pair and mirror devices over a cycle; the model's AM-AM at
        ss_cold.
-     - Open in one part: the model is not built yet. tx, extracted: least pair margin 0.112 V (ss_cold,
-       1.62 V), least mirror margin 39 mV (ff_hot, 1.98 V). See C2.
+     - Closed. tx, extracted: least pair margin 0.112 V (ss_cold, 1.62 V), least mirror margin 39 mV
+       (ff_hot, 1.98 V), see C2. The model bench's core sweep at ss_cold, extracted, compresses by 1.25 dB
+       at the stated drive, the most of any corner, and the model's IM3 there is -39.6 dBc.
    * - R6
      - A poly reference resistor let the current fall to about 0.55 of typical at ss_cold.
      - degrades pout at ss_cold
@@ -150,7 +151,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - The mirror's output side is 16 of the diode's 20 fingers, so the balun output sits below the diode
        node. Margins come from node voltages and kit probe devices in the bench, because the extracted
        core's devices cannot be read.
-     - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V.
+     - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V and -40 and 85 C.
      - Closed for the row, open for the aim. tx, extracted: least 39 mV (mirror, ff_hot, 1.98 V), short of
        the 50 mV aim; the pair keeps 0.111 V at ss_cold.
    * - C3
@@ -179,10 +180,11 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - degrades im3 at the cold corners
      - None beyond C1. The lvt cascode lifts the output device's drain, but the ratio at ss_cold is 1.30.
      - Block run of tx with device reads on the schematic.
-     - Open. Ratio 1.73 at tt, 1.30 at ss_cold, 1.99 at ss_hot, 2.40 at ff_hot, 1.63 at ff_cold. Both output
-       devices stay saturated at the trough (0.098 V and 0.306 V at ss_cold), and at the drive of the im3
-       row the gate swing is 0.64 of this, a ratio of about 2.0. That is an argument, not a run: im3 is
-       judged once the model exists.
+     - Closed by the im3 row, with the rule itself still missed. Ratio 1.73 at tt, 1.30 at ss_cold, 1.99
+       at ss_hot, 2.40 at ff_hot, 1.63 at ff_cold (block run). Both output devices stay saturated at the
+       trough (0.098 V and 0.306 V at ss_cold). The model's IM3 with two tones of -9 dBm is -39.6 dBc at
+       ss_cold and -42.9 dBc at ff_cold, against -30 dBc, and -38.5 dBc at ss_hot, the worst corner
+       (model bench, CI run).
    * - C6
      - Every bench held VSS and VDD ideal at the die, although the output device's RF current returns
        through the ground bond wires.

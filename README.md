@@ -79,6 +79,50 @@ temperature and passives (doc/design_review.rst, section Crossed corners). The r
 failed there and was mended; after that every row held, the worst output power being -1.19 dBm at ff,
 1.62 V, 85 C with low passives (tx, extracted).
 
+### Real-number model
+
+incaster_model (`model/incaster_model.sv`) models the transmit path on the complex envelope behind the
+sequencer itself, for a chip team's own simulations, with one parameter file a corner in `model/params/`
+(`make model-params`). The datasheet describes its ports and parameters. The model bench characterises
+the blocks on transistors at each corner of the sign-off run: the VGA's gain of every code at 1.62 and
+1.98 V, its output impedance and DC level, the core and match over a drive sweep of 0.1 to 2 times the
+stated drive from a source with the VGA's output impedance (AM-AM and AM-PM), and the settling of the
+reference and of the output. It writes the parameter file, runs the model in Icarus with two tones of
+-9 dBm each at the output 1 MHz apart (row im3) and at the stated input, and simulates the whole
+transmit chain on transistors at the stated input (row model_agreement). The model is never fitted to
+that chain run. The VGA's equivalent source in the core's deck is an ideal voltage source behind an
+R and C fitted to the VGA's measured output impedance, the one ideal element of the model's decks.
+
+| Corner | IM3, model | Output power, model | Output power, transistors | Difference | Compression at the stated input |
+|---|---|---|---|---|---|
+MODEL_ROWS
+| limit | at most -30 dBc | | at least -3 dBm | at most 0.5 dB | |
+
+IM3 and the model's output power come from the model, the chain's output power and the compression (core
+and match against their small-signal gain) from the extracted core, all in the model bench of the CI run.
+A two-tone transient of the whole chain on transistors at tt (`make im3-transistors`, about 7 CPU
+minutes, run once outside CI) gives IM3 of -42.24 dBc with tones of -8.98 dBm, beside the model's -42.70
+dBc at -9.01 dBm at tt.
+
+### Sequencer
+
+The logic bench runs a self-checking testbench (`benches/logic_tb.sv`) around incaster_model, which holds
+incaster_ctrl, in Icarus, once on the RTL and once on the synthesised netlist with the kit's cell models.
+It checks the enables at every edge of the wake-up with EN rising in either half of the clock, the output
+within 1 dB of its final level when READY rises, all sixteen gain codes with their latency of three edges,
+EN falling after every edge of the sequence, EN pulses shorter than a cycle, a stopped clock, and a reset
+test in which every register starts unknown and EN is lowered with no clock edge. The flow bench runs
+the kit's stock OpenROAD-flow-scripts flow on incaster_ctrl for sky130hd (`flow/`), repaired and timed
+at the slow and fast libraries with a 5% derate, and routed.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks, RTL and gate level | 0 | LOGIC_FAILURES | logic |
+| Unknown outputs after reset | 0 | LOGIC_UNKNOWNS | logic |
+| Worst setup slack, slow and fast | at least 0 ns | SETUP_SLACK | flow |
+| Worst hold slack, slow and fast | at least 0 ns | HOLD_SLACK | flow |
+| Detailed-route violations | 0 | ROUTE_VIOLATIONS | flow |
+
 ### Sequencer co-simulated and on transistors
 
 The system bench runs the synthesised sequencer in Icarus through d_cosim, behind kit buffers on
@@ -108,7 +152,9 @@ writes it into `build/layout/`, and `make layout-png` makes the picture above (`
 ## Set-up and use
 
 The kit must be in `$PDK_ROOT` (default `/opt/pdk`) with xschem, Yosys with read_slang, ngspice 45 with its
-d_cosim code model and Icarus library (ivlng), Icarus Verilog, Magic and Python 3 on the path. Sign-off is
+d_cosim code model and Icarus library (ivlng), Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts
+in `$FLOW_HOME` (default `/opt/orfs/flow`) and Python 3 on the path. The datasheet's curves also need
+matplotlib, which CI does not use. Sign-off is
 done by `signoff`, a tool that this project needs and does not contain. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in
 `signoff/pending`.
@@ -116,7 +162,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 | Command | What it does |
 |---|---|
 | `make check` | builds everything, runs `signoff run` on both configurations, prints `signoff/pending` and runs the project's tests |
-| `make sim BENCH=<bench> CORNER=<corner>` | one bench at one corner (tx, gain, s22, vswr, kick, startup, loop, system, pdn) |
+| `make sim BENCH=<bench> CORNER=<corner>` | one bench at one corner (tx, gain, s22, vswr, kick, startup, loop, system, pdn, model) |
+| `make logic`, `make flow` | the sequencer's logic bench and its flow, which have no corners |
+| `make model-params` | the model bench at the five corners, copying each corner's parameter file into `model/params/` |
+| `make im3-transistors` | the two-tone transient of the whole chain on transistors at tt |
+| `make datasheet-plots` | the datasheet's curves in `doc/plots/`, from the folders of the last sign-off run |
 | `make layout` | draws the core into `build/layout/` |
 | `make system-transistors` | the tt system run with the sequencer on transistors, timed |
 | `make time-system` | CPU time of the system run at ss_cold (`TIME_CORNER=tt` for the typical corner) |
@@ -157,8 +207,10 @@ plan's prices for them (about 40 CPU minutes) the check would pass its budget.
 | `layout/` | the Magic Tcl script that draws incaster_core |
 | `spice/` | hand-written levels: incaster_path (analog path), incaster (top, sequencer on transistors) and incaster_cosim (top, sequencer co-simulated) |
 | `rtl/` | incaster_ctrl, the sequencer, and its co-simulation wrapper |
-| `scripts/` | synthesis of the sequencer, its conversion to a SPICE subcircuit of kit cells, and the layout picture |
-| `benches/` | ngspice decks, the board pieces, the loop command and the post scripts that make each figure |
+| `model/` | incaster_model, the real-number model, and its parameter files for the five corners (generated) |
+| `flow/` | the stock flow's settings and constraints for the sequencer |
+| `scripts/` | synthesis of the sequencer, its conversion to a SPICE subcircuit of kit cells, the layout picture and the datasheet's curves |
+| `benches/` | ngspice decks, the board pieces, the command benches (loop, model, logic, flow, im3_transistors), the testbenches of the model and the sequencer, and the post scripts that make each figure |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements and the conversion, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures and the layout picture |
+| `doc/` | datasheet with its curves, design review table, design failures and the layout picture |

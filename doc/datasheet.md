@@ -1,0 +1,217 @@
+# Incaster datasheet
+
+Incaster is a 915 MHz transmit driver macro on SKY130 for a microcontroller with a sub-GHz IEEE 802.15.4
+radio. It amplifies the upconverter's differential BPSK carrier to about 0 dBm single-ended at the antenna
+pin with no external balun. An active balun in the output stage, a differential pair into a PMOS
+current-mirror load, drives a cascoded common-source output device, whose drain is fed and matched by an
+off-chip coil and an on-chip MIM L-match. A current-steering VGA sets the level in nine 2 dB steps, a
+self-biased beta-multiplier reference biases every block, and a synthesised sequencer brings the blocks up
+in turn from one enable and flags READY.
+
+## Operation
+
+The carrier drives INP and INN from a 100 ohm differential source at 300 mV peak. With CLK running at
+24 MHz, EN high starts the wake-up. The sequencer synchronises EN in two clock cycles and then enables the
+reference, the VGA and balun, and the output stage in that order, and raises READY 15 cycles after
+synchronisation, when the output is within 1 dB of its final level. GAIN[3:0] selects the gain and may
+change at any time while enabled. It takes effect three clock cycles later. Codes 9 to 15 give the gain of
+code 8. EN low turns every block off at once, with or without the clock, and leaves RFOUT as a light
+load for a receiver that shares the antenna pin.
+
+```
+                      VDD (board)
+                          |
+                   13 nH coil, Q 10
+                          |
+ upconverter   +----------+-----------+
+  INP  ------->|                  RFD |--+ (1 nH bond wire to the coil)
+  INN  ------->|       Incaster       |
+               |                RFOUT |--- 1 nH bond wire --- antenna pin, 50 ohm (shared with the receiver)
+  CLK  ------->|                      |
+  EN   ------->|                      |
+ GAIN[3:0] --->|                READY |---> microcontroller
+               +---+--------------+---+
+                 VDD x2        VSS x4
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, two pads |
+| VSS | ground | four pads, which also return the output device's RF current |
+| INP, INN | analog in | carrier, 300 mV peak differential from a 100 ohm source, AC-coupled on chip |
+| CLK | logic in | 24 MHz clock; it only clocks the sequencer |
+| EN | logic in | enable; high to transmit, low for power-down |
+| GAIN0 to GAIN3 | logic in | gain code, GAIN3 the most significant bit |
+| READY | logic out | high once the output has settled after EN rose |
+| RFD | analog out | output device's cascode drain; the feed coil returns it to VDD |
+| RFOUT | analog out | matched output to the antenna pin, DC-blocked on chip |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Carrier frequency | 902 | 915 | 928 | MHz |
+| Carrier input, peak differential, behind 100 ohm | | 300 | | mV |
+| Clock | | 24 | | MHz |
+| Feed coil (board, with the 1 nH RFD bond wire) | | 14 | | nH |
+| Feed coil quality factor at 915 MHz | | 10 | | |
+| Antenna load | | 50 | | ohm |
+
+## Electrical characteristics
+
+Figures are from the sign-off run of `signoff/incaster.toml` in CI on a clean clone (`.ci/run`), at the
+five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C,
+resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85 and -40 C, low). Min and max are over
+those corners unless the conditions name one. Source says which bench made the figure and from what: the
+extracted core with the other cells as schematics (extracted), or the real-number model (model). Unless
+stated, the input is 300 mV peak differential behind 100 ohm at 915 MHz, the gain code is 8 and the load
+is the 50 ohm antenna with the board's coil, pads and bond wires.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Output power | | -0.51 (ss_hot) | 1.23 | 2.09 (ff_cold) | dBm | tx, extracted |
+| Output power after READY | whole circuit from the EN edge | -0.52 (ss_hot) | 1.23 | 2.09 (ff_cold) | dBm | system, extracted |
+| Output power over mismatch | ten fixed-seed samples, tt | 0.72 | | | dBm | tx, extracted |
+| Compression at the stated input | core and match, against their small-signal gain | -1.25 (ss_cold) | -0.77 | | dB | model bench, extracted |
+| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.7 | -38.5 (ss_hot) | dBc | model bench, model |
+| Gain range | code 8 less code 0, small signal | 16.94 (ss_hot) | 16.95 | | dB | gain, extracted |
+| Gain step | each of the eight steps, small signal, tt | 2.02 | | 2.18 | dB | gain, extracted |
+| Gain step error | largest distance of a step from 2 dB | | | 0.187 | dB | gain, extracted |
+| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.230 | dB | gain, extracted |
+| Output return loss | 902 to 928 MHz, transmitting | 14.0 (ff_cold) | 22.9 | | dB | s22, extracted |
+| Wake-up | EN edge to output within 1 dB of final | 560 (ff_hot) | 597 | 643 (ss_cold) | ns | system, extracted |
+| READY | after the EN edge | | 700.5 | 700.5 | ns | system, extracted |
+| Supply current, chip and coil | tt, carrier on | | 9.01 | | mA | tx, extracted |
+| Supply current with PA_EN low | tt, carrier on | | 2.89 | | mA | tx, extracted |
+| Output device current, quiescent | tt | | 5.60 | | mA | tx, extracted |
+| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.317 | uA | pdn, extracted |
+| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.33 | 0.362 (ff_hot) | mS | s22, extracted |
+| Reference start-up | BIAS_EN edge to every output within 5% | | | 45.3 (ss_hot) | ns | startup, extracted |
+| Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.777 | V | tx, extracted |
+| The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V | | | 1.861 | V | vswr, extracted |
+
+The model's output power agrees with the transistors' within 0.15 dB at every corner (see the section on
+the real-number model).
+
+## Gain codes
+
+Codes 9 to 15 act as code 8. The gain is the small-signal voltage gain from the source's open-circuit
+differential voltage to the antenna pin at 915 MHz (gain bench, extracted, tt).
+
+| Code | Thermometer lines high | Gain at tt (dB) |
+|---|---|---|
+| 0 | none | -14.46 |
+| 1 | T1 | -12.36 |
+| 2 | T1, T2 | -10.18 |
+| 3 | T1 to T3 | -8.04 |
+| 4 | T1 to T4 | -6.02 |
+| 5 | T1 to T5 | -3.89 |
+| 6 | T1 to T6 | -1.79 |
+| 7 | T1 to T7 | 0.38 |
+| 8 to 15 | T1 to T8 | 2.49 |
+
+## Sequencer timing
+
+The sequencer is incaster_ctrl, synthesised to sky130_fd_sc_hd. The counts below are parameters of the
+RTL. Times are for a 24 MHz clock (41.7 ns a cycle) and include up to two cycles of synchronisation.
+
+| Event | Clock cycles after EN is synchronised | Latest time after the EN edge |
+|---|---|---|
+| BIAS_EN high, reference on | 0 | 83 ns |
+| VGA_EN high, VGA and balun on | 7 | 375 ns |
+| PA_EN high, output stage on | 9 | 458 ns |
+| READY high | 15 | 708 ns |
+
+EN low clears every flip-flop asynchronously, so power-down needs no clock. A clock gate enabled by EN
+stops every flip-flop while EN is low, so only the gate's own input sees the running clock. If CLK stops
+during the wake-up, the sequence holds where it is with READY low, and goes on when the clock returns.
+
+In the whole-circuit runs READY rises 700.5 ns after the EN edge at every corner, and the output is within
+1 dB of its final level 560 to 643 ns after it (system, extracted). The routed sequencer has 18.83 ns of
+setup slack and 0.101 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries with a 5% derate, and no routing violation (flow bench, the kit's stock OpenROAD flow).
+
+## Real-number model
+
+incaster_model (`model/incaster_model.sv`) models the transmit path on the complex envelope for a chip
+simulation. It contains incaster_ctrl itself, so its logic pins behave as the macro's. The analog pins are
+real numbers.
+
+| Port | Type | Description |
+|---|---|---|
+| VDD | real in | supply in volts |
+| CLK, EN, GAIN0 to GAIN3 | logic in | as the macro's pins |
+| READY | logic out | as the macro's pin |
+| IN_I, IN_Q | real in | carrier envelope, volts peak differential, as the open-circuit voltage of the 100 ohm source |
+| OUT_I, OUT_Q | real out | envelope at the antenna pin, volts peak across 50 ohm |
+
+Each corner has its own parameter file in `model/params/`, named `incaster_<corner>.params`, which the
+model reads at time zero through its PARAMS parameter. A missing, unreadable or incomplete file stops the
+simulation. The files are generated by `make model-params`, which runs the model bench at each corner on the
+extracted core. Each line is a name and a number.
+
+| Parameters | Meaning |
+|---|---|
+| vdd_low, vdd_high | the two supplies at which the VGA was simulated (1.62 and 1.98 V) |
+| gain_low_db_0 to _8, gain_high_db_0 to _8 | VGA open-circuit gain of each code at those supplies, in dB, straight in dB between them and held beyond |
+| amam_c1, amam_c3, amam_c5 | output amplitude c1 u + c3 u^3 + c5 u^5 of the VGA's open-circuit output amplitude u |
+| amam_drive_max | top of the fitted sweep, above which the output holds |
+| ampm_c0, ampm_c2, ampm_c4 | output phase c0 + c2 u^2 + c4 u^4 in radians |
+| bias_tau, core_tau | single-pole time constants of the reference after BIAS_EN and of the output after PA_EN, in seconds |
+
+The output is the input envelope scaled by the VGA gain of the present thermometer code and supply, passed
+through the AM-AM and AM-PM curves, and multiplied by the two settling factors. It is zero while any enable
+is low. The model is memoryless apart from the wake-up, so it holds for envelopes that are slow against
+the output network (the 1 MHz tone spacing is). The core's curves come from the corner's own supply, so
+the supply enters only through the VGA's gain. The VGA itself is taken as linear, and the model has no
+noise, harmonics or frequency response across the band.
+
+The model bench characterises the blocks at each corner: the VGA's gain of every code and its output
+impedance at both supply ends, the core and match over a drive sweep from 0.1 to 2 times the stated drive
+from a source with the VGA's output impedance, and the settling of the reference and of the output. It
+then runs the model in Icarus and the whole transmit chain on transistors.
+
+| Corner | IM3, model (dBc) | Output power, model (dBm) | Output power, transistors (dBm) | Difference (dB) |
+|---|---|---|---|---|
+| tt | -42.70 | 1.222 | 1.237 | 0.015 |
+| ss_cold | -39.56 | 1.488 | 1.495 | 0.007 |
+| ss_hot | -38.49 | -0.359 | -0.507 | 0.147 |
+| ff_hot | -42.93 | 0.174 | 0.215 | 0.041 |
+| ff_cold | -44.12 | 2.080 | 2.099 | 0.018 |
+
+A two-tone transient of the whole chain on transistors at tt (`make im3-transistors`) gives -42.24 dBc with
+tones of -8.98 dBm, against the model's -42.70 dBc at -9.01 dBm.
+
+## Curves
+
+The curves are generated by `make datasheet-plots` from the folders of the sign-off run.
+
+![gain against code](plots/gain_code.png)
+
+Small-signal gain against code at the five corners (gain, extracted).
+
+![output power against input](plots/output_power.png)
+
+Output power against input level at the five corners: the core and match on transistors over the model
+bench's sweep, the model at the same inputs, and the whole chain on transistors at the stated input
+(model bench, extracted and model).
+
+![return loss](plots/return_loss.png)
+
+Output return loss from 902 to 928 MHz at the five corners (s22, extracted).
+
+![wake-up](plots/wakeup.png)
+
+Wake-up at tt: the enables and READY, and the amplitude of the output at the antenna in each carrier cycle
+(system, extracted).
+
+## Layout
+
+![incaster_core layout](incaster_core_layout.png)
+
+incaster_core, the balun, the output device and their bias, is drawn in Magic and is 47,000 um2. The VGA,
+the reference, the match and the decoupling are schematics in this release.
