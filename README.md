@@ -95,7 +95,11 @@ R and C fitted to the VGA's measured output impedance, the one ideal element of 
 
 | Corner | IM3, model | Output power, model | Output power, transistors | Difference | Compression at the stated input |
 |---|---|---|---|---|---|
-MODEL_ROWS
+| tt | -42.70 dBc | 1.222 dBm | 1.237 dBm | 0.015 dB | -0.77 dB |
+| ss_cold | -39.56 dBc | 1.488 dBm | 1.495 dBm | 0.007 dB | -1.25 dB |
+| ss_hot | -38.49 dBc | -0.359 dBm | -0.507 dBm | 0.147 dB | -0.84 dB |
+| ff_hot | -42.93 dBc | 0.174 dBm | 0.215 dBm | 0.041 dB | -0.55 dB |
+| ff_cold | -44.12 dBc | 2.080 dBm | 2.099 dBm | 0.018 dB | -0.79 dB |
 | limit | at most -30 dBc | | at least -3 dBm | at most 0.5 dB | |
 
 IM3 and the model's output power come from the model, the chain's output power and the compression (core
@@ -117,11 +121,11 @@ at the slow and fast libraries with a 5% derate, and routed.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| Failed checks, RTL and gate level | 0 | LOGIC_FAILURES | logic |
-| Unknown outputs after reset | 0 | LOGIC_UNKNOWNS | logic |
-| Worst setup slack, slow and fast | at least 0 ns | SETUP_SLACK | flow |
-| Worst hold slack, slow and fast | at least 0 ns | HOLD_SLACK | flow |
-| Detailed-route violations | 0 | ROUTE_VIOLATIONS | flow |
+| Failed checks, RTL and gate level | 0 | 0 of 7,826 | logic |
+| Unknown outputs after reset | 0 | 0 | logic |
+| Worst setup slack, slow and fast | at least 0 ns | 18.83 ns | flow |
+| Worst hold slack, slow and fast | at least 0 ns | 0.101 ns (fast) | flow |
+| Detailed-route violations | 0 | 0 | flow |
 
 ### Sequencer co-simulated and on transistors
 
