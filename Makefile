@@ -14,8 +14,6 @@ CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3
 BENCH ?= tx
 CORNER ?= tt
 
-# four runs at once: on the CI machine each of eight simultaneous runs took about twice its time alone
-SIGNOFF_JOBS ?= 4
 
 .PHONY: all netlists ctrl logic flow layout layout-png datasheet-plots sim run check test pending time-system time-bench \
 	system-transistors model-params im3-transistors clean
@@ -79,7 +77,7 @@ sim: all
 
 # whole sign-off run
 run: all
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
 pending:
@@ -90,7 +88,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: all
-	/usr/bin/time -f "signoff run $(CONFIG): %U s user, %S s system, %e s elapsed" signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	/usr/bin/time -f "signoff run $(CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
 	/usr/bin/time -f "signoff run $(CORE_CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CORE_CONFIG)
 	@$(MAKE) --no-print-directory pending
 	$(PYTHON) -m pytest -q tests

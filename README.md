@@ -62,7 +62,7 @@ missed at ss_hot (-0.51 dBm) and met at the other four corners.
 | Power-down current, clock and carrier running | at most 5 uA | 0.317 uA | ff_hot | pdn, extracted |
 | Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.777 V, termination switch gate-source | 1.98 V, -40 C | tx, extracted |
 | The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.861 V, cascode drain-source into 100 ohm | ss, 1.98 V, -40 C | vswr, extracted |
-| Least balun saturation margin at the crest, 1.62 and 1.98 V (row balun_margin) | at least 0 V | 39 mV (mirror); pair 0.112 V at ss_cold | ff_hot, 1.98 V | tx, extracted |
+| Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 39 mV (mirror); pair 0.112 V at ss, 1.62 V, -40 C | ff, 1.98 V, 85 C | tx, extracted |
 | Reference start-up, enable edge to every output within 5% | at most 250 ns | 45.3 ns; 40.3 ns over mismatch | ss_hot; tt | startup, extracted |
 | Return ratio of the reference loop, 1 kHz to 10 GHz, both supply ends | at most -3 dB | -6.82 dB, largest at 1 kHz | ff_hot, 1.62 V | loop, schematic reference |
 | Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -215.8 dB | tt | kick, extracted |
@@ -181,12 +181,21 @@ machine image, and calls `make check`.
 
 ## Sign-off state
 
-`signoff run signoff/incaster.toml` ends SIGNOFF OPEN: 21 of its 28 rows pass, and the 7 that fail are the
-rows of the model (im3, model_agreement), the logic bench and reset test, and the flow, all listed in
-`signoff/pending`. The two planted faults in it are caught: a start-up device with its drain on the wrong
-net fails bias_startup, and an output device drawn as one 150 um finger fails output_current while DRC and
-LVS pass. `signoff run signoff/incaster_core.toml` ends SIGNOFF PASS. Still pending are the model and its
-fault, the logic and its fault, the flow and the datasheet.
+`signoff run signoff/incaster.toml` and `signoff run signoff/incaster_core.toml` both end SIGNOFF PASS, and
+`signoff/pending` is empty. All 28 rows of `signoff/incaster.toml` pass at every corner. The stretch row
+of 0 dBm is printed as missed at ss_hot (-0.51 dBm), and stretch rows gate nothing. The four planted
+faults are caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| start-up device with its drain on the wrong net | `tests/faults/startup_drain_on_nbias.patch` | bias_startup |
+| output device drawn as one 150 um finger (DRC and LVS pass) | `tests/faults/output_device_one_finger.patch` | output_current |
+| output cascode drawn with 5 fingers instead of 50 | `tests/faults/cascode_five_fingers.patch` | im3 |
+| registered enables compared with the cycle itself, one cycle late | `tests/faults/ctrl_enables_one_cycle_late.patch` | logic_bench |
+
+With the cascode fault the model's IM3 rises to -20.4 dBc at tt, -22.4 dBc at ff_hot and -29.7 dBc at
+ff_cold, only 0.3 dB past the row there, and at ss_cold and ss_hot the model cannot reach -9 dBm a tone,
+so the bench prints no im3 and the row fails as unmeasured (model bench, `signoff sim` on a patched copy).
 
 ## CI time
 

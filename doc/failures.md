@@ -105,3 +105,5 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Floating pins in the power-down copy.** The s22 bench's second, powered-down copy of the chip had RFD and RFOUT held by nothing at DC, and the operating point reached only the transient fallback, so the bench withheld its figures. Two 1 mH bias tees, open at 915 MHz, now hold those pins at VDD and ground.
 
 **Return loss of a perfect match.** A 50 ohm dummy gives a reflection of exactly 0, and ngspice's `db` refuses it. The reflection has a floor of 1e-9, so the bench reads 180 dB there.
+
+**Whole-circuit run timed out in CI.** With the check run four benches at a time, the system run at ff_hot was still running after its 15-minute limit and the rows wakeup and function_corners had no figure there. On the same machine the tt system run alone took more than 10 CPU minutes, against 277 s when the co-simulation was first timed, while the tx deck alone took 36 s as before. The system bench now has 30 minutes, and the check runs as many benches at once as the machine has cores.
