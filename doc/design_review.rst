@@ -152,8 +152,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        node. Margins come from node voltages and kit probe devices in the bench, because the extracted
        core's devices cannot be read.
      - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V and -40 and 85 C.
-     - Closed for the row, open for the aim. tx, extracted: least 39 mV (mirror, ff_hot, 1.98 V), short of
-       the 50 mV aim; the pair keeps 0.111 V at ss_cold.
+     - Closed for the row, open for the aim. tx, extracted: least 39 mV (mirror, ff, 1.98 V, 85 C), short
+       of the 50 mV aim; the pair keeps 0.112 V at ss, 1.62 V, -40 C.
    * - C3
      - The five system runs took 120 of the check's 145 CPU minutes, the sequencer on transistors 93% of
        each.
@@ -164,8 +164,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - CI log; co-simulated against whole-transistor run at tt.
      - Closed. At tt, extracted, side by side (``make time-system TIME_CORNER=tt`` and ``make
        system-transistors``): 1.233 against 1.237 dBm, wake-up 596.7 against 594.5 ns, 277 against 1,290
-       CPU seconds. The whole check took 78.4 CPU minutes, 11.0 minutes on 8 cores, with the extracted core
-       in every bench (CI run).
+       CPU seconds. Open for the budget: with the model, the logic, the flow and all four faults the whole
+       check took 183 CPU minutes and 29.8 minutes on 8 cores (CI run), against 100. The system runs alone
+       took 104 minutes there, at 14 to 21 minutes a run, where the same deck had taken 277 CPU seconds.
+       No cause in the project was found (README, CI time).
    * - C4
      - R8's tx run with the output disabled was never made.
      - breaks the check (unproven)

@@ -64,7 +64,7 @@ def return_loss_plot(runs, path):
     axes.axhline(10, color="grey", linewidth=0.8)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("output return loss (dB)")
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="lower left", ncol=3)
     save(plot, path)
 
 

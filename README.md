@@ -96,7 +96,7 @@ R and C fitted to the VGA's measured output impedance, the one ideal element of 
 | Corner | IM3, model | Output power, model | Output power, transistors | Difference | Compression at the stated input |
 |---|---|---|---|---|---|
 | tt | -42.70 dBc | 1.222 dBm | 1.237 dBm | 0.015 dB | -0.77 dB |
-| ss_cold | -39.56 dBc | 1.488 dBm | 1.495 dBm | 0.007 dB | -1.25 dB |
+| ss_cold | -39.56 dBc | 1.488 dBm | 1.494 dBm | 0.007 dB | -1.25 dB |
 | ss_hot | -38.49 dBc | -0.359 dBm | -0.507 dBm | 0.147 dB | -0.84 dB |
 | ff_hot | -42.93 dBc | 0.174 dBm | 0.215 dBm | 0.041 dB | -0.55 dB |
 | ff_cold | -44.12 dBc | 2.080 dBm | 2.099 dBm | 0.018 dB | -0.79 dB |
@@ -201,16 +201,36 @@ so the bench prints no im3 and the row fails as unmeasured (model bench, `signof
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 78.4 min (4,640 s user, 67 s system) | 11.0 min |
-| `signoff run signoff/incaster.toml` | 77.7 min | 10.5 min |
-| `signoff run signoff/incaster_core.toml` | 0.4 min | 0.1 min |
+| whole `.ci/run` | 183.0 min (10,848 s user, 135 s system) | 29.8 min |
+| `signoff run signoff/incaster.toml` | 181.5 min | 28.6 min |
+| `signoff run signoff/incaster_core.toml` | 0.6 min | 0.3 min |
 
-The check is budgeted at 100 CPU minutes, about 50 minutes on a 2-core machine. The extracted core has
-340 devices and 175 capacitors, where the schematic had 38 instances with multipliers, so each bench that
-holds it runs three to four times slower than on the schematic. The largest parts are the five system runs
-(about 5 CPU minutes each), tx with its 45 runs over corners, samples and supply and temperature ends, and
-vswr. The model's block runs and its fault, the logic and the flow are not in the check yet, and with the
-plan's prices for them (about 40 CPU minutes) the check would pass its budget.
+The check is budgeted at 100 CPU minutes, about 50 minutes on a 2-core machine, and this run is over that
+budget by 83 minutes. The elapsed time of each run in that check, summed by bench (from the run folders'
+file times, eight runs at once), is:
+
+| Bench | Runs | Minutes each | Minutes |
+|---|---|---|---|
+| system | 5 | 20.8 | 104.1 |
+| tx | 27 | 1.6 | 42.5 |
+| vswr | 6 | 3.2 | 19.2 |
+| model | 5 | 2.2 | 10.8 |
+| pdn | 1 | 7.7 | 7.7 |
+| startup, gain, kick, s22, loop | 55 | | 19.6 |
+| flow, logic | 2 | | 3.1 |
+| four faults, whole | | | 5.0 elapsed |
+
+The system bench alone costs more than the whole budget on this machine. The same tt system run took 277
+CPU seconds when the co-simulation was first timed (`make time-system TIME_CORNER=tt`), but on the machine
+of this run it took more than 10 CPU minutes alone, and 14 to 21 minutes a run inside the check, with no
+change to its deck, its circuit or its sequencer. The tx deck took 36 s alone there, as before, and 54 s
+with eight copies at once. One check run with four benches at a time took 159 CPU minutes and 48 minutes,
+and its ff_hot system run passed the bench's 15-minute limit, which is now 30 minutes. The parts added for
+the model, the logic and the flow cost about 14 minutes by the same file times (model bench 10.8, flow
+3.0, logic 0.1), beside the fault runs, which took 5.0 minutes for all four. The runs of device_stress, vswr_stress
+and balun_margin at ss_hot and ff_cold, which repeated those at ss_cold and ff_hot exactly, are gone. A
+2-core machine as slow as this one would need about 92 minutes by estimate, inside CI's 120-minute limit but not inside
+the budget, which stays unmet.
 
 ## Files
 

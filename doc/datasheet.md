@@ -178,7 +178,7 @@ then runs the model in Icarus and the whole transmit chain on transistors.
 | Corner | IM3, model (dBc) | Output power, model (dBm) | Output power, transistors (dBm) | Difference (dB) |
 |---|---|---|---|---|
 | tt | -42.70 | 1.222 | 1.237 | 0.015 |
-| ss_cold | -39.56 | 1.488 | 1.495 | 0.007 |
+| ss_cold | -39.56 | 1.488 | 1.494 | 0.007 |
 | ss_hot | -38.49 | -0.359 | -0.507 | 0.147 |
 | ff_hot | -42.93 | 0.174 | 0.215 | 0.041 |
 | ff_cold | -44.12 | 2.080 | 2.099 | 0.018 |
