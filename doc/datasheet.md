@@ -19,12 +19,12 @@ code 8. EN low turns every block off at once, with or without the clock, and lea
 load for a receiver that shares the antenna pin.
 
 ```
-                      VDD (board)
-                          |
-                   13 nH coil, Q 10
-                          |
- upconverter   +----------+-----------+
-  INP  ------->|                  RFD |--+ (1 nH bond wire to the coil)
+                                                       VDD (board)
+                                                            |
+                                                      13 nH coil, Q 10
+                                                            |
+               +----------------------+                     |
+  INP  ------->|                  RFD |--- 1 nH bond wire ---+
   INN  ------->|       Incaster       |
                |                RFOUT |--- 1 nH bond wire --- antenna pin, 50 ohm (shared with the receiver)
   CLK  ------->|                      |
