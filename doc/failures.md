@@ -68,6 +68,16 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Coupling capacitor far from the balun.** With the capacitors at the left end, the balun output and gate tracks ran about 200 um. Placing the coupling capacitor over the mirror and the cascode's capacitors over the output stage took about 30 fF off the gate and the balun output, half of it the gate's coupling to the EN_OUT_N track, and raised the output power by 0.8 to 0.9 dB at tt and ss_hot (tx, extracted).
 
+## Model (incaster_model and the model bench)
+
+**AM-AM from a continuous drive ramp.** The core's output lagged its drive by about 3 ns, so gains read on a rising and a falling ramp differed by 10 to 25%. The drive is now a staircase of five carrier cycles a level, measured over the last two cycles of each.
+
+**Wire to the core counted twice.** The 8 fF wire estimate between the VGA and the core was in the VGA's measured output impedance and again in the core's deck, which put the model 0.07 dB low at tt. It now stays in the VGA's source only.
+
+**Fault runs withheld at ss_cold.** The chain run's current window was read under drive, where a planted fault moves it, so every figure of the fault run was withheld. The windows are now read from the operating point.
+
+**Sequencer unknown in the model's testbench.** With EN declared low from time zero the counter stayed unknown and READY never rose. The testbench takes EN from unknown to low before raising it, as in the reset note below.
+
 ## Sequencer (incaster_ctrl)
 
 **Synthesis check failed on every output.** `check -assert` reported every output as undriven, because the cells were black boxes without port directions. The kit's Liberty is now read with `read_liberty -lib` before the design.
