@@ -119,13 +119,13 @@ test in which every register starts unknown and EN is lowered with no clock edge
 the kit's stock OpenROAD-flow-scripts flow on incaster_ctrl for sky130hd (`flow/`), repaired and timed
 at the slow and fast libraries with a 5% derate, and routed.
 
-| Figure | Limit | Result | Bench |
+| Figure | Limit | Result | Bench, in the CI run |
 |---|---|---|---|
-| Failed checks, RTL and gate level | 0 | 0 of 7,826 | logic |
-| Unknown outputs after reset | 0 | 0 | logic |
-| Worst setup slack, slow and fast | at least 0 ns | 18.83 ns | flow |
-| Worst hold slack, slow and fast | at least 0 ns | 0.101 ns (fast) | flow |
-| Detailed-route violations | 0 | 0 | flow |
+| Failed checks, RTL and gate level | 0 | 0 of 7,826 | logic, RTL and synthesised netlist in Icarus |
+| Unknown outputs after reset | 0 | 0 | logic, RTL and synthesised netlist in Icarus |
+| Worst setup slack, slow and fast | at least 0 ns | 18.83 ns | flow, routed netlist with the flow's parasitics |
+| Worst hold slack, slow and fast | at least 0 ns | 0.101 ns (fast) | flow, routed netlist with the flow's parasitics |
+| Detailed-route violations | 0 | 0 | flow, routed netlist with the flow's parasitics |
 
 ### Sequencer co-simulated and on transistors
 

@@ -100,7 +100,7 @@ the real-number model).
 ## Gain codes
 
 Codes 9 to 15 act as code 8. The gain is the small-signal voltage gain from the source's open-circuit
-differential voltage to the antenna pin at 915 MHz (gain bench, extracted, tt).
+differential voltage to the antenna pin at 915 MHz (gain bench in the CI run, extracted, tt).
 
 | Code | Thermometer lines high | Gain at tt (dB) |
 |---|---|---|
@@ -131,9 +131,9 @@ stops every flip-flop while EN is low, so only the gate's own input sees the run
 during the wake-up, the sequence holds where it is with READY low, and goes on when the clock returns.
 
 In the whole-circuit runs READY rises 700.5 ns after the EN edge at every corner, and the output is within
-1 dB of its final level 560 to 643 ns after it (system, extracted). The routed sequencer has 18.83 ns of
+1 dB of its final level 560 to 643 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
 setup slack and 0.101 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-libraries with a 5% derate, and no routing violation (flow bench, the kit's stock OpenROAD flow).
+libraries with a 5% derate, and no routing violation (flow bench in the CI run, the kit's stock OpenROAD flow).
 
 ## Real-number model
 
@@ -173,9 +173,10 @@ noise, harmonics or frequency response across the band.
 The model bench characterises the blocks at each corner: the VGA's gain of every code and its output
 impedance at both supply ends, the core and match over a drive sweep from 0.1 to 2 times the stated drive
 from a source with the VGA's output impedance, and the settling of the reference and of the output. It
-then runs the model in Icarus and the whole transmit chain on transistors.
+then runs the model in Icarus and the whole transmit chain on transistors. The table comes from the model bench
+in the CI run named above.
 
-| Corner | IM3, model (dBc) | Output power, model (dBm) | Output power, transistors (dBm) | Difference (dB) |
+| Corner | IM3, model (dBc) | Output power, model (dBm) | Output power, whole chain on transistors, extracted (dBm) | Difference (dB) |
 |---|---|---|---|---|
 | tt | -42.70 | 1.222 | 1.237 | 0.015 |
 | ss_cold | -39.56 | 1.488 | 1.494 | 0.007 |
@@ -183,7 +184,8 @@ then runs the model in Icarus and the whole transmit chain on transistors.
 | ff_hot | -42.93 | 0.174 | 0.215 | 0.041 |
 | ff_cold | -44.12 | 2.080 | 2.099 | 0.018 |
 
-A two-tone transient of the whole chain on transistors at tt (`make im3-transistors`) gives -42.24 dBc with
+A two-tone transient of the whole chain on transistors at tt (`make im3-transistors`, run once outside CI,
+extracted) gives -42.24 dBc with
 tones of -8.98 dBm, against the model's -42.70 dBc at -9.01 dBm.
 
 ## Curves
