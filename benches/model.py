@@ -95,11 +95,11 @@ def staircase(levels, drive):
     return points, ends
 
 
-def level_points(table, ends):
+def level_points(table, ends, output_name="v(ant)"):
     """(drive, output amplitude, phase) of each level, over its last cycles."""
     time = column(table, "time")
     drive = column(table, "drive")
-    output = column(table, "v(ant)")
+    output = column(table, output_name)
     points = []
     reference = None
     for end in ends:
@@ -258,12 +258,28 @@ def parameter_lines(corner, parameters):
     return "\n".join(lines) + "\n"
 
 
-def model_parameters(low, high, amam, ampm, drive_max, bias_tau, core_tau):
+def compression(points):
+    """Relative third- and fifth-order terms of the vga's output against its input amplitude.
+
+    The fit is made on the gain of each level, so that the small levels, which set the two-tone
+    products, weigh as much as the large ones.
+    """
+    drives = [point[0] for point in points]
+    if min(drives) <= 0:
+        raise MeasurementError("a level of the vga's drive is not positive")
+    linear, cubic, quintic = fit_powers(drives, [point[1] / point[0] for point in points], (0, 2, 4))
+    if linear <= 0:
+        raise MeasurementError("the vga's fitted gain is not positive")
+    return cubic / linear, quintic / linear
+
+
+def model_parameters(low, high, vga, amam, ampm, drive_max, bias_tau, core_tau):
     parameters = {"vdd_low": SUPPLY_ENDS[0], "vdd_high": SUPPLY_ENDS[1]}
     for code in CODES:
         parameters[f"gain_low_db_{code}"] = low[code]
     for code in CODES:
         parameters[f"gain_high_db_{code}"] = high[code]
+    parameters.update(vga_k2=vga[0], vga_k4=vga[1], vga_input_max=vga[2])
     parameters.update(amam_c1=amam[0], amam_c3=amam[1], amam_c5=amam[2], amam_drive_max=drive_max,
                       ampm_c0=ampm[0], ampm_c2=ampm[1], ampm_c4=ampm[2], bias_tau=bias_tau, core_tau=core_tau)
     return parameters
@@ -334,6 +350,16 @@ def vga_run(folder, header, netlist, supply, problems):
         "level_v": need(values, "level_v"),
         "zout": (need(values, "zout_re"), need(values, "zout_im")),
     }
+
+
+def vga_drive_run(folder, header, netlist, problems):
+    points, ends = staircase(LEVELS, STATED_INPUT_V)
+    values = {"envelope": " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points), "step": CORE_STEP,
+              "stop": f"{ends[-1] + TAIL_S:.9g}", "table": "vga_drive.txt"}
+    log = simulate(folder, write_deck(folder, "vga_drive.sp", "vga_drive", header, netlist, values))
+    if operating_point_fell_back(log):
+        problems.append("vga drive: the operating point converged only by the transient fallback")
+    return level_points(read_table(os.path.join(folder, "vga_drive.txt")), ends, "output")
 
 
 def core_run(folder, header, netlist, source, drive, problems):
@@ -449,6 +475,10 @@ def main():
     source = {"level": f"{own['level_v']:.6g}", "resistance": f"{resistance:.6g}", "capacitance": f"{capacitance:.6g}"}
     drive = STATED_INPUT_V * 10 ** (own["gain_db"][8] / 20)
 
+    # vga's own compression at code 8 and the run's supply
+    vga_points = vga_drive_run(folder, header, netlist, problems)
+    vga_terms = compression(vga_points)
+
     # core and match
     points = core_run(folder, header, netlist, source, drive, problems)
     drives = [point[0] for point in points]
@@ -464,7 +494,8 @@ def main():
             print(f"withheld: {problem}")
         return 0
 
-    parameters = model_parameters(vga[SUPPLY_ENDS[0]]["gain_db"], vga[SUPPLY_ENDS[1]]["gain_db"], amam, ampm,
+    parameters = model_parameters(vga[SUPPLY_ENDS[0]]["gain_db"], vga[SUPPLY_ENDS[1]]["gain_db"],
+                                  vga_terms + (max(point[0] for point in vga_points),), amam, ampm,
                                   max(drives), settle_ns * 1e-9 / BIAS_TAU_PER_SETTLE, settled / CORE_TAU_PER_SETTLE)
     parameter_file = os.path.join(folder, f"incaster_{corner}.params")
     with open(parameter_file, "w") as handle:
@@ -501,6 +532,7 @@ def main():
         "vga_gain8_db": own["gain_db"][8],
         "core_gain_db": 20 * math.log10(amam[0]),
         "compression_db": 20 * math.log10(points[STATED_LEVEL][1] / (amam[0] * drive)),
+        "vga_compression_db": 20 * math.log10(1 + vga_terms[0] * STATED_INPUT_V ** 2 + vga_terms[1] * STATED_INPUT_V ** 4),
         "fit_error_db": max(abs(20 * math.log10(value / point[1])) for value, point in zip(fitted, points)),
         "ampm_rad": points[-1][2] - points[0][2],
         "bias_settle_ns": settle_ns,

@@ -45,6 +45,7 @@ module incaster_model #(
   real vdd_low, vdd_high;
   real gain_low_db[0:8];
   real gain_high_db[0:8];
+  real vga_k2, vga_k4, vga_input_max;
   real amam_c1, amam_c3, amam_c5, amam_drive_max;
   real ampm_c0, ampm_c2, ampm_c4;
   real bias_tau_ns, core_tau_ns;
@@ -55,6 +56,9 @@ module incaster_model #(
     else if (name == "vdd_high") vdd_high = value;
     else if ($sscanf(name, "gain_low_db_%d", code) == 1 && code >= 0 && code <= 8) gain_low_db[code] = value;
     else if ($sscanf(name, "gain_high_db_%d", code) == 1 && code >= 0 && code <= 8) gain_high_db[code] = value;
+    else if (name == "vga_k2") vga_k2 = value;
+    else if (name == "vga_k4") vga_k4 = value;
+    else if (name == "vga_input_max") vga_input_max = value;
     else if (name == "amam_c1") amam_c1 = value;
     else if (name == "amam_c3") amam_c3 = value;
     else if (name == "amam_c5") amam_c5 = value;
@@ -69,7 +73,7 @@ module incaster_model #(
 
   // every line is a name and a number, and a line starting with # is a comment
   // each name must appear, because a missing gain or time constant would quietly read as zero
-  localparam int COUNT = 29;
+  localparam int COUNT = 32;
 
   initial begin
     int    file;
@@ -91,7 +95,7 @@ module incaster_model #(
     $fclose(file);
     if (found != COUNT) $fatal(1, "%s holds %0d parameters, not %0d", PARAMS, found, COUNT);
     if (vdd_high <= vdd_low) $fatal(1, "%s: vdd_high is not above vdd_low", PARAMS);
-    if (amam_drive_max <= 0.0 || bias_tau_ns <= 0.0 || core_tau_ns <= 0.0) $fatal(1, "%s: a range or time constant is not positive", PARAMS);
+    if (amam_drive_max <= 0.0 || vga_input_max <= 0.0 || bias_tau_ns <= 0.0 || core_tau_ns <= 0.0) $fatal(1, "%s: a range or time constant is not positive", PARAMS);
   end
 
   // gain of the VGA in dB, straight between the two supplies and held beyond them
@@ -101,6 +105,12 @@ module incaster_model #(
     if (fraction < 0.0) fraction = 0.0;
     if (fraction > 1.0) fraction = 1.0;
     return gain_low_db[code] + fraction * (gain_high_db[code] - gain_low_db[code]);
+  endfunction
+
+  // compression of the vga's input pair, the same at every code, held beyond the sweep
+  function automatic real vga_compression(real level);
+    if (level > vga_input_max) level = vga_input_max;
+    return 1.0 + vga_k2 * level ** 2 + vga_k4 * level ** 4;
   endfunction
 
   // core and match: output amplitude and phase against the VGA's open-circuit output amplitude
@@ -133,11 +143,12 @@ module incaster_model #(
 
   // output envelope
   int  code;
-  real drive, phase, amplitude, turn;
+  real magnitude, drive, phase, amplitude, turn;
 
   always @(now or IN_I or IN_Q or VDD or thermometer or bias_en or vga_en or pa_en) begin
     code = $countones(thermometer);
-    drive = $sqrt(IN_I * IN_I + IN_Q * IN_Q) * 10.0 ** (vga_gain_db(code, VDD) / 20.0);
+    magnitude = $sqrt(IN_I * IN_I + IN_Q * IN_Q);
+    drive = magnitude * vga_compression(magnitude) * 10.0 ** (vga_gain_db(code, VDD) / 20.0);
     turn = (drive > 0.0) ? $atan2(IN_Q, IN_I) : 0.0;
     amplitude = amam(drive) * settled(bias_en, bias_since, bias_tau_ns)
               * settled(vga_en & pa_en, pa_since, core_tau_ns);

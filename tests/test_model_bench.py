@@ -255,16 +255,17 @@ def test_garbled_record_fails(tmp_path):
 
 # parameter file and the model in Icarus
 
-def parameters(c1=1.0, c3=0.0, gain_db=0.0):
+def parameters(c1=1.0, c3=0.0, gain_db=0.0, vga_k2=0.0, vga_max=1.0):
     gains = [gain_db - 2 * (8 - code) for code in model.CODES]
-    return model.model_parameters(gains, gains, (c1, c3, 0.0), (2.6, 0.0, 0.0), 1.0, 13e-9, 60e-9)
+    return model.model_parameters(gains, gains, (vga_k2, 0.0, vga_max), (c1, c3, 0.0), (2.6, 0.0, 0.0), 1.0,
+                                  13e-9, 60e-9)
 
 
 def test_parameter_file_holds_every_name():
     lines = model.parameter_lines("tt", parameters()).splitlines()
     assert lines[0].startswith("# ")
     names = [line.split()[0] for line in lines[1:]]
-    assert len(names) == 29 == len(set(names))
+    assert len(names) == 32 == len(set(names))
     assert "core_tau" in names and "gain_high_db_8" in names
 
 
@@ -277,6 +278,40 @@ def compiled(folder, values):
 def test_model_carrier_known_answer(tmp_path):
     runs = compiled(tmp_path, parameters(c1=2.0, gain_db=-6.0206))
     assert model.carrier_amplitude(runs.run("carrier", carrier=0.3)) == pytest.approx(0.3, rel=1e-4)
+
+
+def test_model_vga_compression_known_answer(tmp_path):
+    # a relative cubic term of -1 per volt squared takes 0.3 V down by 9%
+    runs = compiled(tmp_path, parameters(vga_k2=-1.0))
+    assert model.carrier_amplitude(runs.run("carrier", carrier=0.3)) == pytest.approx(0.3 * 0.91, rel=1e-4)
+
+
+def test_model_vga_compression_holds_beyond_its_sweep(tmp_path):
+    runs = compiled(tmp_path, parameters(vga_k2=-1.0, vga_max=0.2))
+    assert model.carrier_amplitude(runs.run("carrier", carrier=0.3)) == pytest.approx(0.3 * 0.96, rel=1e-4)
+
+
+def test_model_vga_two_tone_known_answer(tmp_path):
+    # a cubic vga into a linear core gives the same products as a cubic core
+    k2, tone = -2.0, 0.1
+    result = model.two_tone(compiled(tmp_path, parameters(vga_k2=k2)).run("two_tone", tone=tone))
+    fundamental = tone + 3 * k2 * tone ** 3
+    assert result["im3_dbc"] == pytest.approx(20 * math.log10(abs(k2) * tone ** 3 / fundamental), abs=0.05)
+
+
+def test_compression_of_a_known_curve():
+    drives = [0.03, 0.09, 0.15, 0.21, 0.3, 0.45, 0.6]
+    points = [(drive, 0.7 * drive * (1 - 0.4 * drive ** 2 + 0.1 * drive ** 4), 0.0) for drive in drives]
+    cubic, quintic = model.compression(points)
+    assert cubic == pytest.approx(-0.4, rel=1e-6)
+    assert quintic == pytest.approx(0.1, rel=1e-6)
+    expanding = [(drive, 0.7 * drive * (1 + 0.4 * drive ** 2), 0.0) for drive in drives]
+    assert model.compression(expanding)[0] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_compression_with_too_few_levels_fails():
+    with pytest.raises(MeasurementError):
+        model.compression([(0.1, 0.07, 0.0), (0.2, 0.14, 0.0)])
 
 
 def test_model_cubic_two_tone_known_answer(tmp_path):
