@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "post"))
-from operating import REFERENCE_CURRENT_UA, REFERENCE_HIGH, REFERENCE_LOW, printed_values, need  # noqa: E402
+from operating import need, printed_values, reference_window, run_conditions  # noqa: E402
 from waves import MeasurementError, column, in_window, operating_point_fell_back, read_table  # noqa: E402
 
 CELL = "incaster_iref"
@@ -104,13 +104,12 @@ def figures(voltage_table, current_table):
     }
 
 
-def bias_problems(values, log):
+def bias_problems(values, log, conditions):
     problems = []
     if operating_point_fell_back(log):
         problems.append("the operating point converged only by the transient fallback")
     for name in OUTPUTS:
-        in_window(name, need(values, name), REFERENCE_LOW * REFERENCE_CURRENT_UA, REFERENCE_HIGH * REFERENCE_CURRENT_UA,
-                  problems)
+        in_window(name, need(values, name), *reference_window(name, conditions), problems)
     return problems
 
 
@@ -137,6 +136,7 @@ def environment(name):
 
 def main():
     folder = environment("SIGNOFF_DIR")
+    conditions = run_conditions()
     write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     log = os.path.join(folder, "loop.log")
     done = subprocess.run(["ngspice", "-b", "-o", log, "loop.sp"], cwd=folder)
@@ -146,7 +146,7 @@ def main():
         text = handle.read()
     if re.search(r"(?im)^\s*error\b", text):
         raise MeasurementError(f"ngspice reported an error, see {log}")
-    problems = bias_problems(printed_values(log), log)
+    problems = bias_problems(printed_values(log), log, conditions)
     if problems:
         for problem in problems:
             print(f"withheld: {problem}")

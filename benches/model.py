@@ -12,8 +12,8 @@ import sys
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, os.path.join(BENCHES, "post"))
-from operating import (CHIP_CURRENT_MA, HIGH, LOW, OUTPUT_CURRENT_MA, REFERENCE_CURRENT_UA,  # noqa: E402
-                       REFERENCE_HIGH, REFERENCE_LOW, need, printed_values)
+from operating import (CHIP_CURRENT, OUTPUT_CURRENT, check_window, need, printed_values,  # noqa: E402
+                       reference_window, run_conditions)
 from waves import (CARRIER_HZ, MeasurementError, _integral, _span, _window, column, dbm, in_window,  # noqa: E402
                    operating_point_fell_back, read_table)
 import startup  # noqa: E402
@@ -37,6 +37,7 @@ SETTLED_DB = 1.0
 REFERENCE_OUTPUTS = ("ib_vga_ua", "ib_bal_ua", "ib_out_ua")
 VGA_CURRENT_MA = 1.6
 CORE_BIAS_MA = 1.6
+BLOCK_LOW, BLOCK_HIGH = 0.6, 1.5
 
 # drive staircase of the core, as fractions of the stated drive
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.85, 1.0, 1.2, 1.4, 1.7, 2.0)
@@ -312,23 +313,22 @@ def simulate(folder, deck):
     return log
 
 
-def reference_problems(values, log, where):
+def reference_problems(values, log, where, conditions):
     problems = []
     if operating_point_fell_back(log):
         problems.append(f"{where}: the operating point converged only by the transient fallback")
     for name in REFERENCE_OUTPUTS:
-        in_window(f"{where}: {name}", need(values, name), REFERENCE_LOW * REFERENCE_CURRENT_UA,
-                  REFERENCE_HIGH * REFERENCE_CURRENT_UA, problems)
+        in_window(f"{where}: {name}", need(values, name), *reference_window(name, conditions), problems)
     return problems
 
 
-def vga_run(folder, header, netlist, supply, problems):
+def vga_run(folder, header, netlist, supply, conditions, problems):
     deck = write_deck(folder, "vga.sp", f"vga_{supply:g}", header, netlist, {"supply": f"{supply:g}"})
     log = simulate(folder, deck)
     values = printed_values(log)
-    problems.extend(reference_problems(values, log, f"vga at {supply:g} V"))
-    in_window(f"vga at {supply:g} V: supply current (mA)", need(values, "vga_ma"), LOW * VGA_CURRENT_MA,
-              HIGH * VGA_CURRENT_MA, problems)
+    problems.extend(reference_problems(values, log, f"vga at {supply:g} V", conditions._replace(vdd=supply)))
+    in_window(f"vga at {supply:g} V: supply current (mA)", need(values, "vga_ma"), BLOCK_LOW * VGA_CURRENT_MA,
+              BLOCK_HIGH * VGA_CURRENT_MA, problems)
     return {
         "gain_db": [need(values, f"gain_code{code}_db") for code in CODES],
         "level_v": need(values, "level_v"),
@@ -336,25 +336,25 @@ def vga_run(folder, header, netlist, supply, problems):
     }
 
 
-def core_run(folder, header, netlist, source, drive, problems):
+def core_run(folder, header, netlist, source, drive, conditions, problems):
     points, ends = staircase(LEVELS, drive)
     values = dict(source, envelope=" ".join(f"{moment:.6g} {level:.6g}" for moment, level in points),
                   pa_en="0 {vdd} 1 {vdd}", step=CORE_STEP, stop=f"{ends[-1] + TAIL_S:.9g}", table="core.txt")
     log = simulate(folder, write_deck(folder, "core.sp", "core", header, netlist, values))
     values = printed_values(log)
-    problems.extend(reference_problems(values, log, "core"))
-    in_window("core: output device current (mA)", need(values, "iout_ma"), LOW * OUTPUT_CURRENT_MA,
-              HIGH * OUTPUT_CURRENT_MA, problems)
-    in_window("core: bias current (mA)", need(values, "ibias_ma"), LOW * CORE_BIAS_MA, HIGH * CORE_BIAS_MA, problems)
+    problems.extend(reference_problems(values, log, "core", conditions))
+    check_window("core: output device current (mA)", need(values, "iout_ma"), OUTPUT_CURRENT, conditions, problems)
+    in_window("core: bias current (mA)", need(values, "ibias_ma"), BLOCK_LOW * CORE_BIAS_MA, BLOCK_HIGH * CORE_BIAS_MA,
+              problems)
     return level_points(read_table(os.path.join(folder, "core.txt")), ends)
 
 
-def settle_run(folder, header, netlist, source, drive, expected, problems):
+def settle_run(folder, header, netlist, source, drive, expected, conditions, problems):
     values = dict(source, envelope=f"0 {drive:.6g} 1 {drive:.6g}",
                   pa_en=f"0 0 {EDGE_S:.6g} 0 {EDGE_S + 200e-12:.6g} {{vdd}}", step=SETTLE_STEP, stop=SETTLE_STOP,
                   table="settle.txt")
     log = simulate(folder, write_deck(folder, "core.sp", "settle", header, netlist, values))
-    problems.extend(reference_problems(printed_values(log), log, "core settling"))
+    problems.extend(reference_problems(printed_values(log), log, "core settling", conditions))
     table = read_table(os.path.join(folder, "settle.txt"))
     time = column(table, "time")
     edge = startup.enable_edge(time, column(table, "enable"), column(table, "supply"))
@@ -364,25 +364,23 @@ def settle_run(folder, header, netlist, source, drive, expected, problems):
     return settled
 
 
-def bias_run(folder, header, netlist, problems):
+def bias_run(folder, header, netlist, conditions, problems):
     log = simulate(folder, write_deck(folder, "bias.sp", "bias", header, netlist, {}, path=True))
     if operating_point_fell_back(log):
         problems.append("bias: the operating point converged only by the transient fallback")
     own = []
-    result = startup.figures(read_table(os.path.join(folder, "startup.txt")), own)
+    result = startup.figures(read_table(os.path.join(folder, "startup.txt")), conditions, own)
     problems.extend(f"bias: {problem}" for problem in own)
     return result.get("settle_ns")
 
 
-def chain_run(folder, header, netlist, problems):
+def chain_run(folder, header, netlist, conditions, problems):
     log = simulate(folder, write_deck(folder, "chain.sp", "chain", header, netlist, {}, path=True))
     if operating_point_fell_back(log):
         problems.append("chain: the operating point converged only by the transient fallback")
     values = printed_values(log)
-    in_window("chain: output device current (mA)", need(values, "iout_ma"), LOW * OUTPUT_CURRENT_MA,
-              HIGH * OUTPUT_CURRENT_MA, problems)
-    in_window("chain: chip current (mA)", need(values, "ichip_ma"), LOW * CHIP_CURRENT_MA, HIGH * CHIP_CURRENT_MA,
-              problems)
+    check_window("chain: output device current (mA)", need(values, "iout_ma"), OUTPUT_CURRENT, conditions, problems)
+    check_window("chain: chip current (mA)", need(values, "ichip_ma"), CHIP_CURRENT, conditions, problems)
     table = read_table(os.path.join(folder, "chain.txt"))
     time = column(table, "time")
     stop = time[-1]
@@ -437,27 +435,28 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     corner = environment("SIGNOFF_CORNER")
-    supply = float(environment("SIGNOFF_VDD"))
+    conditions = run_conditions()
+    supply = conditions.vdd
     problems = []
 
     # vga at both supply ends, and at the corner's own supply, which the core sees
-    vga = {end: vga_run(folder, header, netlist, end, problems) for end in SUPPLY_ENDS}
+    vga = {end: vga_run(folder, header, netlist, end, conditions, problems) for end in SUPPLY_ENDS}
     if not any(abs(supply - end) < 1e-6 for end in SUPPLY_ENDS):
-        vga[supply] = vga_run(folder, header, netlist, supply, problems)
+        vga[supply] = vga_run(folder, header, netlist, supply, conditions, problems)
     own = next(result for end, result in vga.items() if abs(end - supply) < 1e-6)
     resistance, capacitance = thevenin(*own["zout"])
     source = {"level": f"{own['level_v']:.6g}", "resistance": f"{resistance:.6g}", "capacitance": f"{capacitance:.6g}"}
     drive = STATED_INPUT_V * 10 ** (own["gain_db"][8] / 20)
 
     # core and match
-    points = core_run(folder, header, netlist, source, drive, problems)
+    points = core_run(folder, header, netlist, source, drive, conditions, problems)
     drives = [point[0] for point in points]
     amam = fit_powers(drives, [point[1] for point in points], (1, 3, 5))
     ampm = fit_powers(drives, [point[2] for point in points], (0, 2, 4))
     expected = points[STATED_LEVEL][1]
-    settled = settle_run(folder, header, netlist, source, drive, expected, problems)
-    settle_ns = bias_run(folder, header, netlist, problems)
-    pout_chain = chain_run(folder, header, netlist, problems)
+    settled = settle_run(folder, header, netlist, source, drive, expected, conditions, problems)
+    settle_ns = bias_run(folder, header, netlist, conditions, problems)
+    pout_chain = chain_run(folder, header, netlist, conditions, problems)
 
     if problems:
         for problem in problems:

@@ -29,10 +29,22 @@ def sine_rows(amplitude, stop, step=25e-12, frequency=915e6, extra=None):
     return rows
 
 
-def run_post(script, folder):
-    """Run a post script on a run folder; its figures, without the withheld lines."""
-    done = subprocess.run([sys.executable, script], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
+# a run at tt with typical passives, 1.8 V and 27 C, as signoff starts a post script
+TYPICAL_RUN = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ",
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": ""}
+
+
+def run_post(script, folder, environment=None):
+    """Run a post script on a run folder; its figures, without the withheld lines.
+
+    environment changes the typical run's variables, and a value of None removes one."""
+    variables = dict(os.environ, SIGNOFF_DIR=str(folder), **TYPICAL_RUN)
+    for name, value in (environment or {}).items():
+        if value is None:
+            variables.pop(name, None)
+        else:
+            variables[name] = value
+    done = subprocess.run([sys.executable, script], env=variables, capture_output=True, text=True)
     values = {}
     for line in done.stdout.splitlines():
         if " = " in line and not line.startswith("withheld"):

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, TYPICAL_RUN
 from gain import figures
 from operating import printed_values
 
@@ -16,7 +16,7 @@ def case_values():
 
 
 def run(folder):
-    return subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+    return subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(folder), **TYPICAL_RUN),
                           capture_output=True, text=True)
 
 

@@ -5,10 +5,11 @@ import sys
 
 import pytest
 
-from conftest import ROOT, write_table
+from conftest import ROOT, TYPICAL_RUN, write_table
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import loop  # noqa: E402
+from operating import Conditions  # noqa: E402
 from waves import MeasurementError  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "benches", "loop.py")
@@ -91,18 +92,28 @@ def test_largest_magnitude_either_order(tmp_path, peaks, where):
     assert result["low_db"] == pytest.approx(20 * math.log10(abs(peaks[0])), abs=1e-6)
 
 
+TYPICAL = Conditions("tt", "typ", 1.8, 27.0)
+
+
 def test_bias_window():
     inside = {"ib_vga_ua": 19.9, "ib_bal_ua": 19.8, "ib_out_ua": 19.8}
-    assert loop.bias_problems(inside, os.devnull) == []
-    assert len(loop.bias_problems(dict(inside, ib_bal_ua=0.01), os.devnull)) == 1
+    assert loop.bias_problems(inside, os.devnull, TYPICAL) == []
+    assert len(loop.bias_problems(dict(inside, ib_bal_ua=0.01), os.devnull, TYPICAL)) == 1
     with pytest.raises(MeasurementError):
-        loop.bias_problems({"ib_vga_ua": 19.9}, os.devnull)
+        loop.bias_problems({"ib_vga_ua": 19.9}, os.devnull, TYPICAL)
+
+
+def test_bias_window_follows_the_corner():
+    # ss with high passives at -40 C and 1.62 V expects about 17.1 uA
+    cold = Conditions("ss", "high", 1.62, -40.0)
+    assert loop.bias_problems({"ib_vga_ua": 16.8, "ib_bal_ua": 16.8, "ib_out_ua": 13.0}, os.devnull, cold) == []
+    assert len(loop.bias_problems({"ib_vga_ua": 16.8, "ib_bal_ua": 16.8, "ib_out_ua": 12.0}, os.devnull, cold)) == 1
 
 
 def test_fallback_operating_point_is_outside(tmp_path):
     log = tmp_path / "loop.log"
     log.write_text("Transient op finished successfully\n")
-    assert loop.bias_problems({"ib_vga_ua": 20, "ib_bal_ua": 20, "ib_out_ua": 20}, str(log))
+    assert loop.bias_problems({"ib_vga_ua": 20, "ib_bal_ua": 20, "ib_out_ua": 20}, str(log), TYPICAL)
 
 
 def test_missing_environment_fails(tmp_path):
@@ -114,6 +125,6 @@ def test_missing_environment_fails(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
+                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"), **TYPICAL_RUN)
     done = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode != 0

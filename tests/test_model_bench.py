@@ -6,10 +6,11 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT, write_table
+from conftest import CASES, ROOT, TYPICAL_RUN, write_table
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
+from operating import Conditions  # noqa: E402
 from waves import MeasurementError, read_table  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "benches", "model.py")
@@ -332,7 +333,7 @@ def test_missing_environment_fails(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"), **TYPICAL_RUN)
     done = subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode != 0
     assert "=" not in done.stdout
@@ -340,20 +341,34 @@ def test_missing_netlist_fails(tmp_path):
 
 # operating-point windows
 
+TYPICAL = Conditions("tt", "typ", 1.8, 27.0)
+
+
 def test_reference_inside_its_window(tmp_path):
     log = tmp_path / "vga.log"
     log.write_text("ib_vga_ua = 19.9\n")
     inside = {"ib_vga_ua": 19.9, "ib_bal_ua": 19.8, "ib_out_ua": 19.8}
-    assert model.reference_problems(inside, str(log), "vga") == []
-    assert len(model.reference_problems(dict(inside, ib_out_ua=0.02), str(log), "vga")) == 1
+    assert model.reference_problems(inside, str(log), "vga", TYPICAL) == []
+    assert len(model.reference_problems(dict(inside, ib_out_ua=0.02), str(log), "vga", TYPICAL)) == 1
     with pytest.raises(MeasurementError):
-        model.reference_problems({"ib_vga_ua": 19.9}, str(log), "vga")
+        model.reference_problems({"ib_vga_ua": 19.9}, str(log), "vga", TYPICAL)
+
+
+def test_reference_window_follows_the_corner(tmp_path):
+    # ff with low passives at 85 C and 1.98 V expects about 22.6 uA, past the typical window's 24.75 uA at 1.25
+    log = tmp_path / "vga.log"
+    log.write_text("ib_vga_ua = 27\n")
+    hot = Conditions("ff", "low", 1.98, 85.0)
+    assert model.reference_problems({"ib_vga_ua": 27.0, "ib_bal_ua": 22.6, "ib_out_ua": 22.6}, str(log), "vga",
+                                    hot) == []
+    assert len(model.reference_problems({"ib_vga_ua": 27.0, "ib_bal_ua": 22.6, "ib_out_ua": 22.6}, str(log), "vga",
+                                        TYPICAL)) == 1
 
 
 def test_fallback_operating_point_is_outside(tmp_path):
     log = tmp_path / "core.log"
     log.write_text("Transient op finished successfully\n")
-    assert model.reference_problems({"ib_vga_ua": 20, "ib_bal_ua": 20, "ib_out_ua": 20}, str(log), "core")
+    assert model.reference_problems({"ib_vga_ua": 20, "ib_bal_ua": 20, "ib_out_ua": 20}, str(log), "core", TYPICAL)
 
 
 def test_tone_search_beyond_the_swept_drive_fails(tmp_path):

@@ -1,17 +1,75 @@
 """Operating-point windows: a bench prints no figure outside them."""
+import math
 import os
 import re
+from collections import namedtuple
 
 from waves import MeasurementError, in_window, operating_point_fell_back
 
-# design values at tt, and the spread allowed over corners
-OUTPUT_CURRENT_MA = 5.5
-CHIP_CURRENT_MA = 3.0
-LOW, HIGH = 0.6, 1.5
+# An expected value is its value at tt, typical passives, 1.8 V and 27 C, times a factor for the
+# process and one for the passives' corner, times exp(temperature slope * (T - 27 C) + supply slope
+# * (VDD - 1.8 V)). The constants come from tx's quiescent currents and startup's reference outputs
+# at the five corners, their supply and temperature ends, tt with high and low passives, and ss, ff,
+# sf and fs with typical passives.
+Expected = namedtuple("Expected", "typical process passives temperature supply")
 
-# each reference output, and its spread over corners and mismatch
-REFERENCE_CURRENT_UA = 20.0
-REFERENCE_LOW, REFERENCE_HIGH = 0.7, 1.4
+NOMINAL_VDD = 1.8
+NOMINAL_TEMP = 27.0
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "high", "low")
+
+
+def per_reference(model, reference, typical):
+    """Expected value of a block fed from ideal reference currents: the model's variation less the reference's."""
+    return Expected(typical=typical,
+                    process={name: model.process[name] / reference.process[name] for name in PROCESSES},
+                    passives={name: model.passives[name] / reference.passives[name] for name in PASSIVES},
+                    temperature=model.temperature - reference.temperature,
+                    supply=model.supply - reference.supply)
+
+
+# per kelvin; the compensated output bias raises both
+OUTPUT_TEMPERATURE_SLOPE = 0.00118
+OUTPUT_REFERENCE_TEMPERATURE_SLOPE = 0.00102
+
+# output device
+OUTPUT_CURRENT = Expected(
+    typical=5.59,
+    process={"tt": 1.0, "ss": 1.035, "ff": 0.981, "sf": 1.012, "fs": 1.002},
+    passives={"typ": 1.0, "high": 0.891, "low": 1.127},
+    temperature=OUTPUT_TEMPERATURE_SLOPE,
+    supply=0.466)
+
+# chip without the output device
+CHIP_CURRENT = Expected(
+    typical=3.02,
+    process={"tt": 1.0, "ss": 1.076, "ff": 0.922, "sf": 0.985, "fs": 1.033},
+    passives={"typ": 1.0, "high": 0.883, "low": 1.141},
+    temperature=0.00127,
+    supply=0.226)
+
+# ib_vga and ib_bal, in uA
+REFERENCE_CURRENT = Expected(
+    typical=19.8,
+    process={"tt": 1.0, "ss": 1.074, "ff": 0.926, "sf": 0.990, "fs": 1.023},
+    passives={"typ": 1.0, "high": 0.884, "low": 1.145},
+    temperature=0.00102,
+    supply=0.140)
+
+# ib_out carries the output bias, so its temperature slope is set apart
+OUTPUT_REFERENCE_CURRENT = REFERENCE_CURRENT._replace(temperature=OUTPUT_REFERENCE_TEMPERATURE_SLOPE)
+
+# the core bench feeds the balun and the output bias from ideal 20 uA sources
+CORE_OUTPUT_CURRENT = per_reference(OUTPUT_CURRENT, OUTPUT_REFERENCE_CURRENT, 5.64)
+CORE_CURRENT = per_reference(CHIP_CURRENT, REFERENCE_CURRENT, 1.57)
+
+# every window, as fractions of the expected value
+LOW, HIGH = 0.75, 1.25
+
+# the carrier raises the output device's mean current above its quiescent value
+DRIVEN_LOW, DRIVEN_HIGH = 0.75, 1.5
+
+Conditions = namedtuple("Conditions", "process passives vdd temp")
 
 
 def run_folder():
@@ -19,6 +77,66 @@ def run_folder():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return folder
+
+
+def _number(environment, name, low, high):
+    text = environment.get(name)
+    if text is None or not text.strip():
+        raise MeasurementError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} = '{text}' is no number") from None
+    if not low <= value <= high:
+        raise MeasurementError(f"{name} = {value:g} lies outside {low:g} to {high:g}")
+    return value
+
+
+def _word(environment, name, known):
+    text = environment.get(name)
+    if text is None or not text.strip():
+        raise MeasurementError(f"{name} is not set")
+    if text not in known:
+        raise MeasurementError(f"{name} = '{text}' is none of {', '.join(known)}")
+    return text
+
+
+def run_conditions(environment=None):
+    """Process, passives' corner, supply and temperature of this run, from signoff's environment."""
+    environment = os.environ if environment is None else environment
+    return Conditions(process=_word(environment, "SIGNOFF_PROCESS", PROCESSES),
+                      passives=_word(environment, "SIGNOFF_RES", PASSIVES),
+                      vdd=_number(environment, "SIGNOFF_VDD", 1.0, 2.5),
+                      temp=_number(environment, "SIGNOFF_TEMP", -60.0, 175.0))
+
+
+def expected(model, conditions):
+    exponent = model.temperature * (conditions.temp - NOMINAL_TEMP) + model.supply * (conditions.vdd - NOMINAL_VDD)
+    return (model.typical * model.process[conditions.process] * model.passives[conditions.passives]
+            * math.exp(exponent))
+
+
+def window(model, conditions, low=LOW, high=HIGH):
+    value = expected(model, conditions)
+    return low * value, high * value
+
+
+def check_window(name, value, model, conditions, problems, low=LOW, high=HIGH):
+    bottom, top = window(model, conditions, low, high)
+    in_window(name, value, bottom, top, problems)
+
+
+def reference_model(name):
+    """Expected value of a reference output (ib_vga, ib_bal or ib_out, with or without a unit suffix)."""
+    if re.match(r"ib_out(_ua)?$", name):
+        return OUTPUT_REFERENCE_CURRENT
+    if re.match(r"ib_(vga|bal)(_ua)?$", name):
+        return REFERENCE_CURRENT
+    raise MeasurementError(f"{name} is no reference output")
+
+
+def reference_window(name, conditions):
+    return window(reference_model(name), conditions)
 
 
 def printed_values(log_path):
@@ -43,13 +161,27 @@ def need(values, name):
     return values[name]
 
 
-def check_bias(log_path, output_ma, chip_ma):
-    """Reasons to withhold the figures, empty when the bias is in its window."""
+def check_bias(log_path, output_ma, chip_ma, environment=None):
+    """Reasons to withhold the figures, empty when the quiescent bias is in its window."""
+    conditions = run_conditions(environment)
     problems = []
     if operating_point_fell_back(log_path):
         problems.append("the operating point converged only by the transient fallback")
-    in_window("output device current (mA)", output_ma, LOW * OUTPUT_CURRENT_MA, HIGH * OUTPUT_CURRENT_MA, problems)
-    in_window("chip current without the output device (mA)", chip_ma, LOW * CHIP_CURRENT_MA, HIGH * CHIP_CURRENT_MA, problems)
+    check_window("output device current (mA)", output_ma, OUTPUT_CURRENT, conditions, problems)
+    check_window("chip current without the output device (mA)", chip_ma, CHIP_CURRENT, conditions, problems)
+    return problems
+
+
+def check_driven_bias(log_path, output_ma, chip_ma, environment=None):
+    """As check_bias, for the mean currents under the carrier."""
+    conditions = run_conditions(environment)
+    problems = []
+    if operating_point_fell_back(log_path):
+        problems.append("the operating point converged only by the transient fallback")
+    check_window("driven mean output device current (mA)", output_ma, OUTPUT_CURRENT, conditions, problems,
+                 DRIVEN_LOW, DRIVEN_HIGH)
+    check_window("driven mean chip current without the output device (mA)", chip_ma, CHIP_CURRENT, conditions,
+                 problems)
     return problems
 
 

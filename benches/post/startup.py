@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from operating import REFERENCE_CURRENT_UA, REFERENCE_HIGH, REFERENCE_LOW, report, run_folder  # noqa: E402
+from operating import reference_window, report, run_conditions, run_folder  # noqa: E402
 from waves import MeasurementError, column, in_window, operating_point_fell_back, read_table  # noqa: E402
 
 OUTPUTS = ("ib_vga", "ib_bal", "ib_out")
@@ -26,11 +26,10 @@ def enable_edge(time, enable, supply):
     raise MeasurementError("BIAS_EN never rises through half the supply")
 
 
-def settling(time, current, edge, name, problems):
+def settling(time, current, edge, name, conditions, problems):
     """Time after which the current stays within BAND of its final value, or None."""
     final = current[-1]
-    in_window(f"final {name} (uA)", 1e6 * final, REFERENCE_LOW * REFERENCE_CURRENT_UA,
-              REFERENCE_HIGH * REFERENCE_CURRENT_UA, problems)
+    in_window(f"final {name} (uA)", 1e6 * final, *reference_window(name, conditions), problems)
     if problems:
         return None
     before = max(value for moment, value in zip(time, current) if moment <= edge)
@@ -52,7 +51,7 @@ def settling(time, current, edge, name, problems):
     return time[last_outside] + fraction * (time[last_outside + 1] - time[last_outside])
 
 
-def figures(table, problems):
+def figures(table, conditions, problems):
     time = column(table, "time")
     edge = enable_edge(time, column(table, "enable"), column(table, "supply"))
     result = {}
@@ -60,7 +59,7 @@ def figures(table, problems):
     for name in OUTPUTS:
         current = column(table, name)
         own = []
-        moment = settling(time, current, edge, name, own)
+        moment = settling(time, current, edge, name, conditions, own)
         problems.extend(own)
         if moment is not None:
             settled.append(moment)
@@ -74,10 +73,11 @@ def figures(table, problems):
 def main():
     folder = run_folder()
     log = os.path.join(folder, "run.log")
+    conditions = run_conditions()
     problems = []
     if operating_point_fell_back(log):
         problems.append("the operating point converged only by the transient fallback")
-    result = figures(read_table(os.path.join(folder, "startup.txt")), problems)
+    result = figures(read_table(os.path.join(folder, "startup.txt")), conditions, problems)
     if problems:
         result = {}
     return report(result, problems)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Output power, supply current, device stress and balun margin of the tx bench."""
+"""Output power, harmonics, supply current, device stress and balun margin of the tx bench."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from operating import check_bias, report, run_folder  # noqa: E402
-from waves import MeasurementError, column, dbm, fundamental, mean, read_table  # noqa: E402
+from waves import MeasurementError, column, dbm, fundamental, harmonic, mean, read_table  # noqa: E402
 
 CYCLES = 27
 QUIET_CYCLES = 18
@@ -13,6 +13,7 @@ STRESS_LIMIT_V = 1.98
 STRESS = ("vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term", "vgs_term")
 MARGINS = ("margin_pair", "margin_mirror")
 DROP_FRACTION = 0.95
+HARMONICS = (2, 3)
 
 
 def window(time, cycles, frequency=915e6):
@@ -36,10 +37,15 @@ def supply_ma(table, start, stop):
 def figures(carrier, quiet, disabled):
     time = column(carrier, "time")
     start, stop = window(time, CYCLES)
+    antenna = column(carrier, "v(ant)")
+    amplitude = fundamental(time, antenna, stop, CYCLES)
     result = {
-        "pout_dbm": dbm(fundamental(time, column(carrier, "v(ant)"), stop, CYCLES)),
+        "pout_dbm": dbm(amplitude),
         "idd_ma": supply_ma(carrier, start, stop),
     }
+    for order in HARMONICS:
+        result[f"h{order}_dbm"] = dbm(harmonic(time, antenna, stop, CYCLES, order))
+        result[f"h{order}_dbc"] = result[f"h{order}_dbm"] - result["pout_dbm"]
     quiet_time = column(quiet, "time")
     quiet_start, quiet_stop = window(quiet_time, QUIET_CYCLES)
     result["idd_quiet_ma"] = supply_ma(quiet, quiet_start, quiet_stop)

@@ -82,9 +82,16 @@ def mean(time, values, start, stop):
 
 def fundamental(time, values, stop, cycles, frequency=CARRIER_HZ):
     """Peak amplitude of the component at frequency over whole cycles ending at stop."""
+    return harmonic(time, values, stop, cycles, 1, frequency)
+
+
+def harmonic(time, values, stop, cycles, order, frequency=CARRIER_HZ):
+    """Peak amplitude of the component at order times frequency over whole cycles of frequency ending at stop."""
+    if isinstance(order, bool) or not isinstance(order, int) or order < 1:
+        raise MeasurementError(f"harmonic order {order!r} is not a whole number from 1")
     start = stop - cycles / frequency
     _window(time, start, stop)
-    omega = 2 * math.pi * frequency
+    omega = 2 * math.pi * order * frequency
     first, last = _span(time, start, stop)
     time, values = time[first:last], values[first:last]
     cosine = [value * math.cos(omega * moment) for moment, value in zip(time, values)]
