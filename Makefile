@@ -125,11 +125,13 @@ model-params: all
 	  grep -h "^model " build/model/$$corner.log; \
 	done
 
-# two tones through the whole path on transistors at tt, set from the model for -9 dBm a tone
+# two tones through the whole path on transistors at CORNER, set from the model for -9 dBm a tone
+# each corner keeps its own run folder and timing file, so corners can run side by side once all is built
 im3-transistors: all
 	@mkdir -p build/timing
-	/usr/bin/time -v -o build/timing/im3_transistors_tt.txt signoff sim $(CONFIG) im3_transistors --corner tt --samples 0
-	@grep -E "User time|System time|Elapsed" build/timing/im3_transistors_tt.txt
+	/usr/bin/time -v -o build/timing/im3_transistors_$(CORNER).txt signoff sim $(CONFIG) im3_transistors \
+	  --corner $(CORNER) --samples 0 -j 1 --out build/im3_transistors/$(CORNER)
+	@grep -E "User time|System time|Elapsed" build/timing/im3_transistors_$(CORNER).txt
 
 clean:
 	rm -rf build

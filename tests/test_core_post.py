@@ -50,3 +50,21 @@ def test_missing_transconductance_fails(tmp_path):
 def test_garbled_number_fails(tmp_path):
     done, _ = run(tmp_path, "op_iout_ma = 5.467\nop_idd_ma = 1.595\ngm_ms = 5.3.7\n")
     assert done.returncode == 2
+
+
+@pytest.mark.parametrize("corner, printed", [
+    ({}, False),
+    ({"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "85"}, True)])
+def test_output_current_window_follows_the_corner(tmp_path, corner, printed):
+    # 7.5 mA lies above tt's window (5.64 mA expected) and inside ff_hot's (6.29 mA expected)
+    (tmp_path / "run.log").write_text("op_iout_ma = 7.5\nop_idd_ma = 1.6\ngm_ms = 33.61\n")
+    done, values = run_post(SCRIPT, tmp_path, corner)
+    assert done.returncode == 0
+    assert ("gm_ms" in values) == printed
+
+
+def test_missing_passives_corner_fails(tmp_path):
+    (tmp_path / "run.log").write_text("op_iout_ma = 5.467\nop_idd_ma = 1.595\ngm_ms = 33.61\n")
+    done, values = run_post(SCRIPT, tmp_path, {"SIGNOFF_RES": None})
+    assert done.returncode == 2
+    assert "SIGNOFF_RES" in done.stderr

@@ -108,3 +108,26 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     (tmp_path / "run.log").write_text("")
     assert run(tmp_path)[0].returncode != 0
+
+
+SS_COLD = {"SIGNOFF_PROCESS": "ss", "SIGNOFF_RES": "high", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40"}
+FF_HOT = {"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "85"}
+
+
+@pytest.mark.parametrize("final, corner, printed", [(25.5e-6, {}, False), (25.5e-6, FF_HOT, True),
+                                                    (14e-6, {}, False), (14e-6, SS_COLD, True),
+                                                    (14e-6, FF_HOT, False)])
+def test_reference_window_follows_the_corner(tmp_path, final, corner, printed):
+    # tt expects about 19.8 uA, ss_cold 17.1 uA and ff_hot 22.8 uA
+    make_run(tmp_path, [rise(final, 10e-9)] * 3)
+    done, values = run_post(SCRIPT, tmp_path, corner)
+    assert done.returncode == 0
+    assert ("settle_ns" in values) == printed
+
+
+def test_garbled_supply_fails(tmp_path):
+    make_run(tmp_path, [rise(20e-6, 10e-9)] * 3)
+    done, values = run_post(SCRIPT, tmp_path, {"SIGNOFF_VDD": "one"})
+    assert done.returncode == 2
+    assert "SIGNOFF_VDD" in done.stderr
+    assert values == {}

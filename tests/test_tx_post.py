@@ -21,18 +21,22 @@ def stress(peaks, margins):
 
 
 def make_run(folder, amplitude=0.316228, peaks=PEAKS, margins=(0.1, 0.2), log="No. of Data Rows : 1\n",
-             disabled_coil=0.0):
+             disabled_coil=0.0, harmonics=(0.0, 0.0), carrier=CARRIER, quiet_coil=-5.5e-3):
     rows = sine_rows(lambda moment: amplitude, 80e-9, extra=stress(peaks, margins))
-    write_table(folder / "tx_carrier.txt", CARRIER, rows)
-    quiet = [[index * 25e-12, -2.7e-3, -5.5e-3] for index in range(1601)]
+    for row in rows:
+        row[1] += sum(level * math.sin(order * OMEGA * row[0] + phase)
+                      for order, level, phase in zip((2, 3), harmonics, (0.4, 1.1)))
+    rows = [[value for name, value in zip(CARRIER, row) if name in carrier] for row in rows]
+    write_table(folder / "tx_carrier.txt", [name for name in CARRIER if name in carrier], rows)
+    quiet = [[index * 25e-12, -2.7e-3, quiet_coil] for index in range(1601)]
     write_table(folder / "tx_quiet.txt", ["time", "i(vdd)", "i(vcoil)"], quiet)
     disabled = [[index * 25e-12, -2.5e-3, disabled_coil] for index in range(1201)]
     write_table(folder / "tx_disabled.txt", ["time", "i(vdd)", "i(vcoil)"], disabled)
     (folder / "run.log").write_text(log)
 
 
-def run(folder):
-    return run_post(SCRIPT, folder)
+def run(folder, environment=None):
+    return run_post(SCRIPT, folder, environment)
 
 
 def test_known_power_and_current(tmp_path):
@@ -119,4 +123,69 @@ def test_garbled_carrier_run_fails(tmp_path):
     (tmp_path / "tx_carrier.txt").write_text("\n".join(text) + "\n")
     done, values = run(tmp_path)
     assert done.returncode != 0
+    assert values == {}
+
+
+def dbc(level):
+    return 10 ** (level / 20) * 0.316228
+
+
+@pytest.mark.parametrize("second, third", [(-30.0, -42.0), (-42.0, -30.0)])
+def test_known_harmonics_either_order(tmp_path, second, third):
+    make_run(tmp_path, harmonics=(dbc(second), dbc(third)))
+    done, values = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["pout_dbm"] == pytest.approx(0.0, abs=0.02)
+    assert values["h2_dbc"] == pytest.approx(second, abs=0.05)
+    assert values["h3_dbc"] == pytest.approx(third, abs=0.05)
+    assert values["h2_dbm"] == pytest.approx(second, abs=0.05)
+    assert values["h3_dbm"] == pytest.approx(third, abs=0.05)
+
+
+def test_harmonics_are_relative_to_the_carrier(tmp_path):
+    make_run(tmp_path, amplitude=0.632456, harmonics=(dbc(-34.0), dbc(-40.0)))
+    values = run(tmp_path)[1]
+    assert values["h2_dbm"] == pytest.approx(-34.0, abs=0.05)
+    assert values["h2_dbc"] == pytest.approx(-40.02, abs=0.05)
+    assert values["h3_dbc"] == pytest.approx(-46.02, abs=0.05)
+
+
+def test_harmonics_kept_when_the_power_is_withheld(tmp_path):
+    make_run(tmp_path, peaks=(1.0, 1.2, 2.05, 1.6, 1.1, 1.5, 1.4), harmonics=(dbc(-30.0), dbc(-42.0)))
+    values = run(tmp_path)[1]
+    assert "pout_dbm" not in values
+    assert values["h3_dbc"] == pytest.approx(-42.0, abs=0.05)
+
+
+def test_missing_antenna_column_fails(tmp_path):
+    make_run(tmp_path, carrier=[name for name in CARRIER if name != "v(ant)"])
+    done, values = run(tmp_path)
+    assert done.returncode != 0
+    assert "v(ant)" in done.stderr
+    assert values == {}
+
+
+# windows at the run's own corner
+
+@pytest.mark.parametrize("quiet_coil, corner, printed", [
+    (-4.4e-3, {}, True),
+    (-4.4e-3, {"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "85"}, False),
+    (-8.7e-3, {}, False),
+    (-8.7e-3, {"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "85"}, True)])
+def test_output_current_window_follows_the_corner(tmp_path, quiet_coil, corner, printed):
+    # tt expects about 5.6 mA and ff_hot about 7.2 mA
+    make_run(tmp_path, quiet_coil=quiet_coil)
+    done, values = run(tmp_path, corner)
+    assert done.returncode == 0
+    assert ("pout_dbm" in values) == printed
+    assert ("output device current" in done.stdout) != printed
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_TEMP", None), ("SIGNOFF_PROCESS", None), ("SIGNOFF_RES", "hot"),
+                                         ("SIGNOFF_VDD", "1.8V")])
+def test_missing_or_garbled_corner_fails(tmp_path, name, value):
+    make_run(tmp_path)
+    done, values = run(tmp_path, {name: value})
+    assert done.returncode != 0
+    assert name in done.stderr
     assert values == {}

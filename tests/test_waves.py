@@ -3,7 +3,7 @@ import math
 import pytest
 
 from conftest import sine_rows, write_table
-from waves import (MeasurementError, cycle_amplitudes, dbm, first_crossing, fundamental, mean,
+from waves import (MeasurementError, cycle_amplitudes, dbm, first_crossing, fundamental, harmonic, mean,
                    operating_point_fell_back, read_table)
 
 
@@ -95,3 +95,28 @@ def test_fallback_is_seen(tmp_path):
     assert not operating_point_fell_back(log)
     with pytest.raises(MeasurementError):
         operating_point_fell_back(tmp_path / "absent.log")
+
+
+def with_harmonics(second, third):
+    rows = sine_rows(lambda moment: 0.3, 40e-9)
+    time = [row[0] for row in rows]
+    omega = 2 * math.pi * 915e6
+    values = [row[1] + 0.02 + second * math.cos(2 * omega * row[0] + 0.7) + third * math.sin(3 * omega * row[0] - 0.5)
+              for row in rows]
+    return time, values
+
+
+@pytest.mark.parametrize("second, third", [(0.01, 0.002), (0.002, 0.01)])
+def test_known_second_and_third_either_order(second, third):
+    time, values = with_harmonics(second, third)
+    assert harmonic(time, values, time[-1], 27, 2) == pytest.approx(second, rel=2e-3)
+    assert harmonic(time, values, time[-1], 27, 3) == pytest.approx(third, rel=2e-3)
+    assert harmonic(time, values, time[-1], 27, 1) == pytest.approx(0.3, rel=1e-4)
+    assert fundamental(time, values, time[-1], 27) == pytest.approx(0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [0, -2, 2.5, "3", True])
+def test_garbled_order_fails(order):
+    time, values = with_harmonics(0.01, 0.002)
+    with pytest.raises(MeasurementError):
+        harmonic(time, values, time[-1], 27, order)

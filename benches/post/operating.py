@@ -28,7 +28,7 @@ def per_reference(model, reference, typical):
                     supply=model.supply - reference.supply)
 
 
-# per kelvin; the compensated output bias raises both
+# per kelvin, from the output bias before its temperature compensation
 OUTPUT_TEMPERATURE_SLOPE = 0.00118
 OUTPUT_REFERENCE_TEMPERATURE_SLOPE = 0.00102
 
@@ -66,8 +66,9 @@ CORE_CURRENT = per_reference(CHIP_CURRENT, REFERENCE_CURRENT, 1.57)
 # every window, as fractions of the expected value
 LOW, HIGH = 0.75, 1.25
 
-# the carrier raises the output device's mean current above its quiescent value
-DRIVEN_LOW, DRIVEN_HIGH = 0.75, 1.5
+# the carrier raises the output device's mean current, by 2 to 15% into the VSWR 2 loads
+DRIVEN_RISE = 1.1
+DRIVEN_OUTPUT_CURRENT = OUTPUT_CURRENT._replace(typical=DRIVEN_RISE * OUTPUT_CURRENT.typical)
 
 Conditions = namedtuple("Conditions", "process passives vdd temp")
 
@@ -178,8 +179,7 @@ def check_driven_bias(log_path, output_ma, chip_ma, environment=None):
     problems = []
     if operating_point_fell_back(log_path):
         problems.append("the operating point converged only by the transient fallback")
-    check_window("driven mean output device current (mA)", output_ma, OUTPUT_CURRENT, conditions, problems,
-                 DRIVEN_LOW, DRIVEN_HIGH)
+    check_window("driven mean output device current (mA)", output_ma, DRIVEN_OUTPUT_CURRENT, conditions, problems)
     check_window("driven mean chip current without the output device (mA)", chip_ma, CHIP_CURRENT, conditions,
                  problems)
     return problems

@@ -117,3 +117,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Return loss of a perfect match.** A 50 ohm dummy gives a reflection of exactly 0, and ngspice's `db` refuses it. The reflection has a floor of 1e-9, so the bench reads 180 dB there.
 
 **Whole-circuit run timed out in CI.** With the check run four benches at a time, the system run at ff_hot was still running after its 15-minute limit and the rows wakeup and function_corners had no figure there. On the same machine the tt system run alone took more than 10 CPU minutes, against 277 s when the co-simulation was first timed, while the tx deck alone took 36 s as before. The system bench now has 30 minutes, and the check runs as many benches at once as the machine has cores.
+
+**One bias window at every corner.** The output device's window of 3.3 to 8.25 mA held only while the output current rose by 7% from 27 to 85 C. With the output bias given a positive temperature slope, ff_hot runs at about 8.5 to 8.9 mA, and every transistor row there would print nothing. Each window now follows an expected value at the run's own process, passives' corner, supply and temperature (benches/post/operating.py), and a figure is withheld only more than 25% away from it.
+
+**Process alone does not set the bias.** The reference's current goes as 1/(mu R^2), so the passives' corner moves it further than the process does, and in the other direction. On tx at 1.8 V and 27 C, ss with typical passives runs the output device 4% above tt, tt with high or low passives 11% below and 14% above, and ss with high passives comes to about 8% below. A factor per corner name would misplace any corner that pairs a process with other passives, such as the skewed corners. The expected value carries a factor for the process and one for the passives (SIGNOFF_RES), each taken from runs that move only one of them.
