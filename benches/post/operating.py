@@ -117,14 +117,13 @@ def expected(model, conditions):
             * math.exp(exponent))
 
 
-def window(model, conditions, low=LOW, high=HIGH):
+def window(model, conditions):
     value = expected(model, conditions)
-    return low * value, high * value
+    return LOW * value, HIGH * value
 
 
-def check_window(name, value, model, conditions, problems, low=LOW, high=HIGH):
-    bottom, top = window(model, conditions, low, high)
-    in_window(name, value, bottom, top, problems)
+def check_window(name, value, model, conditions, problems):
+    in_window(name, value, *window(model, conditions), problems)
 
 
 def reference_model(name):

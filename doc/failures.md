@@ -121,3 +121,5 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **One bias window at every corner.** The output device's window of 3.3 to 8.25 mA held only while the output current rose by 7% from 27 to 85 C. With the output bias given a positive temperature slope, ff_hot runs at about 8.5 to 8.9 mA, and every transistor row there would print nothing. Each window now follows an expected value at the run's own process, passives' corner, supply and temperature (benches/post/operating.py), and a figure is withheld only more than 25% away from it.
 
 **Process alone does not set the bias.** The reference's current goes as 1/(mu R^2), so the passives' corner moves it further than the process does, and in the other direction. On tx at 1.8 V and 27 C, ss with typical passives runs the output device 4% above tt, tt with high or low passives 11% below and 14% above, and ss with high passives comes to about 8% below. A factor per corner name would misplace any corner that pairs a process with other passives, such as the skewed corners. The expected value carries a factor for the process and one for the passives (SIGNOFF_RES), each taken from runs that move only one of them.
+
+**Third harmonic read low at the 25 ps step.** At ss_cold the tx deck's 25 ps step gave the 3rd harmonic 0.18 dB lower in dBc and 0.20 dB lower in dBm than a 5 ps run (-41.40 against -41.21 dBc, -39.92 against -39.72 dBm), while the 2nd and the fundamental agreed within 0.07 dB. The 5 ps waveform measured on a 25 ps grid agrees with itself within 0.01 dB, so the loss is ngspice's own integration at about 14.6 points a period of 2745 MHz, not the measurement. The deck keeps its 25 ps step for its CPU time, and its 3rd harmonic is taken as about 0.2 dB optimistic.
