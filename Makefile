@@ -16,7 +16,7 @@ CORNER ?= tt
 
 
 .PHONY: all netlists ctrl logic flow layout layout-png datasheet-plots sim run check test pending time-system time-bench \
-	system-transistors model-params im3-transistors clean
+	system-transistors model-params im3-transistors skew clean
 
 all: netlists ctrl layout
 
@@ -130,6 +130,20 @@ im3-transistors: all
 	@mkdir -p build/timing
 	/usr/bin/time -v -o build/timing/im3_transistors_tt.txt signoff sim $(CONFIG) im3_transistors --corner tt --samples 0
 	@grep -E "User time|System time|Elapsed" build/timing/im3_transistors_tt.txt
+
+# tx at the skewed process corners, outside CI, at both temperature ends of each supply end
+# passives follow the supply as in the locked corners, high at 1.62 V and low at 1.98 V.
+# Rows held at tt alone (output_current, supply_current) print as missed here and are not judged.
+SKEW_CONFIG := benches/incaster_skew.toml
+skew: all
+	@mkdir -p build/skew
+	signoff sim $(SKEW_CONFIG) tx --corner sf_low,fs_low --samples 0 -j 2 --at vdd=1.62 --at temp=-40,85 \
+	  --out build/skew/low > build/skew/low.log 2>&1 || true
+	signoff sim $(SKEW_CONFIG) tx --corner sf_high,fs_high --samples 0 -j 2 --at vdd=1.98 --at temp=-40,85 \
+	  --out build/skew/high > build/skew/high.log 2>&1 || true
+	@grep -h "^tx " build/skew/low.log build/skew/high.log
+	@test "$$(cat build/skew/low.log build/skew/high.log | grep -c '^tx .*balun_margin_v=')" -eq 8 \
+	  || { echo "skew: a run printed no figures, see build/skew/*.log" >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -26,6 +26,10 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Margins read from device probes.** Once the core is simulated from its extracted layout its devices are renumbered, so tx could no longer read vdsat from the core's devices. Every margin and stress figure is now computed from node voltages, with vdsat from kit probe devices in the bench that copy their counterparts' terminal voltages. These differ from the internal @m figures by about 8 mV, because @m vds is taken inside the nrd and nrs resistances.
 
+**Balun margin at the skewed process corners.** At fs and 85 C the mirror's output device left saturation at the crest (-37 mV at 1.62 V, -26 mV at 1.98 V), while at sf and -40 C the pair kept only 16 mV (tx, extracted core, make skew). A sink of eight tail units (160 uA) on the balun output lowered the output's DC level by 37 mV at sf, -40 C and by 49 mV at fs, 85 C. The mirror at fs, 85 C then kept about 20 mV, but the pair at sf, -40 C left saturation by about 20 mV and lost 0.38 dB of output power there, and the output power at ss_hot fell from -0.51 to -0.75 dBm. A narrower pair (10 or 8 fingers in place of 14) lowered its tail by 19 to 31 mV, but cost more output power again. The cause is that the balun output sits at VDD less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C. The mirror needs the output lower where that voltage is small, and the pair needs it higher where it is large, so a fixed offset moves the failure from one corner to the other. The offset would have to follow the diode's gate-source voltage, from about 0 at sf, -40 C to about 130 mV at fs, 85 C. The core is kept as it was, and the skewed corners are recorded as failures.
+
+**Cascode stress into VSWR 3.** At ss, 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V into 69 - j65 ohm (reflection 0.5 at 315 degrees) and 1.980 V into 150 ohm (vswr, extracted core). With the output bias's cold current lowered to the compensated 0.82 times (the replica source at 9 units in place of 11) it fell to 1.940 V. A larger k, with Ccascode at 16 by 16 um in place of 18 by 18, gave 1.921 V on its own, but it lowered the output power at ss_hot from -0.51 to -0.74 dBm. The divider is kept, so vswr3_stress holds only with the compensated output bias.
+
 ## Reference (incaster_iref)
 
 **Slow settling.** Mirrors of W = 20, L = 2 put about 2.7 pF on the PMOS bias line, and a weak start-up device could not pull it down quickly, so the outputs took 130 to 220 ns to settle. The mirrors are now 10/1 and the start-up device 1/0.5, which settles in 32 to 42 ns.
@@ -93,6 +97,10 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Slack per corner in OpenSTA.** OpenROAD's OpenSTA has no `report_worst_slack -corner`. The flow's slack script takes each corner's worst path from `find_timing_paths -scenes`.
 
 ## Benches
+
+**The skew target ran every supply end.** With only the temperature given by `--at`, each row's own `at` still swept the supply, so every skewed corner ran at 1.62 and 1.98 V and the target took three times as long. make skew now sets the supply with `--at` as well, once for the low and once for the high corners.
+
+**Eight more antennas would have tripled the vswr run.** Each antenna had a transient of its own from the operating point, 80 ns, of which 50 ns let the coupling networks settle. The bench now runs one transient and changes the antenna by `alter` at a pause, so only the first antenna waits for the bias networks (62 ns) and each later one gets 22 ns, of which the last 11 cycles are measured. With spans of 80 and 50 ns in place of 62 and 22 ns the figures were at most 1.5 mV lower at ss_cold, 1.98 V, -40 C, so the short spans read slightly high.
 
 **Parallel bond wires made the operating point singular.** Ideal 1 nH wires in parallel form inductor loops, and ngspice reached the operating point only by its transient fallback, which the bias window withheld. Each wire now has 0.1 ohm in series.
 
