@@ -21,7 +21,7 @@ T {node pole above 1.3 GHz at ss_hot} 1240 180 0 0 0.2 0.2 {}
 T {35 ns gate settling with the coupling capacitor} 1640 -20 0 0 0.2 0.2 {}
 T {110 uA for the 1/50 replica} 2040 580 0 0 0.2 0.2 {}
 T {unit copies of the output device} 2440 380 0 0 0.2 0.2 {}
-T {about 0.94 VDD at DC with the switch, open in power-down} 2840 -20 0 0 0.2 0.2 {}
+T {about 0.99 VDD at DC, open in power-down. The wide switch and the wide top resistor keep the gate near VDD, so the cascode takes less of the drain's crest into VSWR 3 at ss, 1.98 V and -40 C} 2840 -20 0 0 0.2 0.2 {}
 T {fifty copies match the replica} 2840 580 0 0 0.2 0.2 {}
 T {about 1.05 kohm, 440 ohm with the coil loss, solved with C1 and C2 for output power at ss_hot and return loss at both band edges, no DC current} 3240 380 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 2420 430 0 1 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l99 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=Mdivider_switch
 L=0.15
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -461,7 +461,7 @@ C {devices/lab_pin.sym} 2420 630 0 1 {name=l102 lab=DIVIDER_TOP}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l103 lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=Rcascode_top
 L=1
-W=0.5
+W=2
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -310,8 +310,8 @@ set d [fet out nfet_01v8 3 0.15 50 $x 0 GATE VSS {OUT_DRAIN} VSS]; set x [next $
 set d [fet cascode nfet_01v8_lvt 3 0.15 50 $x 0 CASCODE_GATE OUT_DRAIN {RFD} VSS]; set x [next $d]
 
 # cascode gate divider
-set d [fet divider_switch pfet_01v8 2 0.15 1 $x 0 EN_OUT_N VDD {DIVIDER_TOP} VDD]; set x [next $d]
-set x [expr {[resistor 0.5 1 1 $x 2.5 CASCODE_BIAS DIVIDER_TOP] + $gap}]
+set d [fet divider_switch pfet_01v8 8 0.15 1 $x 0 EN_OUT_N VDD {DIVIDER_TOP} VDD]; set x [next $d]
+set x [expr {[resistor 2 1 1 $x 2.5 CASCODE_BIAS DIVIDER_TOP] + $gap}]
 set x [expr {[resistor 0.5 71 8 $x 2.5 TERM_TAP CASCODE_BIAS] + $gap}]
 set x [expr {[resistor 0.5 30 4 $x 2.5 CASCODE_GATE CASCODE_BIAS] + $gap}]
 set x [expr {[resistor 0.5 9 1 $x 2.5 VSS TERM_TAP] + $gap}]

@@ -26,9 +26,9 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Margins read from device probes.** Once the core is simulated from its extracted layout its devices are renumbered, so tx could no longer read vdsat from the core's devices. Every margin and stress figure is now computed from node voltages, with vdsat from kit probe devices in the bench that copy their counterparts' terminal voltages. These differ from the internal @m figures by about 8 mV, because @m vds is taken inside the nrd and nrs resistances.
 
-**Balun margin at the skewed process corners.** At fs and 85 C the mirror's output device left saturation at the crest (-37 mV at 1.62 V, -26 mV at 1.98 V), while at sf and -40 C the pair kept only 16 mV (tx, extracted core, make skew). A sink of eight tail units (160 uA) on the balun output lowered the output's DC level by 37 mV at sf, -40 C and by 49 mV at fs, 85 C. The mirror at fs, 85 C then kept about 20 mV, but the pair at sf, -40 C left saturation by about 20 mV and lost 0.38 dB of output power there, and the output power at ss_hot fell from -0.51 to -0.75 dBm. A narrower pair (10 or 8 fingers in place of 14) lowered its tail by 19 to 31 mV, but cost more output power again. The cause is that the balun output sits at VDD less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C. The mirror needs the output lower where that voltage is small, and the pair needs it higher where it is large, so a fixed offset moves the failure from one corner to the other. The offset would have to follow the diode's gate-source voltage, from about 0 at sf, -40 C to about 130 mV at fs, 85 C. The core is kept as it was, and the skewed corners are recorded as failures.
+**Balun margin at the skewed process corners.** At fs and 85 C the mirror's output device left saturation at the crest (-37 mV at 1.62 V, -26 mV at 1.98 V), while at sf and -40 C the pair kept only 16 mV (tx, extracted core, make skew). A sink of eight tail units (160 uA) on the balun output lowered the output's DC level by 37 mV at sf, -40 C and by 49 mV at fs, 85 C. The mirror at fs, 85 C then kept about 20 mV, but the pair at sf, -40 C left saturation by about 20 mV and lost 0.38 dB of output power there, and the output power at ss_hot fell from -0.51 to -0.75 dBm. A narrower pair (10 or 8 fingers in place of 14) lowered its tail by 19 to 31 mV, but cost more output power again. The cause is that the balun output sits at VDD less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C. The mirror needs the output lower where that voltage is small, and the pair needs it higher where it is large, so a fixed offset moves the failure from one corner to the other. The offset would have to follow the diode's gate-source voltage, from about 0 at sf, -40 C to about 130 mV at fs, 85 C. The pair's own gate-source voltage is 0.84 V at both corners, so an offset set by the difference between an NMOS and the lvt diode's gate-source voltage would serve both, but that is a new bias circuit and a change of the plan. The balun is kept as it was, and the skewed corners are recorded as failures.
 
-**Cascode stress into VSWR 3.** At ss, 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V into 69 - j65 ohm (reflection 0.5 at 315 degrees) and 1.980 V into 150 ohm (vswr, extracted core). With the output bias's cold current lowered to the compensated 0.82 times (the replica source at 9 units in place of 11) it fell to 1.940 V. A larger k, with Ccascode at 16 by 16 um in place of 18 by 18, gave 1.921 V on its own, but it lowered the output power at ss_hot from -0.51 to -0.74 dBm. The divider is kept, so vswr3_stress holds only with the compensated output bias.
+**Cascode stress into VSWR 3.** At ss, 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V into 69 - j65 ohm (reflection 0.5 at 315 degrees) and 1.980 V into 150 ohm (vswr, extracted core). With the output bias's cold current lowered to the compensated 0.82 times (the replica source at 9 units in place of 11) it fell to 1.940 V. A larger k, with Ccascode at 16 by 16 um in place of 18 by 18, gave 1.921 V on its own, but it lowered the output power at ss_hot from -0.51 to -0.74 dBm. k is kept. The cascode gate now sits at about 0.99 VDD in place of 0.95 VDD, with the divider switch 8 um wide and the top resistor 2 um wide, which moves about 60 mV of the crest from the cascode to the output device. The cascode then reaches 1.948 V at ss, 1.98 V, -40 C, and the output power at ss_hot rises from -0.51 to -0.40 dBm.
 
 ## Reference (incaster_iref)
 
