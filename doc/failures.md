@@ -100,7 +100,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **The skew target ran every supply end.** With only the temperature given by `--at`, each row's own `at` still swept the supply, so every skewed corner ran at 1.62 and 1.98 V and the target took three times as long. make skew now sets the supply with `--at` as well, once for the low and once for the high corners.
 
-**Eight more antennas would have tripled the vswr run.** Each antenna had a transient of its own from the operating point, 80 ns, of which 50 ns let the coupling networks settle. The bench now runs one transient and changes the antenna by `alter` at a pause, so only the first antenna waits for the bias networks (62 ns) and each later one gets 22 ns, of which the last 11 cycles are measured. With spans of 80 and 50 ns in place of 62 and 22 ns the figures were at most 1.5 mV lower at ss_cold, 1.98 V, -40 C, so the short spans read slightly high.
+**Eight more antennas would have tripled the vswr run.** Each antenna had a transient of its own from the operating point, 80 ns, of which 50 ns let the coupling networks settle. The bench now runs one transient and changes the antenna by `alter` at a pause, so only the first antenna waits for the bias networks (62 ns) and each later one gets 22 ns, of which the last 11 cycles are measured. With spans of 80 and 50 ns in place of 62 and 22 ns the figures were at most 1.5 mV lower at ss_cold, 1.98 V, -40 C, so the short spans read slightly high. Run side by side at that point, the twelve antennas took 150 s of CPU against 163 s for the four of the old bench.
 
 **Parallel bond wires made the operating point singular.** Ideal 1 nH wires in parallel form inductor loops, and ngspice reached the operating point only by its transient fallback, which the bias window withheld. Each wire now has 0.1 ohm in series.
 
