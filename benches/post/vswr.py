@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from operating import check_bias, report, run_folder  # noqa: E402
+from operating import check_driven_bias, report, run_folder  # noqa: E402
 from tx import STRESS, in_span  # noqa: E402
 from waves import CARRIER_HZ, MeasurementError, column, mean, read_table  # noqa: E402
 
@@ -59,8 +59,8 @@ def figures(table, log):
     for load, (start, stop) in spans(table).items():
         peaks, output_ma, chip_ma = load_figures(table, start, stop)
 
-        # the driven mean currents stand in for the operating point, within the same windows
-        problems += [f"{problem} into {load}" for problem in check_bias(log, output_ma, chip_ma)]
+        # driven mean currents, against their own window
+        problems += [f"{problem} into {load}" for problem in check_driven_bias(log, output_ma, chip_ma)]
 
         peaks_by_load[load] = peaks
         result[f"stress_{load}_v"] = max(peaks.values())
