@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l16 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MOUT
 L=1
-W=20
+W=40
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,9 +110,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=pbias}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=ptat}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l19 lab=IB_OUT}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l20 lab=VDD}
+T {mirrors the ptat diode, 40/10 sets the output device to 5.6 mA at tt} 840 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=1
@@ -377,3 +378,131 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=lkeep2 lab=en_b}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=lkeep3 lab=kick}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=lkeep4 lab=VDD}
 T {about 1 uA holds kick up while the core is off, so a dc solution at zero current restarts} 1760 60 0 0 0.2 0.2 {}
+
+T {ptat branch} 0 380 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MW
+L=0.25
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l101 lab=ptat}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l102 lab=nbias}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l103 lab=ptat_source}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l104 lab=VSS}
+T {l of 0.25, whose threshold falls less with temperature than that of MN1,
+gives the drop across RW its positive slope, and w of 16 sets about 9 uA} 40 550 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RW
+W=1
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 670 0 0 {name=l105 lab=ptat_source}
+C {devices/lab_pin.sym} 0 730 0 0 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l107 lab=VSS}
+T {high-resistance poly, whose low tc keeps the slope} 20 740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MPW
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 470 0 0 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l109 lab=ptat}
+C {devices/lab_pin.sym} 420 530 0 0 {name=l110 lab=ptat}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l111 lab=VDD}
+T {ptat diode, l of 1 like the reference mirror} 440 550 0 0 0.2 0.2 {}
+
+T {supply branch} 800 380 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MSD
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 470 0 0 {name=l112 lab=VDD}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l113 lab=supply_diode}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l114 lab=supply_diode}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l115 lab=VDD}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSK
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 470 0 0 {name=l116 lab=VDD}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l117 lab=supply_diode}
+C {devices/lab_pin.sym} 1020 530 0 0 {name=l118 lab=ptat}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l119 lab=VDD}
+T {about 4 uA that rises with VDD is taken out of the ptat diode,
+so IB_OUT falls with the supply and offsets the core mirrors, which rise.
+l of 4 keeps the copy from following VDD itself} 840 550 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=RS
+W=1
+L=320
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l120 lab=supply_diode}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l121 lab=supply_switch}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l122 lab=VSS}
+T {320 squares of poly set the supply branch current} 820 740 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MSW
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l123 lab=supply_switch}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l124 lab=EN}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l126 lab=VSS}
+T {opens the supply branch in power-down} 840 950 0 0 0.2 0.2 {}

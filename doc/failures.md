@@ -36,6 +36,16 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Start-up device left on at the crossed corners.** At ff with 1.98 V, -40 C and high resistors and capacitors the start-up keeper's 1 uA was more than the 1 um MDONE could sink, so the kick node sat at 0.68 V and MKICK fed about 0.9 uA into pbias. The loop's return ratio then peaked at +12.6 dB near 89 MHz and the reference currents still moved by 2 uA after 400 ns. At ss with 1.98 V and -40 C it peaked at -2.3 dB. MDONE is now 4 um wide, which holds the kick node under 20 mV at every corner and crossing, and the loop stays between -6.6 and -7.3 dB with no peaking. The row bias_loop_supply now runs the loop at both supply ends of every corner.
 
+**Compensation branch of long devices had too little slope.** A Widlar branch driven from nbias, with an L = 1 device and high-resistance poly in its source, moved IB_OUT only from 0.94 to 1.05 times the reference's own temperature shape over -40 to 85 C, because with equal lengths the thresholds cancel and the slope is only the ratio of the two resistors' coefficients. The branch device is now L = 0.25, whose threshold falls less with temperature than that of MN1. At L = 0.15 and 0.18 the slope was larger but the branch ran at 0.7 to 0.8 of its typical current at ss, so those lengths were dropped.
+
+**Compensation branch followed the supply.** The L = 0.25 device's drain-induced barrier lowering raised the branch current 12% from 1.62 to 1.98 V at tt and -40 C, against 6% for the old output, so the output device's current rose 24% over the supply range instead of 19%, and the 1.62 V points (ss_hot among them) fell further. A supply branch of about 4 uA through 320 squares of poly is now taken out of the branch's diode, so IB_OUT falls with the supply and offsets the rise of the core's mirrors.
+
+**Scratch operating points read high.** Operating-point sweeps run outside signoff, without its start-up file (`ngbehavior=hsa`), put the compensated output device at 5.61 mA at tt where the tx bench read 5.28 mA, and gave a steeper temperature slope. The old circuit differed by only 0.8%. Sweeps now run with the same start-up file as the benches, and the output mirror was resized from their figures.
+
+**Output power at ss_hot still short of 0 dBm.** With the compensated bias the output power at ss, 1.62 V, 85 C rose from -0.51 to -0.01 dBm (tx, extracted core, output device at 6.69 mA), and there it follows the output current only weakly: a trial with the output mirror 10% wider gave 7.28 mA and 0.10 dBm. More hot current would need a higher level, which the output_current row bounds at tt (5.64 mA against at most 5.775 mA), or a steeper slope, which this branch reaches only by lowering the cold current further (3.1 mA at ss, 1.98 V, -40 C). The reference was left here, and the stretch row pout_stretch stays unmet at ss_hot by 0.01 dB.
+
+**Output current spread under mismatch.** The compensated output takes the supply branch away from the branch current, about 4 of 9 uA at tt, so a mismatch of MW against MN1 is amplified about twice. Over the ten mismatch samples at tt the output device's current spreads with a sigma of 0.79 mA against 0.57 mA before, and the output power with 0.55 dB against 0.49 dB (lowest sample 0.31 dBm). It is kept, because pout_mismatch holds with more than 3 dB of margin.
+
 ## VGA (incaster_vga)
 
 **Poly resistors sized for the wrong sheet resistance.** res_high_po is about 325 ohm/sq of body plus about 300 ohm of heads in this kit, not 2 kohm/sq. The first cut put the pair drains at 0.19 V with the pair in triode, and code 8 at -16.7 dB. The resistors were resized.
