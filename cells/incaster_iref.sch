@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l16 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MOUT
 L=1
-W=40
+W=38.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 820 -330 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=ptat}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l19 lab=IB_OUT}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l20 lab=VDD}
-T {mirrors the ptat diode, 40/10 sets the output device to 5.6 mA at tt} 840 -250 0 0 0.2 0.2 {}
+T {mirrors the ptat diode, 38.5/10 sets the output device to 5.5 mA at tt} 840 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=1
@@ -383,8 +383,8 @@ T {ptat branch} 0 380 0 0 0.3 0.3 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MW
 L=0.25
-W=16
-nf=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -400,11 +400,12 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l102 lab=nbias}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l103 lab=ptat_source}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l104 lab=VSS}
 T {l of 0.25, whose threshold falls less with temperature than that of MN1,
-gives the drop across RW its positive slope, and w of 16 sets about 9 uA} 40 550 0 0 0.2 0.2 {}
+gives the drop across RW its positive slope; 16 fingers of 4 um hold its share of
+IB_OUT's mismatch near that of the mirrors} 40 550 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RW
 W=1
-L=20
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}

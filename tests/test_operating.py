@@ -21,7 +21,8 @@ FF_HOT_RUN = {"SIGNOFF_PROCESS": "ff", "SIGNOFF_RES": "low", "SIGNOFF_VDD": "1.9
 
 def by_hand(model, process, passives, vdd, temp):
     return (model.typical * model.process[process] * model.passives[passives]
-            * math.exp(model.temperature * (temp - 27) + model.supply * (vdd - 1.8)))
+            * math.exp(model.temperature * (temp - 27) + model.supply * (vdd - 1.8)
+                       + model.cross * (temp - 27) * (vdd - 1.8)))
 
 
 def read_case(name):
@@ -51,11 +52,28 @@ def test_typical_values():
 
 
 @pytest.mark.parametrize("model", [OUTPUT_CURRENT, CHIP_CURRENT, REFERENCE_CURRENT, OUTPUT_REFERENCE_CURRENT])
-def test_currents_rise_with_temperature_and_supply(model):
+def test_currents_rise_with_temperature(model):
     assert expected(model, TYPICAL._replace(temp=85.0)) > expected(model, TYPICAL) > \
         expected(model, TYPICAL._replace(temp=-40.0))
+
+
+@pytest.mark.parametrize("model", [CHIP_CURRENT, REFERENCE_CURRENT])
+def test_currents_rise_with_supply(model):
     assert expected(model, TYPICAL._replace(vdd=1.98)) > expected(model, TYPICAL) > \
         expected(model, TYPICAL._replace(vdd=1.62))
+
+
+@pytest.mark.parametrize("model", [OUTPUT_CURRENT, OUTPUT_REFERENCE_CURRENT])
+def test_output_bias_falls_with_supply(model):
+    assert expected(model, TYPICAL._replace(vdd=1.98)) < expected(model, TYPICAL) < \
+        expected(model, TYPICAL._replace(vdd=1.62))
+
+
+def test_output_bias_rises_faster_with_temperature_at_the_high_supply():
+    def rise(vdd):
+        return (expected(OUTPUT_CURRENT, TYPICAL._replace(vdd=vdd, temp=85.0))
+                / expected(OUTPUT_CURRENT, TYPICAL._replace(vdd=vdd, temp=-40.0)))
+    assert rise(1.98) > rise(1.62) > 1
 
 
 def test_high_resistors_lower_the_currents():
@@ -63,37 +81,41 @@ def test_high_resistors_lower_the_currents():
         assert model.passives["high"] < 1 < model.passives["low"]
 
 
-def test_core_bench_is_the_output_current_per_reference_current():
-    for conditions in (TYPICAL, SS_COLD, FF_HOT):
-        ratio = expected(OUTPUT_CURRENT, conditions) / expected(OUTPUT_REFERENCE_CURRENT, conditions)
-        typical = expected(OUTPUT_CURRENT, TYPICAL) / expected(OUTPUT_REFERENCE_CURRENT, TYPICAL)
-        assert expected(CORE_OUTPUT_CURRENT, conditions) == pytest.approx(5.64 * ratio / typical, rel=1e-12)
+def test_core_bench_takes_the_process_of_the_output_per_reference_current():
+    for conditions in (SS_COLD, FF_HOT):
+        ratio = (OUTPUT_CURRENT.process[conditions.process] / OUTPUT_REFERENCE_CURRENT.process[conditions.process]
+                 * OUTPUT_CURRENT.passives[conditions.passives]
+                 / OUTPUT_REFERENCE_CURRENT.passives[conditions.passives])
+        nominal = conditions._replace(vdd=1.8, temp=27.0)
+        assert expected(CORE_OUTPUT_CURRENT, nominal) == pytest.approx(5.72 * ratio, rel=1e-12)
 
 
 # today's design, from tx, startup and core at the corners and their supply and temperature ends
+# the compensated output bias is curved in temperature, which the model's exponential follows within 10%
 
 @pytest.mark.parametrize("conditions, values", read_case("operating_tx.txt"))
 def test_tx_runs_lie_near_their_expected_values(conditions, values):
-    assert values["output_ma"] == pytest.approx(expected(OUTPUT_CURRENT, conditions), rel=0.05)
+    assert values["output_ma"] == pytest.approx(expected(OUTPUT_CURRENT, conditions), rel=0.1)
     assert values["chip_ma"] == pytest.approx(expected(CHIP_CURRENT, conditions), rel=0.05)
 
 
 @pytest.mark.parametrize("conditions, values", read_case("operating_startup.txt"))
 def test_startup_runs_lie_near_their_expected_values(conditions, values):
-    for name in ("ib_vga_ua", "ib_bal_ua", "ib_out_ua"):
+    for name, tolerance in (("ib_vga_ua", 0.05), ("ib_bal_ua", 0.05), ("ib_out_ua", 0.1)):
         low, high = reference_window(name, conditions)
-        assert values[name] == pytest.approx((low + high) / 2, rel=0.05)
+        assert values[name] == pytest.approx((low + high) / 2, rel=tolerance)
 
 
 @pytest.mark.parametrize("conditions, values", read_case("operating_core.txt"))
 def test_core_runs_lie_near_their_expected_values(conditions, values):
-    assert values["output_ma"] == pytest.approx(expected(CORE_OUTPUT_CURRENT, conditions), rel=0.05)
+    assert values["output_ma"] == pytest.approx(expected(CORE_OUTPUT_CURRENT, conditions), rel=0.1)
     assert values["core_ma"] == pytest.approx(expected(CORE_CURRENT, conditions), rel=0.05)
 
 
 @pytest.mark.parametrize("conditions, values", read_case("operating_vswr.txt"))
 def test_vswr_driven_means_lie_near_their_expected_values(conditions, values):
-    assert values["output_ma"] == pytest.approx(expected(DRIVEN_OUTPUT_CURRENT, conditions), rel=0.1)
+    # the carrier lifts a cold, low quiescent current by more than a hot one
+    assert values["output_ma"] == pytest.approx(expected(DRIVEN_OUTPUT_CURRENT, conditions), rel=0.16)
     assert values["chip_ma"] == pytest.approx(expected(CHIP_CURRENT, conditions), rel=0.05)
 
 
@@ -136,10 +158,10 @@ def test_reference_window_edges(name, conditions):
 
 
 def test_compensated_output_current_at_ff_hot():
-    # about 8.7 mA once the output bias rises with temperature
+    # 7.5 mA with the compensated output bias, outside a window about the typical 5.59 mA
     chip = by_hand(CHIP_CURRENT, *FF_HOT)
-    assert bias_problems(8.7, chip, FF_HOT_RUN) == []
-    assert bias_problems(8.7, 3.0, {}) != []
+    assert bias_problems(7.5, chip, FF_HOT_RUN) == []
+    assert bias_problems(7.5, 3.0, {}) != []
 
 
 def test_cold_slow_and_hot_fast_windows_do_not_overlap():

@@ -8,10 +8,10 @@ from waves import MeasurementError, in_window, operating_point_fell_back
 
 # An expected value is its value at tt, typical passives, 1.8 V and 27 C, times a factor for the
 # process and one for the passives' corner, times exp(temperature slope * (T - 27 C) + supply slope
-# * (VDD - 1.8 V)). The constants come from tx's quiescent currents and startup's reference outputs
-# at the five corners, their supply and temperature ends, tt with high and low passives, and ss, ff,
-# sf and fs with typical passives.
-Expected = namedtuple("Expected", "typical process passives temperature supply")
+# * (VDD - 1.8 V) + cross slope * (T - 27 C) * (VDD - 1.8 V)). The constants come from tx's quiescent
+# currents and startup's reference outputs at the five corners, their supply and temperature ends, tt
+# with high and low passives, and ss, ff, sf and fs with typical passives.
+Expected = namedtuple("Expected", "typical process passives temperature supply cross", defaults=(0.0,))
 
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27.0
@@ -25,20 +25,21 @@ def per_reference(model, reference, typical):
                     process={name: model.process[name] / reference.process[name] for name in PROCESSES},
                     passives={name: model.passives[name] / reference.passives[name] for name in PASSIVES},
                     temperature=model.temperature - reference.temperature,
-                    supply=model.supply - reference.supply)
+                    supply=model.supply - reference.supply,
+                    cross=model.cross - reference.cross)
 
 
-# per kelvin, from the output bias before its temperature compensation
-OUTPUT_TEMPERATURE_SLOPE = 0.00118
-OUTPUT_REFERENCE_TEMPERATURE_SLOPE = 0.00102
+# the compensated output bias rises with temperature and falls with the supply, more steeply
+# with temperature at the high supply
 
 # output device
 OUTPUT_CURRENT = Expected(
     typical=5.59,
     process={"tt": 1.0, "ss": 1.035, "ff": 0.981, "sf": 1.012, "fs": 1.002},
     passives={"typ": 1.0, "high": 0.891, "low": 1.127},
-    temperature=OUTPUT_TEMPERATURE_SLOPE,
-    supply=0.466)
+    temperature=0.00415,
+    supply=-0.553,
+    cross=0.00387)
 
 # chip without the output device
 CHIP_CURRENT = Expected(
@@ -56,11 +57,13 @@ REFERENCE_CURRENT = Expected(
     temperature=0.00102,
     supply=0.140)
 
-# ib_out carries the output bias, so its temperature slope is set apart
-OUTPUT_REFERENCE_CURRENT = REFERENCE_CURRENT._replace(temperature=OUTPUT_REFERENCE_TEMPERATURE_SLOPE)
+# ib_out carries the compensated output bias
+OUTPUT_REFERENCE_CURRENT = REFERENCE_CURRENT._replace(temperature=0.00441, supply=-0.832, cross=0.00622)
 
 # the core bench feeds the balun and the output bias from ideal 20 uA sources
-CORE_OUTPUT_CURRENT = per_reference(OUTPUT_CURRENT, OUTPUT_REFERENCE_CURRENT, 5.64)
+# the core's own mirrors keep the uncompensated slopes, because ib_out's slope is the reference's
+CORE_OUTPUT_CURRENT = per_reference(OUTPUT_CURRENT, OUTPUT_REFERENCE_CURRENT, 5.72)._replace(
+    temperature=0.00016, supply=0.326, cross=0.0)
 CORE_CURRENT = per_reference(CHIP_CURRENT, REFERENCE_CURRENT, 1.57)
 
 # every window, as fractions of the expected value
@@ -112,7 +115,8 @@ def run_conditions(environment=None):
 
 
 def expected(model, conditions):
-    exponent = model.temperature * (conditions.temp - NOMINAL_TEMP) + model.supply * (conditions.vdd - NOMINAL_VDD)
+    heat, supply = conditions.temp - NOMINAL_TEMP, conditions.vdd - NOMINAL_VDD
+    exponent = model.temperature * heat + model.supply * supply + model.cross * heat * supply
     return (model.typical * model.process[conditions.process] * model.passives[conditions.passives]
             * math.exp(exponent))
 

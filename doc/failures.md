@@ -46,9 +46,9 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Scratch operating points read high.** Operating-point sweeps run outside signoff, without its start-up file (`ngbehavior=hsa`), put the compensated output device at 5.61 mA at tt where the tx bench read 5.28 mA, and gave a steeper temperature slope. The old circuit differed by only 0.8%. Sweeps now run with the same start-up file as the benches, and the output mirror was resized from their figures.
 
-**Output power at ss_hot still short of 0 dBm.** With the compensated bias the output power at ss, 1.62 V, 85 C rose from -0.51 to -0.01 dBm (tx, extracted core, output device at 6.69 mA), and there it follows the output current only weakly: a trial with the output mirror 10% wider gave 7.28 mA and 0.10 dBm. More hot current would need a higher level, which the output_current row bounds at tt (5.64 mA against at most 5.775 mA), or a steeper slope, which this branch reaches only by lowering the cold current further (3.1 mA at ss, 1.98 V, -40 C). The reference was left here, and the stretch row pout_stretch stays unmet at ss_hot by 0.01 dB.
+**Output power at ss_hot short of 0 dBm on the compensated bias alone.** With the compensated bias on the first release's core the output power at ss, 1.62 V, 85 C rose from -0.51 to -0.01 dBm (tx, extracted core, output device at 6.69 mA), and there it follows the output current only weakly: a trial with the output mirror 10% wider gave 7.28 mA and 0.10 dBm. More hot current would need a higher level, which the output_current row bounds at tt, or a steeper slope, which this branch reaches only by lowering the cold current further (3.1 mA at ss, 1.98 V, -40 C). The row was met once the cascode gate was raised to about 0.99 VDD (section Output stage), which gives 0.09 dBm there.
 
-**Output current spread under mismatch.** The compensated output takes the supply branch away from the branch current, about 4 of 9 uA at tt, so a mismatch of MW against MN1 is amplified about twice. Over the ten mismatch samples at tt the output device's current spreads with a sigma of 0.79 mA against 0.57 mA before, and the output power with 0.55 dB against 0.49 dB (lowest sample 0.31 dBm). It is kept, because pout_mismatch holds with more than 3 dB of margin.
+**Output current spread under mismatch.** The compensated output takes the supply branch away from the branch current, about 4 of 9 uA at tt, so a mismatch of MW against MN1 is amplified about twice. With MW at W = 16 in 4 fingers the output device's current spread over the ten mismatch samples at tt with a sigma of 0.79 mA against 0.57 mA before, and one sample ran at 7.14 mA, 28% above the design value, where tx withholds its figures, so pout_mismatch was not measured. MW is now 64 um in 16 fingers with RW at 36 squares, which keeps the temperature slope and cuts IB_OUT's sigma at tt from 1.66 to 1.10 uA and the output current's from 0.79 to 0.53 mA (5.05 to 6.75 mA over the samples, tx with ten samples).
 
 ## VGA (incaster_vga)
 
