@@ -33,8 +33,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        the mirror, so the balun output and gate tracks stay short.
      - tx on the extracted core at every corner, at least 1 dB above the -3 dBm row; core_transconductance
        on the core alone.
-     - Closed. tx, extracted: 1.23 dBm at tt, -0.51 dBm at ss_hot (worst), 2.5 dB above the row.
-       core_transconductance, extracted: 27.3 mS at ss_hot (worst), 33.6 mS at tt, against 16 mS. The node
+     - Closed. tx, extracted: 1.29 dBm at tt, 0.09 dBm at ss_hot (worst), 3.1 dB above the row, and -0.51
+       dBm at ff, 1.62 V, 85 C over the supply and temperature ends (pout_range).
+       core_transconductance, extracted: 27.5 mS at ss_hot (worst), 34.0 mS at tt, against 16 mS. The node
        pole itself (1.36 GHz at ss_hot) comes from a schematic block run and was not measured on the
        extracted core.
    * - R2
@@ -45,7 +46,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        fingers in the layout; driven mean current budgeted with margin.
      - tx at tt: supply current with and without the carrier; the project's row output_current holds the
        quiescent output current to 5.5 mA within 5% at tt.
-     - Closed. tx, extracted, tt: 9.01 mA with the carrier, output current 5.60 mA (1.8% over design). The
+     - Closed. tx, extracted, tt: 9.02 mA with the carrier, output current 5.59 mA (1.6% over design). The
        planted layout fault (one 150 um finger) gives 6.41 mA and fails output_current.
    * - R3
      - The bare drain reached 2.6 V at ff_cold, 2.2 V across a gate oxide.
@@ -59,7 +60,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - C1 and C2 solved again with both bond wires, the pads, the divider at the drain and the stage's
        own output admittance; termination about 1.05 kohm.
      - s22 on the extracted core at every corner, 902 to 928 MHz, at least 11 dB.
-     - Closed. s22, extracted: 22.9 dB at tt, 14.0 dB worst (ff_cold).
+     - Closed. s22, extracted: 22.8 dB at tt, 14.4 dB worst (ff_hot).
    * - R5
      - At the crest at ss_cold the balun's output-side device left saturation by about 0.13 V.
      - degrades pout, im3
@@ -67,15 +68,17 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - tx prints the least VDS - VDSAT of the pair and mirror devices over a cycle; the model's AM-AM at
        ss_cold.
      - Closed. tx, extracted: least pair margin 0.112 V (ss_cold, 1.62 V), least mirror margin 39 mV
-       (ff_hot, 1.98 V), see C2. The model bench's core sweep at ss_cold, extracted, compresses by 1.25 dB
-       at the stated drive, the most of any corner, and the model's IM3 there is -39.6 dBc.
+       (ff_hot, 1.98 V), see C2. The model bench's core sweep at ss_cold, extracted, compresses by 1.14 dB
+       at the stated drive, the most of any corner, and the model's IM3 there is -40.3 dBc.
    * - R6
      - A poly reference resistor let the current fall to about 0.55 of typical at ss_cold.
      - degrades pout at ss_cold
      - n+ diffusion reference resistor.
      - startup prints the reference currents at every corner; tx prints the output current.
-     - Closed for the reference. startup: 17.0 uA at ss_cold to 22.7 uA at ff_hot. tx, extracted: output
-       current 4.41 mA (ss_cold) to 7.22 mA (ff_hot). The overdrive rule is C5.
+     - Closed for the reference. startup: IB_VGA 17.0 uA at ss_cold to 22.7 uA at ff_hot. IB_OUT now
+       carries the temperature-compensated output bias (11.7 uA at ff_cold to 24.5 uA at ss_hot), and tx,
+       extracted, gives an output current of 4.12 mA (ff_cold) to 7.50 mA (ff_hot). The overdrive rule is
+       C5.
    * - R7
      - A reset between codes could draw a new mismatch sample for each code.
      - breaks the check
@@ -141,10 +144,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        the termination switch's gate-source among them.
      - device_stress over 1.62 and 1.98 V and -40 and 85 C at every corner; vswr (25, 100, 40 + j30 and
        40 - j30 ohm) with the row vswr_stress at 1.98 V and both temperature ends.
-     - Closed. tx, extracted: largest 1.777 V (termination switch gate-source, 1.98 V, -40 C); the
-       cascode's drain-source is 1.64 V at ss, 1.98 V, -40 C (against 2.09 V on the first circuit). vswr,
-       extracted: largest 1.861 V (cascode drain-source into 100 ohm at ss, 1.98 V, -40 C; 2.42 V on the
-       first circuit, schematic).
+     - Closed. tx, extracted: largest 1.768 V (termination switch gate-source, ff, 1.98 V, -40 C); the
+       cascode's drain-source is 1.41 V at ss, 1.98 V, -40 C (against 2.09 V on the first circuit). vswr,
+       extracted: largest 1.770 V into VSWR 2 and 1.772 V into VSWR 3 (termination switch gate-source);
+       the cascode's drain-source reaches 1.75 V into VSWR 3 at ss, 1.98 V, -40 C (H1).
    * - C2
      - The mirror's output-side device had -1 mV of VDS - VDSAT at the crest at ff_hot.
      - degrades pout, im3
@@ -152,8 +155,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        node. Margins come from node voltages and kit probe devices in the bench, because the extracted
        core's devices cannot be read.
      - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V and -40 and 85 C.
-     - Closed for the row, open for the aim. tx, extracted: least 39 mV (mirror, ff, 1.98 V, 85 C), short
-       of the 50 mV aim; the pair keeps 0.112 V at ss, 1.62 V, -40 C.
+     - Closed for the row, open for the aim. tx, extracted: least 39.6 mV (mirror, ff, 1.98 V, 85 C),
+       short of the 50 mV aim; the pair keeps 0.112 V at ss, 1.62 V, -40 C. At the skewed corners see H2.
    * - C3
      - The five system runs took 120 of the check's 145 CPU minutes, the sequencer on transistors 93% of
        each.
@@ -174,7 +177,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - tx runs a third transient with PA_EN low and withholds the supply current unless it drops by at
        least 0.95 times the output current.
      - tx with PA_EN low, every corner.
-     - Closed. tx, extracted, tt: 9.01 mA on, 2.89 mA with PA_EN low, a drop of 6.12 mA against 5.97 mA of
+     - Closed. tx, extracted, tt: 9.02 mA on, 2.90 mA with PA_EN low, a drop of 6.12 mA against 5.97 mA of
        output current; the rest is the output bias.
    * - C5
      - The rule of an overdrive at least 1.5 times the gate drive was missed at ss_cold (1.49) and ff_cold
@@ -206,8 +209,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - reliability
      - The gate sits at a 0.2 V tap; tx prints its gate-drain and gate-source voltages.
      - device_stress at every corner and supply end.
-     - Closed. tx, extracted: 1.777 V at 1.98 V and -40 C, the largest device voltage of the design outside
-       VSWR 2. tx prints the devices on nodes that swing past the supply (output device, cascode,
+     - Closed. tx, extracted: 1.768 V at 1.98 V and -40 C, the largest device voltage of the design outside
+       VSWR 2 and 3. tx prints the devices on nodes that swing past the supply (output device, cascode,
        termination switch and its pull-up). The balun, bias and enable devices stay between the die's
        rails, so they are bounded by the die supply, which tx does not print (C6).
    * - V2
@@ -239,6 +242,64 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Crossed corners outside CI, once each; the project's row bias_loop_supply at both supply ends of
        every corner in CI.
      - Closed. See the crossed corners below.
+   * - H1
+     - Into VSWR 3 (reflection 0.5) at 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V
+       at ss near 315 degrees and 1.94 V at tt (tx with the antenna replaced, extracted, outside CI).
+     - reliability
+     - The temperature-compensated output bias lowers the cold output current, and the cascode gate sits at
+       about 0.99 VDD in place of 0.95 VDD, which moves about 60 mV of the crest to the output device. k is
+       kept, because a larger k cost 0.23 dB of output power at ss_hot.
+     - The project's row vswr3_stress: the vswr bench runs the four VSWR 2 and eight VSWR 3 antennas in one
+       transient at 1.98 V and both temperature ends of every process corner.
+     - Closed. vswr, extracted: largest 1.772 V (termination switch gate-source), the cascode's
+       drain-source 1.750 V at ss, 1.98 V, -40 C into the 315 degree load.
+   * - H2
+     - At fs and 85 C the balun mirror's output device left saturation at the crest (-37 mV at 1.62 V,
+       -26 mV at 1.98 V), and at sf and -40 C the pair kept 16 mV (tx, extracted, outside CI).
+     - degrades pout, im3 at the skewed corners
+     - None kept. The balun output sits at VDD less the lvt diode's gate-source voltage, 0.47 V at fs,
+       85 C and 0.83 V at sf, -40 C, so a fixed offset below the diode node moves the failure from one
+       corner to the other: a 160 uA sink on the balun output gave the mirror about +20 mV at fs, 85 C and
+       the pair about -20 mV at sf, -40 C, and a narrower pair cost more output power. An offset that
+       follows the difference of an NMOS and the lvt diode's gate-source voltage would serve both, which
+       is a new bias circuit and a change of the plan.
+     - ``make skew``: tx at sf and fs, 1.62 V with high passives and 1.98 V with low passives, -40 and
+       85 C.
+     - Open. make skew, extracted: mirror -36 mV at fs, 1.62 V, 85 C and -26 mV at fs, 1.98 V, 85 C;
+       pair 16 mV at sf, -40 C at both supplies. Output power at the skewed corners -0.51 dBm at least
+       (fs, 1.62 V, 85 C). Listed in ``signoff/pending`` as skew_balun_margin.
+   * - H3
+     - No bench reported harmonics; the 3rd at ss_cold was -39.9 dBm, above the -41.2 dBm that restricted
+       bands commonly allow without a board filter.
+     - degrades a figure (unreported)
+     - tx prints the 2nd and 3rd harmonics at the antenna in dBc and dBm over the fundamental's cycles. At
+       the 25 ps step the 3rd reads 0.2 dB low against a 5 ps run at ss_cold.
+     - tx at every corner and at the supply and temperature ends.
+     - Closed for the report. tx, extracted: the 3rd is -40.9 dBm at ss_cold and -39.8 dBm at ff_cold, the
+       most over the five corners and their supply and temperature ends, so a board filter is still needed
+       for the restricted bands. The 2nd reaches -22.4 dBm (-23.7 dBc) at ss, 1.98 V, -40 C. No row.
+   * - H4
+     - The model's IM3 was 1.5 dB better than a two-tone transient of the whole chain on transistors at
+       ss_hot (-38.49 against -37.02 dBc), because the model took the VGA as linear.
+     - degrades the model's agreement
+     - The model bench drives the VGA alone at code 8 with a staircase of 0.1 to 2 times the stated input
+       and fits its gain against the input amplitude (vga_k2, vga_k4), which the model applies before the
+       code's gain. The fit is made on the gain of each level, so the small levels weigh as much as the
+       large ones.
+     - ``make im3-transistors CORNER=...`` at every corner, beside the model's im3 of the CI run.
+     - Closed. See README, section Real-number model.
+   * - W2
+     - The benches' windows held the output device's current to 3.3 to 8.25 mA at every corner, so every
+       transistor row at ff_hot would print nothing once the output bias rose with temperature.
+     - breaks rows at ff_hot
+     - Each window is 0.75 to 1.25 times an expected value at the run's own process, passives, supply and
+       temperature (``benches/post/operating.py``); vswr holds its driven mean current to a window of its
+       own.
+     - Project tests of the windows with values just inside and outside both ends at two corners, and of
+       the design's runs against their expected values; the planted faults.
+     - Closed. Every bench prints its figures at every corner and supply and temperature end; the design's
+       runs lie within 0.87 to 1.06 times their expected output current (tx) and 0.85 to 1.15 times under
+       drive (vswr).
 
 Crossed corners
 ---------------

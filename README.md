@@ -31,53 +31,118 @@ a synthesised sequencer brings up the bias, then the VGA and balun, then the out
 
 Every figure below is from one run of `.ci/run` on a clean clone of the submitted tree (`make check`:
 the sign-off runs of `signoff/incaster.toml` and `signoff/incaster_core.toml`, whose figures land in
-`build/signoff/*/spec/values.csv`). incaster_core is drawn and every bench simulates its extracted netlist
-(capacitance only, marked extracted below). incaster_iref, incaster_vga, incaster_match, incaster_decap and
-the sequencer's buffers are schematics with their wire estimates. Each bench also runs alone with `make
-sim BENCH=<bench> CORNER=<corner>`. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and
-85 C, resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85 and -40 C, low). Every bench
-carries the board pieces of `benches/board.sp`, among them two VDD and four VSS bond wires of 1 nH. signoff
-prints these rows as met on the schematic, because the other cells are still schematics.
+`build/signoff/*/spec/values.csv`), unless a make target is named. incaster_core is drawn and every bench
+simulates its extracted netlist (capacitance only, marked extracted below). incaster_iref, incaster_vga,
+incaster_match, incaster_decap and the sequencer's buffers are schematics with their wire estimates. Each
+bench also runs alone with `make sim BENCH=<bench> CORNER=<corner>`. Corners are tt (1.8 V, 27 C), ss_cold
+and ss_hot (ss, 1.62 V, -40 and 85 C, resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85
+and -40 C, low). Every bench carries the board pieces of `benches/board.sp`, among them two VDD and four
+VSS bond wires of 1 nH. signoff prints these rows as met on the schematic, because the other cells are
+still schematics.
 
 | Corner | Output power (tx) | Output power after READY (system) | Return loss, worst in band (s22) | Wake-up (system) | Core transconductance (core) |
 |---|---|---|---|---|---|
-| tt | 1.23 dBm | 1.23 dBm | 22.9 dB | 597 ns | 33.6 mS |
-| ss_cold | 1.48 dBm | 1.47 dBm | 14.9 dB | 643 ns | 36.7 mS |
-| ss_hot | -0.51 dBm | -0.52 dBm | 14.8 dB | 631 ns | 27.3 mS |
-| ff_hot | 0.21 dBm | 0.22 dBm | 14.4 dB | 560 ns | 31.6 mS |
-| ff_cold | 2.09 dBm | 2.09 dBm | 14.0 dB | 565 ns | 44.2 mS |
+| tt | 1.29 dBm | SYS_TT | 22.8 dB | WAKE_TT | 34.0 mS |
+| ss_cold | 1.52 dBm | SYS_SSC | 14.8 dB | WAKE_SSC | 37.0 mS |
+| ss_hot | 0.09 dBm | SYS_SSH | 15.0 dB | WAKE_SSH | 27.5 mS |
+| ff_hot | 0.36 dBm | SYS_FFH | 14.4 dB | WAKE_FFH | 32.1 mS |
+| ff_cold | 0.96 dBm | SYS_FFC | 14.9 dB | WAKE_FFC | 45.2 mS |
 | limit | at least -3 dBm (0 dBm stretch) | at least -3 dBm | at least 10 dB | at most 1000 ns | at least 16 mS |
 
-All are extracted. READY rises 700.5 ns after the enable edge at every corner. The stretch row of 0 dBm is
-missed at ss_hot (-0.51 dBm) and met at the other four corners.
+All are extracted. READY rises READY_NS ns after the enable edge at every corner. The stretch row of 0 dBm
+is met at all five corners, by 0.09 dB at ss_hot.
+
+### Output power over the supply and temperature range
+
+The output device's bias rises with temperature, because IB_OUT comes from a short-channel Widlar branch
+on the reference's nbias with a high-resistance poly resistor, and falls with the supply, because a
+supply branch of about 4 uA is taken out of its diode (section Reference in the datasheet). At tt the
+output device runs at 4.68 mA at 1.62 V and -40 C, 5.59 mA at 1.8 V and 27 C and 7.17 mA at 1.62 V and
+85 C. The table gives tx's output power at each process corner at the ends of the supply and temperature
+range (the runs of device_stress, pout_range and pout_range_stretch, whose passives are those of the
+corner: typical at tt, high at ss and low at ff). The first release's figures come from `signoff sim` runs of
+its tree on the same benches, extracted.
+
+| Process | Supply | -40 C | 85 C | Spread | First release: -40 C, 85 C |
+|---|---|---|---|---|---|
+| tt | 1.62 V | 1.40 dBm | 0.28 dBm | 1.12 dB | 1.31, -0.38 dBm |
+| tt | 1.98 V | 1.32 dBm | 1.11 dBm | 0.21 dB | 2.71, 1.09 dBm |
+| ss | 1.62 V | 1.52 dBm | 0.09 dBm | 1.43 dB | 1.48, -0.51 dBm |
+| ss | 1.98 V | 1.32 dBm | 1.07 dBm | 0.24 dB | 2.89, 1.16 dBm |
+| ff | 1.62 V | 0.75 dBm | -0.51 dBm | 1.26 dB | 0.57, -1.23 dBm |
+| ff | 1.98 V | 0.96 dBm | 0.36 dBm | 0.61 dB | 2.09, 0.21 dBm |
+
+All are extracted (tx). pout_range (at least -3 dBm) holds everywhere, with -0.51 dBm at ff, 1.62 V, 85 C
+the least. The stretch row pout_range_stretch misses 0 dBm there, and the spread over temperature exceeds
+the 1 dB aim at 1.62 V at every process corner. At 1.62 V and 85 C the drain's trough reaches the
+cascode's knee, so the output follows the bias current only weakly there (doc/failures.md, reference).
+Both stand in `signoff/pending` as rows of the project's own.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Output power over ten mismatch samples | at least -3 dBm | 0.72 dBm least | tt | tx, extracted |
-| Supply current, chip and coil, with the carrier | at most 10 mA | 9.01 mA | tt | tx, extracted |
-| Supply current with PA_EN low | | 2.89 mA, a drop of 6.12 mA for 5.97 mA of output current | tt | tx, extracted |
-| Quiescent output current (row output_current) | 5.5 mA within 5% | 5.60 mA | tt | tx, extracted |
+| Output power over ten mismatch samples | at least -3 dBm | 0.71 dBm least | tt | tx, extracted |
+| Supply current, chip and coil, with the carrier | at most 10 mA | 9.02 mA | tt | tx, extracted |
+| Supply current with PA_EN low | | 2.90 mA, a drop of 6.12 mA for 5.97 mA of output current | tt | tx, extracted |
+| Quiescent output current (row output_current) | 5.5 mA within 5% | 5.59 mA | tt | tx, extracted |
 | Gain range, code 8 less code 0 | at least 16 dB | 16.94 dB least | ss_hot | gain, extracted |
-| Largest step error from 2 dB | at most 0.5 dB | 0.187 dB; 0.230 dB over mismatch | every corner; tt sample 9 | gain, extracted |
-| Power-down current, clock and carrier running | at most 5 uA | 0.317 uA | ff_hot | pdn, extracted |
-| Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.777 V, termination switch gate-source | 1.98 V, -40 C | tx, extracted |
-| The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.861 V, cascode drain-source into 100 ohm | ss, 1.98 V, -40 C | vswr, extracted |
-| Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 39 mV (mirror); pair 0.112 V at ss, 1.62 V, -40 C | ff, 1.98 V, 85 C | tx, extracted |
-| Reference start-up, enable edge to every output within 5% | at most 250 ns | 45.3 ns; 40.3 ns over mismatch | ss_hot; tt | startup, extracted |
+| Largest step error from 2 dB | at most 0.5 dB | 0.187 dB; 0.228 dB over mismatch | every corner; tt sample 9 | gain, extracted |
+| Power-down current, clock and carrier running | at most 5 uA | 0.566 uA | ff_hot | pdn, extracted |
+| Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.768 V, termination switch gate-source | ff, 1.98 V, -40 C | tx, extracted |
+| The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.770 V, termination switch gate-source | ff, 1.98 V, -40 C | vswr, extracted |
+| The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.772 V, termination switch gate-source; cascode drain-source 1.750 V at ss, -40 C, 315 degrees | tt and ss, 1.98 V, -40 C | vswr, extracted |
+| Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 39.6 mV (mirror); pair 0.112 V at ss, 1.62 V, -40 C | ff, 1.98 V, 85 C | tx, extracted |
+| Reference start-up, enable edge to every output within 5% | at most 250 ns | 51.5 ns; 34.1 ns over mismatch | ss_cold; tt | startup, extracted |
 | Return ratio of the reference loop, 1 kHz to 10 GHz, both supply ends | at most -3 dB | -6.82 dB, largest at 1 kHz | ff_hot, 1.62 V | loop, schematic reference |
-| Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -215.8 dB | tt | kick, extracted |
-| Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.362 mS | ff_hot | s22, extracted |
+| Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -216.5 dB | tt | kick, extracted |
+| Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.335 mS | ss_hot | s22, extracted |
 
 The kick figure lies at the solver's floor: the ringing falls about 14 dB a nanosecond and is gone in about
 3 ns, so the figure is a bound. The gains of the nine codes at tt step by 2.0 to 2.2 dB (gain). The rows
-device_stress, vswr_stress, balun_margin, output_current, shared_pin_load and bias_loop_supply are the
-project's own, in `signoff/incaster.toml`; core_transconductance is the drawn core's own row, in
-`signoff/incaster_core.toml`.
+device_stress, vswr_stress, vswr3_stress, balun_margin, pout_range, pout_range_stretch, output_current,
+shared_pin_load and bias_loop_supply are the project's own, in `signoff/incaster.toml`;
+core_transconductance is the drawn core's own row, in `signoff/incaster_core.toml`. The vswr bench runs
+its twelve antennas in one transient, each swapped in by `alter` at a pause.
 
-The shortest bench of each block was also run once, outside CI, at six crossings of process, supply,
-temperature and passives (doc/design_review.rst, section Crossed corners). The reference's start-up
-failed there and was mended; after that every row held, the worst output power being -1.19 dBm at ff,
-1.62 V, 85 C with low passives (tx, extracted).
+### Harmonics
+
+tx prints the 2nd and 3rd harmonics at the antenna over the same whole cycles as the fundamental. There
+is no row. At the deck's 25 ps step the 3rd reads about 0.2 dB low against a 5 ps run (ss_cold, first
+release), and the 2nd within 0.05 dB.
+
+| Corner | 2nd | 3rd |
+|---|---|---|
+| tt | -32.4 dBc, -31.1 dBm | -44.2 dBc, -42.9 dBm |
+| ss_cold | -28.2 dBc, -26.7 dBm | -42.4 dBc, -40.9 dBm |
+| ss_hot | -40.1 dBc, -40.1 dBm | -46.5 dBc, -46.4 dBm |
+| ff_hot | -38.5 dBc, -38.2 dBm | -45.5 dBc, -45.2 dBm |
+| ff_cold | -25.9 dBc, -24.9 dBm | -40.8 dBc, -39.8 dBm |
+
+All are extracted (tx). Over the supply and temperature ends the 2nd reaches -22.4 dBm (-23.7 dBc) at ss,
+1.98 V, -40 C and the 3rd -39.8 dBm at ff, 1.98 V, -40 C. The 3rd lies above the -41.2 dBm that
+restricted bands commonly allow without a board filter at the cold corners, so the board needs a low-pass
+filter there.
+
+### Skewed process corners
+
+`make skew` runs tx at sf and fs, at 1.62 V with high passives and at 1.98 V with low passives, each at
+-40 and 85 C, from `benches/incaster_skew.toml`, outside CI.
+
+| Corner | Output power | Pair margin | Mirror margin | Largest device voltage |
+|---|---|---|---|---|
+| sf, 1.62 V, -40 C | 0.77 dBm | 16 mV | 0.511 V | 1.449 V |
+| sf, 1.62 V, 85 C | 0.08 dBm | 0.143 V | 0.282 V | 1.447 V |
+| fs, 1.62 V, -40 C | 0.75 dBm | 0.327 V | 0.178 V | 1.447 V |
+| fs, 1.62 V, 85 C | -0.51 dBm | 0.454 V | -36 mV, fails | 1.446 V |
+| sf, 1.98 V, -40 C | 1.77 dBm | 16 mV | 0.517 V | 1.771 V |
+| sf, 1.98 V, 85 C | 1.31 dBm | 0.122 V | 0.291 V | 1.769 V |
+| fs, 1.98 V, -40 C | 1.43 dBm | 0.317 V | 0.188 V | 1.769 V |
+| fs, 1.98 V, 85 C | 0.93 dBm | 0.422 V | -26 mV, fails | 1.768 V |
+
+All are extracted (make skew). At fs and 85 C the balun mirror's output device leaves saturation at the
+crest, as in the first release, and at sf and -40 C the pair keeps 16 mV. The balun output sits at VDD
+less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C, so a
+fixed offset moves the failure from one corner to the other (doc/failures.md, output stage). It stands
+in `signoff/pending` as skew_balun_margin.
 
 ### Real-number model
 
@@ -85,28 +150,31 @@ incaster_model (`model/incaster_model.sv`) models the transmit path on the compl
 sequencer itself, for a chip team's own simulations, with one parameter file a corner in `model/params/`
 (`make model-params`). The datasheet describes its ports and parameters. The model bench characterises
 the blocks on transistors at each corner of the sign-off run: the VGA's gain of every code at 1.62 and
-1.98 V, its output impedance and DC level, the core and match over a drive sweep of 0.1 to 2 times the
-stated drive from a source with the VGA's output impedance (AM-AM and AM-PM), and the settling of the
-reference and of the output. It writes the parameter file, runs the model in Icarus with two tones of
--9 dBm each at the output 1 MHz apart (row im3) and at the stated input, and simulates the whole
-transmit chain on transistors at the stated input (row model_agreement). The model is never fitted to
-that chain run. The VGA's equivalent source in the core's deck is an ideal voltage source behind an
-R and C fitted to the VGA's measured output impedance, the one ideal element of the model's decks.
+1.98 V, its output impedance and DC level, the VGA's own compression at code 8 over a staircase of 0.1
+to 2 times the stated input, the core and match over a drive sweep of 0.1 to 2 times the stated drive
+from a source with the VGA's output impedance (AM-AM and AM-PM), and the settling of the reference and of
+the output. It writes the parameter file, runs the model in Icarus with two tones of -9 dBm each at the
+output 1 MHz apart (row im3) and at the stated input, and simulates the whole transmit chain on
+transistors at the stated input (row model_agreement). The model is never fitted to that chain run. The
+VGA's equivalent source in the core's deck is an ideal voltage source behind an R and C fitted to the
+VGA's measured output impedance, the one ideal element of the model's decks.
 
-| Corner | IM3, model | Output power, model | Output power, transistors | Difference | Compression at the stated input |
-|---|---|---|---|---|---|
-| tt | -42.70 dBc | 1.222 dBm | 1.237 dBm | 0.015 dB | -0.77 dB |
-| ss_cold | -39.56 dBc | 1.488 dBm | 1.494 dBm | 0.007 dB | -1.25 dB |
-| ss_hot | -38.49 dBc | -0.359 dBm | -0.507 dBm | 0.147 dB | -0.84 dB |
-| ff_hot | -42.93 dBc | 0.174 dBm | 0.215 dBm | 0.041 dB | -0.55 dB |
-| ff_cold | -44.12 dBc | 2.080 dBm | 2.099 dBm | 0.018 dB | -0.79 dB |
-| limit | at most -30 dBc | | at least -3 dBm | at most 0.5 dB | |
+| Corner | IM3, model | IM3, transistors | Output power, model | Output power, transistors | Difference | Compression at the stated input, core and match | The same, VGA |
+|---|---|---|---|---|---|---|---|
+| tt | -42.39 dBc | -42.35 dBc | 1.253 dBm | 1.297 dBm | 0.044 dB | -0.78 dB | -0.03 dB |
+| ss_cold | -40.28 dBc | -40.09 dBc | 1.521 dBm | 1.537 dBm | 0.016 dB | -1.14 dB | -0.03 dB |
+| ss_hot | -37.63 dBc | -38.62 dBc | 0.033 dBm | 0.095 dBm | 0.062 dB | -0.83 dB | -0.25 dB |
+| ff_hot | -42.35 dBc | -43.26 dBc | 0.286 dBm | 0.358 dBm | 0.071 dB | -0.58 dB | -0.03 dB |
+| ff_cold | -41.15 dBc | -39.87 dBc | 0.965 dBm | 0.983 dBm | 0.019 dB | -0.85 dB | -0.03 dB |
+| limit | at most -30 dBc | | | at least -3 dBm | at most 0.5 dB | | |
 
-IM3 and the model's output power come from the model, the chain's output power and the compression (core
-and match against their small-signal gain) from the extracted core, all in the model bench of the CI run.
-A two-tone transient of the whole chain on transistors at tt (`make im3-transistors`, about 7 CPU
-minutes, run once outside CI) gives IM3 of -42.24 dBc with tones of -8.98 dBm, beside the model's -42.70
-dBc at -9.01 dBm at tt.
+IM3 and the model's output power come from the model, the chain's output power and the compressions from
+the extracted core, all in the model bench of the CI run. IM3 on transistors is a two-tone transient of
+the whole chain at each corner (`make im3-transistors CORNER=<corner>`, extracted, about 7.5 CPU minutes
+each, run once outside CI), with its tones set from the model to -9 dBm (-8.95 to -9.03 dBm reached). The
+model and the transistors agree within 1.3 dB, the model being pessimistic at ss_hot and ff_hot and
+optimistic at ff_cold by 1.28 dB. In the first release the model took the VGA as linear and was 1.5 dB
+optimistic at ss_hot (-38.49 against -37.02 dBc).
 
 ### Sequencer
 
@@ -166,10 +234,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 | Command | What it does |
 |---|---|
 | `make check` | builds everything, runs `signoff run` on both configurations, prints `signoff/pending` and runs the project's tests |
-| `make sim BENCH=<bench> CORNER=<corner>` | one bench at one corner (tx, gain, s22, vswr, kick, startup, loop, system, pdn, model) |
+| `make sim BENCH=<bench> CORNER=<corner>` | one bench at one corner (tx, gain, s22, vswr, kick, startup, loop, system, pdn, model), with its rows' supply and temperature ends |
 | `make logic`, `make flow` | the sequencer's logic bench and its flow, which have no corners |
 | `make model-params` | the model bench at the five corners, copying each corner's parameter file into `model/params/` |
-| `make im3-transistors` | the two-tone transient of the whole chain on transistors at tt |
+| `make im3-transistors CORNER=<corner>` | the two-tone transient of the whole chain on transistors at one corner (tt by default), in its own run folder |
+| `make skew` | tx at the skewed process corners sf and fs, at both supply and temperature ends, outside CI |
 | `make datasheet-plots` | the datasheet's curves in `doc/plots/`, from the folders of the last sign-off run |
 | `make layout` | draws the core into `build/layout/` |
 | `make system-transistors` | the tt system run with the sequencer on transistors, timed |
@@ -243,7 +312,7 @@ the budget, which stays unmet.
 | `model/` | incaster_model, the real-number model, and its parameter files for the five corners (generated) |
 | `flow/` | the stock flow's settings and constraints for the sequencer |
 | `scripts/` | synthesis of the sequencer, its conversion to a SPICE subcircuit of kit cells, the layout picture and the datasheet's curves |
-| `benches/` | ngspice decks, the board pieces, the command benches (loop, model, logic, flow, im3_transistors), the testbenches of the model and the sequencer, and the post scripts that make each figure |
+| `benches/` | ngspice decks, the board pieces, the command benches (loop, model, logic, flow, im3_transistors), the testbenches of the model and the sequencer, the post scripts that make each figure, and the configuration of the skewed corners for `make skew` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements and the conversion, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet with its curves, design review table, design failures and the layout picture |

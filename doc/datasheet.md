@@ -73,29 +73,41 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power | | -0.51 (ss_hot) | 1.23 | 2.09 (ff_cold) | dBm | tx, extracted |
-| Output power after READY | whole circuit from the EN edge | -0.52 (ss_hot) | 1.23 | 2.09 (ff_cold) | dBm | system, extracted |
-| Output power over mismatch | ten fixed-seed samples, tt | 0.72 | | | dBm | tx, extracted |
-| Compression at the stated input | core and match, against their small-signal gain | -1.25 (ss_cold) | -0.77 | | dB | model bench, extracted |
-| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.7 | -38.5 (ss_hot) | dBc | model bench, model |
+| Output power | | 0.09 (ss_hot) | 1.29 | 1.52 (ss_cold) | dBm | tx, extracted |
+| Output power over supply and temperature | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | -0.51 (ff, 1.62 V, 85 C) | | 1.52 (ss, 1.62 V, -40 C) | dBm | tx, extracted |
+| Output power change from -40 to 85 C | at each process corner, 1.62 V | -1.43 (ss) | -1.12 | -1.12 (tt) | dB | tx, extracted |
+| Output power change from -40 to 85 C | at each process corner, 1.98 V | -0.61 (ff) | -0.21 | -0.21 (tt) | dB | tx, extracted |
+| Output power after READY | whole circuit from the EN edge | SYSMIN | SYSTT | SYSMAX | dBm | system, extracted |
+| Output power over mismatch | ten fixed-seed samples, tt | 0.71 | | | dBm | tx, extracted |
+| Compression at the stated input | core and match, against their small-signal gain | -1.14 (ss_cold) | -0.78 | | dB | model bench, extracted |
+| Compression at the stated input | VGA alone at code 8 | -0.25 (ss_hot) | -0.03 | | dB | model bench, extracted |
+| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.4 | -37.6 (ss_hot) | dBc | model bench, model |
+| 2nd harmonic at the antenna | | | -32.4 | -25.9 (ff_cold) | dBc | tx, extracted |
+| 3rd harmonic at the antenna | | | -42.9 | -39.8 (ff_cold) | dBm | tx, extracted |
 | Gain range | code 8 less code 0, small signal | 16.94 (ss_hot) | 16.95 | | dB | gain, extracted |
 | Gain step | each of the eight steps, small signal, tt | 2.02 | | 2.18 | dB | gain, extracted |
 | Gain step error | largest distance of a step from 2 dB | | | 0.187 | dB | gain, extracted |
-| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.230 | dB | gain, extracted |
-| Output return loss | 902 to 928 MHz, transmitting | 14.0 (ff_cold) | 22.9 | | dB | s22, extracted |
-| Wake-up | EN edge to output within 1 dB of final | 560 (ff_hot) | 597 | 643 (ss_cold) | ns | system, extracted |
-| READY | after the EN edge | | 700.5 | 700.5 | ns | system, extracted |
-| Supply current, chip and coil | tt, carrier on | | 9.01 | | mA | tx, extracted |
-| Supply current with PA_EN low | tt, carrier on | | 2.89 | | mA | tx, extracted |
-| Output device current, quiescent | tt | | 5.60 | | mA | tx, extracted |
-| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.317 | uA | pdn, extracted |
-| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.33 | 0.362 (ff_hot) | mS | s22, extracted |
-| Reference start-up | BIAS_EN edge to every output within 5% | | | 45.3 (ss_hot) | ns | startup, extracted |
-| Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.777 | V | tx, extracted |
-| The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V | | | 1.861 | V | vswr, extracted |
+| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.228 | dB | gain, extracted |
+| Output return loss | 902 to 928 MHz, transmitting | 14.4 (ff_hot) | 22.8 | | dB | s22, extracted |
+| Wake-up | EN edge to output within 1 dB of final | WAKEMIN | WAKETT | WAKEMAX | ns | system, extracted |
+| READY | after the EN edge | | READYNS | READYNS | ns | system, extracted |
+| Supply current, chip and coil | tt, carrier on | | 9.02 | | mA | tx, extracted |
+| Supply current with PA_EN low | tt, carrier on | | 2.90 | | mA | tx, extracted |
+| Output device current, quiescent | tt | | 5.59 | | mA | tx, extracted |
+| Output device current, quiescent | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 3.07 (ss, 1.98 V, -40 C) | | 8.21 (ff, 1.62 V, 85 C) | mA | tx, extracted |
+| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.566 | uA | pdn, extracted |
+| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.33 | 0.335 (ss_hot) | mS | s22, extracted |
+| Reference start-up | BIAS_EN edge to every output within 5% | | | 51.5 (ss_cold) | ns | startup, extracted |
+| Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.768 | V | tx, extracted |
+| The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V, -40 and 85 C | | | 1.770 | V | vswr, extracted |
+| The same into VSWR 3 | reflection 0.5 at 0 to 315 degrees in steps of 45, 1.98 V, -40 and 85 C | | | 1.772 | V | vswr, extracted |
 
-The model's output power agrees with the transistors' within 0.15 dB at every corner (see the section on
-the real-number model).
+The model's output power agrees with the transistors' within 0.08 dB at every corner (see the section on
+the real-number model). The output device's bias rises with temperature and falls with the supply, so
+that the output power changes little over temperature at 1.98 V. At 1.62 V and 85 C the drain's trough
+reaches the cascode's knee and the output follows the bias only weakly. The 3rd harmonic at the cold
+corners lies above the -41.2 dBm that restricted bands commonly allow, so the board needs a low-pass
+filter there.
 
 ## Gain codes
 
@@ -158,35 +170,38 @@ extracted core. Each line is a name and a number.
 |---|---|
 | vdd_low, vdd_high | the two supplies at which the VGA was simulated (1.62 and 1.98 V) |
 | gain_low_db_0 to _8, gain_high_db_0 to _8 | VGA open-circuit gain of each code at those supplies, in dB, straight in dB between them and held beyond |
+| vga_k2, vga_k4, vga_input_max | the VGA's compression: its gain at an input amplitude x is the code's gain times 1 + k2 x^2 + k4 x^4, with x held at vga_input_max above the fitted sweep |
 | amam_c1, amam_c3, amam_c5 | output amplitude c1 u + c3 u^3 + c5 u^5 of the VGA's open-circuit output amplitude u |
 | amam_drive_max | top of the fitted sweep, above which the output holds |
 | ampm_c0, ampm_c2, ampm_c4 | output phase c0 + c2 u^2 + c4 u^4 in radians |
 | bias_tau, core_tau | single-pole time constants of the reference after BIAS_EN and of the output after PA_EN, in seconds |
 
-The output is the input envelope scaled by the VGA gain of the present thermometer code and supply, passed
-through the AM-AM and AM-PM curves, and multiplied by the two settling factors. It is zero while any enable
+The output is the input envelope scaled by the VGA gain of the present thermometer code and supply and by
+the VGA's compression, passed through the AM-AM and AM-PM curves, and multiplied by the two settling factors. It is zero while any enable
 is low. The model is memoryless apart from the wake-up, so it holds for envelopes that are slow against
 the output network (the 1 MHz tone spacing is). The core's curves come from the corner's own supply, so
-the supply enters only through the VGA's gain. The VGA itself is taken as linear, and the model has no
+the supply enters only through the VGA's gain. The VGA's compression is taken at code 8 and applied to
+every code, because it comes from the input pair, and the VGA's AM-PM is left out. The model has no
 noise, harmonics or frequency response across the band.
 
 The model bench characterises the blocks at each corner: the VGA's gain of every code and its output
-impedance at both supply ends, the core and match over a drive sweep from 0.1 to 2 times the stated drive
+impedance at both supply ends, the VGA's compression at code 8 over an input sweep from 0.1 to 2 times
+the stated input, the core and match over a drive sweep from 0.1 to 2 times the stated drive
 from a source with the VGA's output impedance, and the settling of the reference and of the output. It
 then runs the model in Icarus and the whole transmit chain on transistors. The table comes from the model bench
 in the CI run named above.
 
-| Corner | IM3, model (dBc) | Output power, model (dBm) | Output power, whole chain on transistors, extracted (dBm) | Difference (dB) |
-|---|---|---|---|---|
-| tt | -42.70 | 1.222 | 1.237 | 0.015 |
-| ss_cold | -39.56 | 1.488 | 1.494 | 0.007 |
-| ss_hot | -38.49 | -0.359 | -0.507 | 0.147 |
-| ff_hot | -42.93 | 0.174 | 0.215 | 0.041 |
-| ff_cold | -44.12 | 2.080 | 2.099 | 0.018 |
+| Corner | IM3, model (dBc) | IM3, whole chain on transistors, extracted (dBc) | Output power, model (dBm) | Output power, whole chain on transistors, extracted (dBm) | Difference (dB) |
+|---|---|---|---|---|---|
+| tt | -42.39 | -42.35 | 1.253 | 1.297 | 0.044 |
+| ss_cold | -40.28 | -40.09 | 1.521 | 1.537 | 0.016 |
+| ss_hot | -37.63 | -38.62 | 0.033 | 0.095 | 0.062 |
+| ff_hot | -42.35 | -43.26 | 0.286 | 0.358 | 0.071 |
+| ff_cold | -41.15 | -39.87 | 0.965 | 0.983 | 0.019 |
 
-A two-tone transient of the whole chain on transistors at tt (`make im3-transistors`, run once outside CI,
-extracted) gives -42.24 dBc with
-tones of -8.98 dBm, against the model's -42.70 dBc at -9.01 dBm.
+The transistor IM3 comes from a two-tone transient of the whole chain at each corner (`make
+im3-transistors CORNER=<corner>`, run once outside CI, extracted), with tones of -8.95 to -9.03 dBm set
+from the model. The model and the transistors agree within 1.3 dB.
 
 ## Curves
 
