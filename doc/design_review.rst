@@ -167,10 +167,11 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - CI log; co-simulated against whole-transistor run at tt.
      - Closed. At tt, extracted, side by side (``make time-system TIME_CORNER=tt`` and ``make
        system-transistors``): 1.233 against 1.237 dBm, wake-up 596.7 against 594.5 ns, 277 against 1,290
-       CPU seconds. Open for the budget: with the model, the logic, the flow and all four faults the whole
-       check took 183 CPU minutes and 29.8 minutes on 8 cores (CI run), against 100. The system runs alone
-       took 104 minutes there, at 14 to 21 minutes a run, where the same deck had taken 277 CPU seconds.
-       No cause in the project was found (README, CI time).
+       CPU seconds (first release). Open for the budget: with the KLU solver, the VSWR 3 loads and the
+       compensated bias the whole check took 114.7 CPU minutes and 19.6 minutes on 8 cores (CI run), against
+       100; the first release's check took 183 CPU minutes on a slower machine. The system runs took 60.7
+       of those minutes, 12.1 a run. tx and system at tt cost 0.83 and 0.76 times the first release's tree,
+       run side by side on the CI run's machine (README, CI time).
    * - C4
      - R8's tx run with the output disabled was never made.
      - breaks the check (unproven)
@@ -287,7 +288,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        code's gain. The fit is made on the gain of each level, so the small levels weigh as much as the
        large ones.
      - ``make im3-transistors CORNER=...`` at every corner, beside the model's im3 of the CI run.
-     - Closed. See README, section Real-number model.
+     - Closed. make im3-transistors, extracted, against the model's im3 of the CI run: -42.35 against
+       -42.39 dBc at tt, -40.09 against -40.28 at ss_cold, -38.62 against -37.63 at ss_hot, -43.26 against
+       -42.35 at ff_hot and -39.87 against -41.15 at ff_cold, so the model is within 1.3 dB and on the
+       pessimistic side at ss_hot. model_agreement holds within 0.08 dB.
    * - W2
      - The benches' windows held the output device's current to 3.3 to 8.25 mA at every corner, so every
        transistor row at ff_hot would print nothing once the output bias rose with temperature.

@@ -42,14 +42,14 @@ still schematics.
 
 | Corner | Output power (tx) | Output power after READY (system) | Return loss, worst in band (s22) | Wake-up (system) | Core transconductance (core) |
 |---|---|---|---|---|---|
-| tt | 1.29 dBm | SYS_TT | 22.8 dB | WAKE_TT | 34.0 mS |
-| ss_cold | 1.52 dBm | SYS_SSC | 14.8 dB | WAKE_SSC | 37.0 mS |
-| ss_hot | 0.09 dBm | SYS_SSH | 15.0 dB | WAKE_SSH | 27.5 mS |
-| ff_hot | 0.36 dBm | SYS_FFH | 14.4 dB | WAKE_FFH | 32.1 mS |
-| ff_cold | 0.96 dBm | SYS_FFC | 14.9 dB | WAKE_FFC | 45.2 mS |
+| tt | 1.29 dBm | 1.29 dBm | 22.8 dB | 597 ns | 34.0 mS |
+| ss_cold | 1.52 dBm | 1.51 dBm | 14.8 dB | 647 ns | 37.0 mS |
+| ss_hot | 0.09 dBm | 0.09 dBm | 15.0 dB | 613 ns | 27.5 mS |
+| ff_hot | 0.36 dBm | 0.36 dBm | 14.4 dB | 557 ns | 32.1 mS |
+| ff_cold | 0.96 dBm | 0.96 dBm | 14.9 dB | 597 ns | 45.2 mS |
 | limit | at least -3 dBm (0 dBm stretch) | at least -3 dBm | at least 10 dB | at most 1000 ns | at least 16 mS |
 
-All are extracted. READY rises READY_NS ns after the enable edge at every corner. The stretch row of 0 dBm
+All are extracted. READY rises 700.5 to 700.6 ns after the enable edge at every corner. The stretch row of 0 dBm
 is met at all five corners, by 0.09 dB at ss_hot.
 
 ### Output power over the supply and temperature range
@@ -205,7 +205,8 @@ transistors. `make system-transistors` repeats the tt run with the sequencer as 
 | sequencer co-simulated | 1.233 dBm | 596.7 ns | 700.5 ns | 277 s | `make time-system TIME_CORNER=tt`, extracted |
 | sequencer on transistors | 1.237 dBm | 594.5 ns | 698.9 ns | 1,290 s | `make system-transistors`, extracted |
 
-The two ran side by side on the same machine, both at tt for 1.0 us. The READY time differs by the
+The two ran side by side on the same machine, both at tt for 1.0 us, on the first release's circuit,
+before the output bias was compensated; they were not run again. The READY time differs by the
 co-simulation's unit gate delay and bridges.
 
 ## Layout
@@ -250,10 +251,18 @@ machine image, and calls `make check`.
 
 ## Sign-off state
 
-`signoff run signoff/incaster.toml` and `signoff run signoff/incaster_core.toml` both end SIGNOFF PASS, and
-`signoff/pending` is empty. All 28 rows of `signoff/incaster.toml` pass at every corner. The stretch row
-of 0 dBm is printed as missed at ss_hot (-0.51 dBm), and stretch rows gate nothing. The four planted
-faults are caught:
+`signoff run signoff/incaster.toml` and `signoff run signoff/incaster_core.toml` both end SIGNOFF PASS.
+All 30 rows of `signoff/incaster.toml` that gate pass at every corner, and of its two stretch rows
+pout_stretch is met at all five corners. The stretch row pout_range_stretch is printed as missed at ff,
+1.62 V, 85 C (-0.51 dBm), and stretch rows gate nothing. `signoff/pending` holds three rows of the project's own, which signoff does not judge:
+
+| Row | State |
+|---|---|
+| pout_range_stretch | -0.51 dBm at ff, 1.62 V, 85 C against 0 dBm; the compensated bias raised it from -1.23 dBm, and the rest of the loss is the drain's headroom at 1.62 V |
+| pout_temperature_spread | 1.12, 1.43 and 1.26 dB from -40 to 85 C at 1.62 V at tt, ss and ff, against the aim of about 1 dB; 0.21 to 0.61 dB at 1.98 V |
+| skew_balun_margin | the balun mirror's output device leaves saturation at fs and 85 C (-36 and -26 mV), make skew, outside CI |
+
+The four planted faults are caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -262,44 +271,48 @@ faults are caught:
 | output cascode drawn with 5 fingers instead of 50 | `tests/faults/cascode_five_fingers.patch` | im3 |
 | registered enables compared with the cycle itself, one cycle late | `tests/faults/ctrl_enables_one_cycle_late.patch` | logic_bench |
 
-With the cascode fault the model's IM3 rises to -20.4 dBc at tt, -22.4 dBc at ff_hot and -29.7 dBc at
-ff_cold, only 0.3 dB past the row there, and at ss_cold and ss_hot the model cannot reach -9 dBm a tone,
-so the bench prints no im3 and the row fails as unmeasured (model bench, `signoff sim` on a patched copy).
+With the cascode fault the model's IM3 rises to -22.3 dBc at tt, -23.6 dBc at ff_hot and -31.4 dBc at
+ff_cold, and at ss_cold and ss_hot the starved output device's current falls below its window (3.37 and
+4.31 mA), so the bench prints no im3 there and the row fails as unmeasured (fault runs of the CI run). The
+start-up fault leaves every reference output near zero, the one-finger output device runs at 6.41 mA, and
+the late enables fail 146 checks of the logic bench.
 
 ## CI time
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 183.0 min (10,848 s user, 135 s system) | 29.8 min |
-| `signoff run signoff/incaster.toml` | 181.5 min | 28.6 min |
+| whole `.ci/run` | 114.7 min (6,764 s user, 115 s system) | 19.6 min |
+| `signoff run signoff/incaster.toml` | 113.1 min | 18.2 min |
 | `signoff run signoff/incaster_core.toml` | 0.6 min | 0.3 min |
 
-The check is budgeted at 100 CPU minutes, about 50 minutes on a 2-core machine, and this run is over that
-budget by 83 minutes. The elapsed time of each run in that check, summed by bench (from the run folders'
-file times, eight runs at once), is:
+The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run, and this run is over that
+budget by 15 minutes. Every simulation now uses the KLU solver (`[spice] options`). The elapsed time of each
+run in that check, summed by bench from the run folders' file times, eight runs at once, is:
 
 | Bench | Runs | Minutes each | Minutes |
 |---|---|---|---|
-| system | 5 | 20.8 | 104.1 |
-| tx | 27 | 1.6 | 42.5 |
-| vswr | 6 | 3.2 | 19.2 |
-| model | 5 | 2.2 | 10.8 |
-| pdn | 1 | 7.7 | 7.7 |
-| startup, gain, kick, s22, loop | 55 | | 19.6 |
-| flow, logic | 2 | | 3.1 |
-| four faults, whole | | | 5.0 elapsed |
+| system | 5 | 12.1 | 60.7 |
+| tx | 27 | 1.0 | 26.3 |
+| vswr | 6 | 2.2 | 13.3 |
+| model | 5 | 1.4 | 6.8 |
+| startup, gain, kick, s22, loop | 55 | | 12.1 |
+| pdn | 1 | 3.1 | 3.1 |
+| flow, logic | 2 | | 2.4 |
+| four faults, whole | | | 3.8 elapsed |
 
-The system bench alone costs more than the whole budget on this machine. The same tt system run took 277
-CPU seconds when the co-simulation was first timed (`make time-system TIME_CORNER=tt`), but on the machine
-of this run it took more than 10 CPU minutes alone, and 14 to 21 minutes a run inside the check, with no
-change to its deck, its circuit or its sequencer. The tx deck took 36 s alone there, as before, and 54 s
-with eight copies at once. One check run with four benches at a time took 159 CPU minutes and 48 minutes,
-and its ff_hot system run passed the bench's 15-minute limit, which is now 30 minutes. The parts added for
-the model, the logic and the flow cost about 14 minutes by the same file times (model bench 10.8, flow
-3.0, logic 0.1), beside the fault runs, which took 5.0 minutes for all four. The runs of device_stress, vswr_stress
-and balun_margin at ss_hot and ff_cold, which repeated those at ss_cold and ff_hot exactly, are gone. A
-2-core machine as slow as this one would need about 92 minutes by estimate, inside CI's 120-minute limit but not inside
-the budget, which stays unmet.
+The vswr bench now runs twelve antennas in one transient where it ran four in four, at less CPU than
+before. The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim
+... --corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side on
+the machine of this CI run, four at once, in this tree and in the first release's.
+
+| Bench at tt | First release | This tree | Ratio |
+|---|---|---|---|
+| tx, five runs | 267.6 s | 222.6 s | 0.83 |
+| system | 617.5 s | 467.6 s | 0.76 |
+
+Both cost less CPU than the first release on the same machine. The system runs alone take about half of the
+check, and a 2-core machine of this speed would need about 60 minutes by estimate, inside CI's 120-minute
+limit.
 
 ## Files
 

@@ -77,7 +77,7 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Output power over supply and temperature | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | -0.51 (ff, 1.62 V, 85 C) | | 1.52 (ss, 1.62 V, -40 C) | dBm | tx, extracted |
 | Output power change from -40 to 85 C | at each process corner, 1.62 V | -1.43 (ss) | -1.12 | -1.12 (tt) | dB | tx, extracted |
 | Output power change from -40 to 85 C | at each process corner, 1.98 V | -0.61 (ff) | -0.21 | -0.21 (tt) | dB | tx, extracted |
-| Output power after READY | whole circuit from the EN edge | SYSMIN | SYSTT | SYSMAX | dBm | system, extracted |
+| Output power after READY | whole circuit from the EN edge | 0.09 (ss_hot) | 1.29 | 1.51 (ss_cold) | dBm | system, extracted |
 | Output power over mismatch | ten fixed-seed samples, tt | 0.71 | | | dBm | tx, extracted |
 | Compression at the stated input | core and match, against their small-signal gain | -1.14 (ss_cold) | -0.78 | | dB | model bench, extracted |
 | Compression at the stated input | VGA alone at code 8 | -0.25 (ss_hot) | -0.03 | | dB | model bench, extracted |
@@ -89,8 +89,8 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Gain step error | largest distance of a step from 2 dB | | | 0.187 | dB | gain, extracted |
 | Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.228 | dB | gain, extracted |
 | Output return loss | 902 to 928 MHz, transmitting | 14.4 (ff_hot) | 22.8 | | dB | s22, extracted |
-| Wake-up | EN edge to output within 1 dB of final | WAKEMIN | WAKETT | WAKEMAX | ns | system, extracted |
-| READY | after the EN edge | | READYNS | READYNS | ns | system, extracted |
+| Wake-up | EN edge to output within 1 dB of final | 557 (ff_hot) | 597 | 647 (ss_cold) | ns | system, extracted |
+| READY | after the EN edge | | 700.5 | 700.6 | ns | system, extracted |
 | Supply current, chip and coil | tt, carrier on | | 9.02 | | mA | tx, extracted |
 | Supply current with PA_EN low | tt, carrier on | | 2.90 | | mA | tx, extracted |
 | Output device current, quiescent | tt | | 5.59 | | mA | tx, extracted |
@@ -142,8 +142,8 @@ EN low clears every flip-flop asynchronously, so power-down needs no clock. A cl
 stops every flip-flop while EN is low, so only the gate's own input sees the running clock. If CLK stops
 during the wake-up, the sequence holds where it is with READY low, and goes on when the clock returns.
 
-In the whole-circuit runs READY rises 700.5 ns after the EN edge at every corner, and the output is within
-1 dB of its final level 560 to 643 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
+In the whole-circuit runs READY rises 700.5 to 700.6 ns after the EN edge at every corner, and the output is within
+1 dB of its final level 557 to 647 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
 setup slack and 0.101 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5% derate, and no routing violation (flow bench in the CI run, the kit's stock OpenROAD flow).
 
