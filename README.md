@@ -56,7 +56,7 @@ is met at all five corners, by 0.09 dB at ss_hot.
 
 The output device's bias rises with temperature, because IB_OUT comes from a short-channel Widlar branch
 on the reference's nbias with a high-resistance poly resistor, and falls with the supply, because a
-supply branch of about 4 uA is taken out of its diode (section Reference in the datasheet). At tt the
+supply branch of about 4 uA is taken out of its diode (`cells/incaster_iref.sch`). At tt the
 output device runs at 4.68 mA at 1.62 V and -40 C, 5.59 mA at 1.8 V and 27 C and 7.17 mA at 1.62 V and
 85 C. The table gives tx's output power at each process corner at the ends of the supply and temperature
 range (the runs of device_stress, pout_range and pout_range_stretch, whose passives are those of the
