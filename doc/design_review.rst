@@ -302,7 +302,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Project tests of the windows with values just inside and outside both ends at two corners, and of
        the design's runs against their expected values; the planted faults.
      - Closed. Every bench prints its figures at every corner and supply and temperature end; the design's
-       runs lie within 0.87 to 1.06 times their expected output current (tx) and 0.85 to 1.15 times under
+       runs lie within 0.90 to 1.02 times their expected output current (tx) and 0.85 to 1.15 times under
        drive (vswr).
 
 Crossed corners

@@ -58,7 +58,7 @@ The output device's bias rises with temperature, because IB_OUT comes from a sho
 on the reference's nbias with a high-resistance poly resistor, and falls with the supply, because a
 supply branch of about 4 uA is taken out of its diode (`cells/incaster_iref.sch`). At tt the
 output device runs at 4.68 mA at 1.62 V and -40 C, 5.59 mA at 1.8 V and 27 C and 7.17 mA at 1.62 V and
-85 C. The table gives tx's output power at each process corner at the ends of the supply and temperature
+85 C (tx, extracted). The table gives tx's output power at each process corner at the ends of the supply and temperature
 range (the runs of device_stress, pout_range and pout_range_stretch, whose passives are those of the
 corner: typical at tt, high at ss and low at ff). The first release's figures come from `signoff sim` runs of
 its tree on the same benches, extracted.
@@ -106,8 +106,8 @@ its twelve antennas in one transient, each swapped in by `alter` at a pause.
 ### Harmonics
 
 tx prints the 2nd and 3rd harmonics at the antenna over the same whole cycles as the fundamental. There
-is no row. At the deck's 25 ps step the 3rd reads about 0.2 dB low against a 5 ps run (ss_cold, first
-release), and the 2nd within 0.05 dB.
+is no row. At the deck's 25 ps step the 3rd reads about 0.2 dB low against a 5 ps run (a scratch copy of
+the tx deck at ss_cold on the first release's circuit, extracted), and the 2nd within 0.05 dB.
 
 | Corner | 2nd | 3rd |
 |---|---|---|

@@ -90,6 +90,8 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Fault runs withheld at ss_cold.** The chain run's current window was read under drive, where a planted fault moves it, so every figure of the fault run was withheld. The windows are now read from the operating point.
 
+**The VGA's compression fitted to the large levels.** The first fit of the VGA's drive staircase took the output amplitude as c1 x + c3 x^3 + c5 x^5 by least squares, which weighs the large levels most. At ss_hot it read -0.27 dB at the stated input where the staircase showed -0.22 dB, and the model's IM3 went from 1.5 dB optimistic to 0.9 dB pessimistic against the transistors (-36.10 against -37.02 dBc). The fit is now made on each level's gain against 1, x^2 and x^4, which follows the staircase within about 0.015 dB above the smallest level.
+
 **Sequencer unknown in the model's testbench.** With EN declared low from time zero the counter stayed unknown and READY never rose. The testbench takes EN from unknown to low before raising it, as in the reset note below.
 
 ## Sequencer (incaster_ctrl)
