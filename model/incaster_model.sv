@@ -42,6 +42,7 @@ module incaster_model #(
   );
 
   // parameters of one corner
+  bit  parameters_read = 1'b0;
   real vdd_low, vdd_high;
   real gain_low_db[0:8];
   real gain_high_db[0:8];
@@ -96,6 +97,7 @@ module incaster_model #(
     if (found != COUNT) $fatal(1, "%s holds %0d parameters, not %0d", PARAMS, found, COUNT);
     if (vdd_high <= vdd_low) $fatal(1, "%s: vdd_high is not above vdd_low", PARAMS);
     if (amam_drive_max <= 0.0 || vga_input_max <= 0.0 || bias_tau_ns <= 0.0 || core_tau_ns <= 0.0) $fatal(1, "%s: a range or time constant is not positive", PARAMS);
+    parameters_read = 1'b1;
   end
 
   // gain of the VGA in dB, straight between the two supplies and held beyond them
@@ -156,5 +158,32 @@ module incaster_model #(
     OUT_I = amplitude * $cos(phase);
     OUT_Q = amplitude * $sin(phase);
   end
+
+  // range checks
+  // a value within 0.01% of a range end counts as inside, because the ends are measured amplitudes and the
+  // bench's own sweep lands a few parts in ten million beyond them
+  localparam real MARGIN = 1.0e-4;
+
+  function automatic bit beyond(real value, real low, real high);
+    return value < low * (1.0 - MARGIN) || value > high * (1.0 + MARGIN);
+  endfunction
+
+  // a supply ramping from 0 V with EN low must not warn, so nothing is checked while the bias is off
+  wire checking = parameters_read && bias_en === 1'b1;
+  wire vdd_outside = checking && beyond(VDD, vdd_low, vdd_high);
+  wire input_outside = checking && beyond(magnitude, 0.0, vga_input_max);
+  wire drive_outside = checking && beyond(drive, 0.0, amam_drive_max);
+
+  always @(posedge vdd_outside)
+    $warning("VDD = %g V is outside vdd_low to vdd_high (%g to %g V), so the gain is held at the nearer end",
+             VDD, vdd_low, vdd_high);
+
+  always @(posedge input_outside)
+    $warning("input = %g V is above vga_input_max (%g V), so the VGA's compression is held there",
+             magnitude, vga_input_max);
+
+  always @(posedge drive_outside)
+    $warning("drive = %g V is above amam_drive_max (%g V), so the output and its phase are held there",
+             drive, amam_drive_max);
 
 endmodule
