@@ -184,6 +184,22 @@ the supply enters only through the VGA's gain. The VGA's compression is taken at
 every code, because it comes from the input pair, and the VGA's AM-PM is left out. The model has no
 noise, harmonics or frequency response across the band.
 
+Outside the range it was characterised over, the model keeps to the equations above and warns with the value
+and the range. Each quantity below warns once as it leaves its range, and again only after it has come back
+into range or BIAS_EN has been low. The checks start once the parameter file has been read and run only
+while BIAS_EN is high, so a supply that ramps from 0 V with EN low gives no warning. BIAS_EN falls after EN
+within the same time step, so a testbench that lowers EN and moves VDD at the same instant can still get a
+warning. A value within 0.01% of a range end counts as inside, because the ends are measured amplitudes. The
+warnings use `$warning` and do not stop the simulation. In the files in `model/params/` the input range ends
+at 0.600 V and the drive range at 0.375 V (ff_hot) to 0.469 V (ss_cold), twice the stated input and drive at
+the corner's own supply.
+
+| Quantity | Range | Warning |
+|---|---|---|
+| VDD | vdd_low to vdd_high | `VDD = <value> V is outside vdd_low to vdd_high (<vdd_low> to <vdd_high> V), so the gain is held at the nearer end` |
+| input, the magnitude of IN_I and IN_Q | up to vga_input_max | `input = <value> V is above vga_input_max (<vga_input_max> V), so the VGA's compression is held there` |
+| drive, the VGA's open-circuit output amplitude | up to amam_drive_max | `drive = <value> V is above amam_drive_max (<amam_drive_max> V), so the output and its phase are held there` |
+
 The model bench characterises the blocks at each corner: the VGA's gain of every code and its output
 impedance at both supply ends, the VGA's compression at code 8 over an input sweep from 0.1 to 2 times
 the stated input, the core and match over a drive sweep from 0.1 to 2 times the stated drive

@@ -92,6 +92,10 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **The VGA's compression fitted to the large levels.** The first fit of the VGA's drive staircase took the output amplitude as c1 x + c3 x^3 + c5 x^5 by least squares, which weighs the large levels most. At ss_hot it read -0.27 dB at the stated input where the staircase showed -0.22 dB, and the model's IM3 went from 1.5 dB optimistic to 0.9 dB pessimistic against the transistors (-36.10 against -37.02 dBc). The fit is now made on each level's gain against 1, x^2 and x^4, which follows the staircase within about 0.015 dB above the smallest level.
 
+**Range warning at the top of the model's own sweep.** The first range checks compared the input strictly with vga_input_max. The bench's sweep at tt ends at 0.599993985 V from the core's staircase, while vga_input_max is 0.599993856 V from the VGA's, so the model run at that level warned that 0.599994 V was above 0.599994 V (the compiled model alone in Icarus with the tt run's parameter file). A value within 0.01% of a range end now counts as inside.
+
+**EN and VDD moved at the same instant in the range testbench.** Lowering EN and stepping VDD to 2.5 V in one time step gave three warnings, because BIAS_EN clears in the nonblocking region after the new VDD has been checked. The testbench waits 100 ns after EN falls, and the datasheet states the hazard.
+
 **Sequencer unknown in the model's testbench.** With EN declared low from time zero the counter stayed unknown and READY never rose. The testbench takes EN from unknown to low before raising it, as in the reset note below.
 
 ## Sequencer (incaster_ctrl)
