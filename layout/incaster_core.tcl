@@ -272,6 +272,15 @@ set d [fet off_bal nfet_01v8 1 0.15 1 $x 0 EN_BAL_N VSS {IB_BAL} VSS]; set x [ne
 set d [fet tail_p nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_P} VSS]; set x [next $d]
 set d [fet tail_n nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_N} VSS]; set x [next $d]
 
+# balun offset, its units beside the tails and its sink next to the pair
+# the sink sits left of the pair and the sense finger left of the mirror, so the gate track keeps its length
+set d [fet offset_bias nfet_01v8 4 1 1 $x 0 IB_BAL VSS {OFFSET_GATE} VSS]; set x [next $d]
+set d [fet offset_knee nfet_01v8 4 1 4 $x 0 IB_BAL VSS {OFFSET_DRAIN} VSS]; set x [next $d]
+set d [fet offset_ref nfet_01v8_lvt 4 1 1 $x 0 VDD OFFSET_GATE {VDD} VSS]; set x [next $d]
+set d [fet offset_pullup pfet_01v8 1 0.15 1 $x 0 EN_BAL VDD {OFFSET_GATE} VDD]; set x [next $d]
+set d [fet offset_diode nfet_01v8 1 0.5 1 $x 0 OFFSET_DRAIN VSS {OFFSET_DRAIN} VSS]; set x [next $d]
+set d [fet offset_sink nfet_01v8 1 0.5 16 $x 0 OFFSET_DRAIN VSS {BALUN_OUT} VSS]; set x [next $d]
+
 # balun pair, common centroid with dummies
 set d [fet pair_dummy_l nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set d [fet pair_p_a nfet_01v8 4 0.15 7 $x 0 INP TAIL_P {MIRROR} VSS]; set x [next $d]
@@ -281,11 +290,15 @@ set d [fet pair_p_b nfet_01v8 4 0.15 7 $x 0 INP TAIL_P {MIRROR} VSS]; set x [nex
 set d [fet pair_dummy_r nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set x [expr {[resistor 4 0.8 1 $x 2.5 TAIL_N TAIL_P] + $gap}]
 
-# mirror, diode (20 fingers) and output (16 fingers) interleaved in pairs, symmetric about the middle
+set d [fet offset_switch pfet_01v8 8 0.15 2 $x 0 EN_BAL_N VDD {OFFSET_SOURCE} VDD]; set x [next $d]
+set d [fet offset_sense pfet_01v8_lvt 4 0.35 1 $x 0 OFFSET_GATE OFFSET_SOURCE {OFFSET_DRAIN} VDD]; set x [next $d]
+
+# mirror, diode and output 20 fingers each, interleaved in pairs, symmetric about the middle
 set mirror_x $x
-set d [fet mirror pfet_01v8_lvt 4 0.35 36 $x 0 MIRROR VDD \
-    {MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR
-     MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR} VDD]; set x [next $d]
+set d [fet mirror pfet_01v8_lvt 4 0.35 40 $x 0 MIRROR VDD \
+    {MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT
+     BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR} VDD]; set x [next $d]
+
 set x [expr {[resistor 2 2.7 1 $x 2.5 MIRROR BALUN_OUT] + $gap}]
 
 # output bias
