@@ -611,7 +611,7 @@ T {balun offset} 360 730 0 0 0.3 0.3 {}
 T {sinks current from the balun output only where the lvt threshold is low (fs and ff, hot)} 360 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Moffset_ref
 L=1
-W=4
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,7 +627,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l200 lab=VDD}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l202 lab=OFFSET_GATE}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l203 lab=VSS}
-T {lvt at 20 uA, about 0.8 V, so the sense current passes the knee near 0.65 V of mirror gate-source voltage} 40 840 0 0 0.2 0.2 {}
+T {lvt at 20 uA, about 0.8 V, so the sense current passes the knee near 0.65 V of mirror gate-source voltage. 3.5 um rather than 4 for more offset at ff, 1.62 V, 85 C with low passives, where the knee units run high} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Moffset_bias
 L=1
 W=4
@@ -761,3 +761,22 @@ C {devices/lab_pin.sym} 1180 1100 0 0 {name=l229 lab=EN_BAL_N}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l230 lab=OFFSET_SOURCE}
 C {devices/lab_pin.sym} 1220 1100 0 1 {name=l231 lab=VDD}
 T {opens the sense source in power-down, because the lvt sense device leaks about 0.8 uA at ff_hot with its gate at VDD and the sink would multiply it. Wide, so that its drop moves the knee by under 10 mV} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Moffset_pulldown
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l232 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l233 lab=EN_BAL_N}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l235 lab=VSS}
+T {holds the sink off in power-down, where the open switch still leaks a few nA into the diode} 1640 840 0 0 0.2 0.2 {}

@@ -276,8 +276,9 @@ set d [fet tail_n nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_N} VSS]; set x [next $d
 # the sink sits left of the pair and the sense finger left of the mirror, so the gate track keeps its length
 set d [fet offset_bias nfet_01v8 4 1 1 $x 0 IB_BAL VSS {OFFSET_GATE} VSS]; set x [next $d]
 set d [fet offset_knee nfet_01v8 4 1 4 $x 0 IB_BAL VSS {OFFSET_DRAIN} VSS]; set x [next $d]
-set d [fet offset_ref nfet_01v8_lvt 4 1 1 $x 0 VDD OFFSET_GATE {VDD} VSS]; set x [next $d]
+set d [fet offset_ref nfet_01v8_lvt 3.5 1 1 $x 0 VDD OFFSET_GATE {VDD} VSS]; set x [next $d]
 set d [fet offset_pullup pfet_01v8 1 0.15 1 $x 0 EN_BAL VDD {OFFSET_GATE} VDD]; set x [next $d]
+set d [fet offset_pulldown nfet_01v8 1 0.15 1 $x 0 EN_BAL_N VSS {OFFSET_DRAIN} VSS]; set x [next $d]
 set d [fet offset_diode nfet_01v8 1 0.5 1 $x 0 OFFSET_DRAIN VSS {OFFSET_DRAIN} VSS]; set x [next $d]
 set d [fet offset_sink nfet_01v8 1 0.5 16 $x 0 OFFSET_DRAIN VSS {BALUN_OUT} VSS]; set x [next $d]
 
