@@ -272,8 +272,8 @@ set d [fet off_bal nfet_01v8 1 0.15 1 $x 0 EN_BAL_N VSS {IB_BAL} VSS]; set x [ne
 set d [fet tail_p nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_P} VSS]; set x [next $d]
 set d [fet tail_n nfet_01v8 4 1 35 $x 0 IB_BAL VSS {TAIL_N} VSS]; set x [next $d]
 
-# balun offset, its units beside the tails and its sink next to the pair
-# the sink sits left of the pair and the sense finger left of the mirror, so the gate track keeps its length
+# balun offset, knee units beside the tails and the sink next to the pair
+# kept left of the pair, because drawn between the mirror and the output stage it lengthened the gate track and cost 0.1 dB at ss_hot
 set d [fet offset_bias nfet_01v8 4 1 1 $x 0 IB_BAL VSS {OFFSET_GATE} VSS]; set x [next $d]
 set d [fet offset_knee nfet_01v8 4 1 4 $x 0 IB_BAL VSS {OFFSET_DRAIN} VSS]; set x [next $d]
 set d [fet offset_ref nfet_01v8_lvt 3.5 1 1 $x 0 VDD OFFSET_GATE {VDD} VSS]; set x [next $d]
@@ -291,6 +291,7 @@ set d [fet pair_p_b nfet_01v8 4 0.15 7 $x 0 INP TAIL_P {MIRROR} VSS]; set x [nex
 set d [fet pair_dummy_r nfet_01v8 4 0.15 2 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set x [expr {[resistor 4 0.8 1 $x 2.5 TAIL_N TAIL_P] + $gap}]
 
+# offset sense beside the mirror
 set d [fet offset_switch pfet_01v8 8 0.15 2 $x 0 EN_BAL_N VDD {OFFSET_SOURCE} VDD]; set x [next $d]
 set d [fet offset_sense pfet_01v8_lvt 4 0.35 1 $x 0 OFFSET_GATE OFFSET_SOURCE {OFFSET_DRAIN} VDD]; set x [next $d]
 
@@ -299,7 +300,6 @@ set mirror_x $x
 set d [fet mirror pfet_01v8_lvt 4 0.35 40 $x 0 MIRROR VDD \
     {MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT
      BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR} VDD]; set x [next $d]
-
 set x [expr {[resistor 2 2.7 1 $x 2.5 MIRROR BALUN_OUT] + $gap}]
 
 # output bias
