@@ -151,12 +151,13 @@ holds. It stays open where a part of its run is not built yet or a figure misses
    * - C2
      - The mirror's output-side device had -1 mV of VDS - VDSAT at the crest at ff_hot.
      - degrades pout, im3
-     - The mirror's output side is 16 of the diode's 20 fingers, so the balun output sits below the diode
-       node. Margins come from node voltages and kit probe devices in the bench, because the extracted
-       core's devices cannot be read.
+     - An offset sink lowers the balun output below the diode node where the lvt threshold is low (H2),
+       and the mirror's halves are equal again. Margins come from node voltages and kit probe devices in
+       the bench, because the extracted core's devices cannot be read.
      - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V and -40 and 85 C.
-     - Closed for the row, open for the aim. tx, extracted: least 39.6 mV (mirror, ff, 1.98 V, 85 C),
-       short of the 50 mV aim; the pair keeps 0.112 V at ss, 1.62 V, -40 C. At the skewed corners see H2.
+     - Closed for the row, open for the aim. tx, extracted (``signoff sim`` at tt, ss_cold and ff_hot at
+       both supply and temperature ends): least 48.2 mV (mirror, ff, 1.62 V, 85 C), short of the 50 mV
+       aim; 0.113 V at ff_hot, and the pair keeps 0.159 V at ss_cold. At the skewed corners see H2.
    * - C3
      - The five system runs took 120 of the check's 145 CPU minutes, the sequencer on transistors 93% of
        each.
@@ -258,17 +259,16 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - At fs and 85 C the balun mirror's output device left saturation at the crest (-37 mV at 1.62 V,
        -26 mV at 1.98 V), and at sf and -40 C the pair kept 16 mV (tx, extracted, outside CI).
      - degrades pout, im3 at the skewed corners
-     - None kept. The balun output sits at VDD less the lvt diode's gate-source voltage, 0.47 V at fs,
-       85 C and 0.83 V at sf, -40 C, so a fixed offset below the diode node moves the failure from one
-       corner to the other: a 160 uA sink on the balun output gave the mirror about +20 mV at fs, 85 C and
-       the pair about -20 mV at sf, -40 C, and a narrower pair cost more output power. An offset that
-       follows the difference of an NMOS and the lvt diode's gate-source voltage would serve both, which
-       is a new bias circuit and a change of the plan.
+     - The balun output sits at VDD less the lvt diode's gate-source voltage, 0.47 V at fs, 85 C and
+       0.83 V at sf, -40 C, so a fixed offset moved the failure from one corner to the other. An lvt sense
+       finger with its gate at VDD less an lvt NMOS's gate-source voltage drives a sink on the balun
+       output through a knee of four tail units, so the offset is near zero at tt, ss_hot and sf, -40 C
+       and about 0.13 V at fs, 1.62 V, 85 C. The mirror's halves are equal again.
      - ``make skew``: tx at sf and fs, 1.62 V with high passives and 1.98 V with low passives, -40 and
        85 C.
-     - Open. make skew, extracted: mirror -36 mV at fs, 1.62 V, 85 C and -26 mV at fs, 1.98 V, 85 C;
-       pair 16 mV at sf, -40 C at both supplies. Output power at the skewed corners -0.51 dBm at least
-       (fs, 1.62 V, 85 C). Listed in ``signoff/pending`` as skew_balun_margin.
+     - Closed. make skew, extracted: pair 54 mV least (sf, 1.62 V, -40 C), mirror 62 mV least (fs,
+       1.62 V, 85 C). Output power at the skewed corners -0.22 dBm at least (fs, 1.62 V, 85 C). tx and pdn
+       by ``signoff sim``, extracted: 0.150 dBm at ss_hot, 9.16 mA at tt, 0.575 uA at ff_hot.
    * - H3
      - No bench reported harmonics; the 3rd at ss_cold was -39.9 dBm, above the -41.2 dBm that restricted
        bands commonly allow without a board filter.

@@ -22,11 +22,19 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Output current rises at ff with the lvt cascode.** The lvt cascode and the higher gate lift the output device's drain to about 1.4 V DC, while the replica's cascode runs in triode and holds the replica near 0.6 V. Short-channel effects at L = 0.15 um then raise the output current from 6.59 to 7.15 mA at ff_hot and from 5.46 to 5.57 mA at tt. It is kept, because the supply current at tt is 8.9 mA.
 
-**Balun mirror margin at ff_hot.** With equal diode and output halves the mirror's output device kept only 3.5 mV of saturation margin at the crest at ff_hot. The output half is now 16 of the diode's 20 fingers, so the load resistor carries the difference and the balun output sits below the diode node. The margin is now 39 mV on the extracted core at ff_hot and 1.98 V, short of the 50 mV aim, paid from the pair's margin at ss_cold (0.11 V).
+**Balun mirror margin at ff_hot.** With equal diode and output halves the mirror's output device kept only 3.5 mV of saturation margin at the crest at ff_hot. The output half is now 16 of the diode's 20 fingers, so the load resistor carries the difference and the balun output sits below the diode node. The margin is now 39 mV on the extracted core at ff_hot and 1.98 V, short of the 50 mV aim, paid from the pair's margin at ss_cold (0.11 V). The offset sink of the next entries later replaced the ratio, and the two halves are again 20 fingers each. The mirror now keeps 0.113 V at ff_hot (tx, extracted).
 
 **Margins read from device probes.** Once the core is simulated from its extracted layout its devices are renumbered, so tx could no longer read vdsat from the core's devices. Every margin and stress figure is now computed from node voltages, with vdsat from kit probe devices in the bench that copy their counterparts' terminal voltages. These differ from the internal @m figures by about 8 mV, because @m vds is taken inside the nrd and nrs resistances.
 
-**Balun margin at the skewed process corners.** At fs and 85 C the mirror's output device left saturation at the crest (-37 mV at 1.62 V, -26 mV at 1.98 V), while at sf and -40 C the pair kept only 16 mV (tx, extracted core, make skew). A sink of eight tail units (160 uA) on the balun output lowered the output's DC level by 37 mV at sf, -40 C and by 49 mV at fs, 85 C. The mirror at fs, 85 C then kept about 20 mV, but the pair at sf, -40 C left saturation by about 20 mV and lost 0.38 dB of output power there, and the output power at ss_hot fell from -0.51 to -0.75 dBm. A narrower pair (10 or 8 fingers in place of 14) lowered its tail by 19 to 31 mV, but cost more output power again. The cause is that the balun output sits at VDD less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C. The mirror needs the output lower where that voltage is small, and the pair needs it higher where it is large, so a fixed offset moves the failure from one corner to the other. The offset would have to follow the diode's gate-source voltage, from about 0 at sf, -40 C to about 130 mV at fs, 85 C. The pair's own gate-source voltage is 0.84 V at both corners, so an offset set by the difference between an NMOS and the lvt diode's gate-source voltage would serve both, but that is a new bias circuit and a change of the plan. The balun is kept as it was, and the skewed corners are recorded as failures.
+**Balun margin at the skewed process corners.** At fs and 85 C the mirror's output device left saturation at the crest (-37 mV at 1.62 V, -26 mV at 1.98 V), while at sf and -40 C the pair kept only 16 mV (tx, extracted core, make skew). A sink of eight tail units (160 uA) on the balun output lowered the output's DC level by 37 mV at sf, -40 C and by 49 mV at fs, 85 C. The mirror at fs, 85 C then kept about 20 mV, but the pair at sf, -40 C left saturation by about 20 mV and lost 0.38 dB of output power there, and the output power at ss_hot fell from -0.51 to -0.75 dBm. A narrower pair (10 or 8 fingers in place of 14) lowered its tail by 19 to 31 mV, but cost more output power again. The cause is that the balun output sits at VDD less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C. The mirror needs the output lower where that voltage is small, and the pair needs it higher where it is large, so a fixed offset moves the failure from one corner to the other. The offset would have to follow the diode's gate-source voltage, from about 0 at sf, -40 C to about 130 mV at fs, 85 C. The pair's own gate-source voltage is 0.84 V at both corners, so the offset is now taken from the difference between an NMOS and an lvt gate-source voltage. An lvt sense device of one mirror finger (4/0.35) has its gate at VDD less the gate-source voltage of an lvt NMOS (3.5/1 at 20 uA, about 0.8 V), and four tail units (80 uA) take its current. Only the sense current above them reaches a 1/0.5 diode, which sixteen copies mirror into the balun output, so the output falls by half the sink current times Rload where the lvt threshold is low. The sink takes 15 uA at tt (4 mV of offset), none at ss_hot or sf, -40 C, and 430 uA at fs, 1.62 V, 85 C (0.13 V), in a block run on the schematic. The mirror's output half is back to 20 fingers. The new devices form no loop, so they need no start-up of their own. make skew on the extracted core gives at least 54 mV on the pair (sf, 1.62 V, -40 C) and 62 mV on the mirror (fs, 1.62 V, 85 C), and at least -0.22 dBm of output power.
+
+**Soft knee of a degenerated sense device.** The first cut of the offset drove the lvt sense device through a poly resistor from VDD, with its gate at VDD less a standard NMOS's gate-source voltage (4/1 at 20 uA, about 0.94 V), and mirrored its current into the balun output. Its knee was too soft, with 74 mV of offset at tt, 30 mV at sf, -40 C and only 91 mV at fs, 1.62 V, 85 C (block run, schematic). With an lvt reference of 8 or 16 um the offset was still 78 to 89 mV at tt against 129 to 141 mV at fs, 1.62 V, 85 C. The sense current is now compared with four tail units, and nothing reaches the sink below the knee.
+
+**Offset devices lengthened the gate track.** Drawn between the mirror and the output stage, the offset devices lengthened the gate track by about 57 um. The extraction put 15.5 fF more on the gate, 17 fF more on the balun output and 12 fF more on the mirror node, and the output power at ss_hot fell to -0.013 dBm against 0.091 dBm before (tx, extracted), below the stretch row. The sink and its bias now sit left of the pair, beside the tails, and only the sense device and its switch sit beside the mirror. The output power at ss_hot is now 0.150 dBm.
+
+**Power-down current through the offset sink.** The first drawn offset raised the power-down current at ff_hot to 14.4 uA (pdn, extracted). With its gate pulled to VDD the lvt sense device still leaks 0.78 uA at ff_hot across 1.4 V of drain-source voltage, and the diode and sink multiplied that by fifteen. A series NMOS switch at the sense drain (1 um, 4 um, and 4 um lvt) cut the offset at fs, 1.62 V, 85 C to 0.1 to 27 mV, because the sense drain must stay below its gate plus the lvt threshold (about 1.2 V there) while the diode alone needs about 1.0 V (block run, schematic). The switch is now a 16/0.15 PMOS at the sense source, which moves the knee by about 10 mV, and the sink went from 14 to 16 fingers to keep the offset. The switch's own leakage of about 8 nA, multiplied by the sink, still gave 0.751 uA, so a pull-down holds the sink's gate at VSS in power-down. The power-down current is now 0.575 uA against 0.566 uA before the offset (pdn, extracted).
+
+**Balun margin at ff, 1.62 V, 85 C.** With low passives the reference current runs high, so the four knee units took most of the sense current at ff, 1.62 V, 85 C. The mirror kept 36.5 mV there against 41.0 mV before the offset (tx, extracted), short of the 50 mV aim. The offset's NMOS reference was narrowed from 4 to 3.5 um, which gives 48.2 mV there and 4 mV of offset at tt. The aim is still missed by 1.8 mV at that point.
 
 **Cascode stress into VSWR 3.** At ss, 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V into 69 - j65 ohm (reflection 0.5 at 315 degrees) and 1.980 V into 150 ohm (vswr, extracted core). With the output bias's cold current lowered to the compensated 0.82 times (the replica source at 9 units in place of 11) it fell to 1.940 V. A larger k, with Ccascode at 16 by 16 um in place of 18 by 18, gave 1.921 V on its own, but it lowered the output power at ss_hot from -0.51 to -0.74 dBm. k is kept. The cascode gate now sits at about 0.99 VDD in place of 0.95 VDD, with the divider switch 8 um wide and the top resistor 2 um wide, which moves about 60 mV of the crest from the cascode to the output device. The cascode then reaches 1.948 V at ss, 1.98 V, -40 C, and the output power at ss_hot rises from -0.51 to -0.40 dBm.
 
