@@ -665,7 +665,7 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l208 lab=VDD}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l209 lab=EN_BAL}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l210 lab=OFFSET_GATE}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l211 lab=VDD}
-T {holds the sense device off in power-down} 440 840 0 0 0.2 0.2 {}
+T {minimum size, holds the sense gate at VDD in power-down} 440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Moffset_sense
 L=0.35
 W=4
@@ -741,7 +741,7 @@ C {devices/lab_pin.sym} 1220 870 0 1 {name=l224 lab=BALUN_OUT}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l225 lab=OFFSET_DRAIN}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l226 lab=VSS}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l227 lab=VSS}
-T {sixteen diode copies, about 0.12 V at fs and 85 C across half of Rload} 1240 840 0 0 0.2 0.2 {}
+T {sixteen diode copies, about 0.13 V at fs and 85 C across half of Rload} 1240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Moffset_switch
 L=0.15
 W=16
@@ -779,4 +779,4 @@ C {devices/lab_pin.sym} 1620 870 0 1 {name=l232 lab=OFFSET_DRAIN}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l233 lab=EN_BAL_N}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l234 lab=VSS}
 C {devices/lab_pin.sym} 1620 900 0 1 {name=l235 lab=VSS}
-T {holds the sink off in power-down, where the open switch still leaks a few nA into the diode} 1640 840 0 0 0.2 0.2 {}
+T {minimum size, holds the sink off in power-down, where the open switch still leaks a few nA into the diode} 1640 840 0 0 0.2 0.2 {}
