@@ -267,6 +267,179 @@ mult=1}
 C {devices/lab_pin.sym} 1200 170 0 1 {name=l52 lab=BALUN_OUT}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l53 lab=MIRROR}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l54 lab=VSS}
+T {balun offset} 360 730 0 0 0.3 0.3 {}
+T {sinks current from the balun output only where the lvt threshold is low (fs and ff, hot)} 360 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Moffset_ref
+L=1
+W=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l202 lab=OFFSET_GATE}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l203 lab=VSS}
+T {lvt at 20 uA, about 0.8 V, so the sense current passes the knee near 0.65 V of mirror gate-source voltage. 3.5 um rather than 4 for more offset at ff, 1.62 V, 85 C with low passives, where the knee units run high} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Moffset_bias
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l204 lab=OFFSET_GATE}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l205 lab=IB_BAL}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l207 lab=VSS}
+T {one tail unit, 20 uA} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Moffset_pullup
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l208 lab=VDD}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l209 lab=EN_BAL}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l210 lab=OFFSET_GATE}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l211 lab=VDD}
+T {minimum size, holds the sense gate at VDD in power-down} 440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Moffset_sense
+L=0.35
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=l212 lab=OFFSET_SOURCE}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l213 lab=OFFSET_GATE}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=l214 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l215 lab=VDD}
+T {one 4 um finger at the mirror's length, so its threshold follows the mirror's} 440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Moffset_knee
+L=1
+W=4
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l216 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l217 lab=IB_BAL}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l219 lab=VSS}
+T {four tail units, 80 uA. Only sense current above them reaches the diode, so the offset is near zero at tt, ss_hot and sf, -40 C} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=Moffset_diode
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l220 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l221 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 820 1100 0 1 {name=l223 lab=VSS}
+T {small, so the sink's fingers add little capacitance to the balun output} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Moffset_sink
+L=0.5
+W=16
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l224 lab=BALUN_OUT}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l225 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l227 lab=VSS}
+T {sixteen diode copies, about 0.13 V at fs and 85 C across half of Rload} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Moffset_switch
+L=0.15
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=l228 lab=VDD}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=l229 lab=EN_BAL_N}
+C {devices/lab_pin.sym} 1220 1130 0 1 {name=l230 lab=OFFSET_SOURCE}
+C {devices/lab_pin.sym} 1220 1100 0 1 {name=l231 lab=VDD}
+T {opens the sense source in power-down, because the lvt sense device leaks about 0.8 uA at ff_hot with its gate at VDD and the sink would multiply it. Wide, so that its drop moves the knee by under 10 mV} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Moffset_pulldown
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l232 lab=OFFSET_DRAIN}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l233 lab=EN_BAL_N}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l235 lab=VSS}
+T {minimum size, holds the sink off in power-down, where the open switch still leaks a few nA into the diode} 1640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=Ccouple model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l57 lab=BALUN_OUT}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l58 lab=GATE}
@@ -607,176 +780,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 600 0 0 {name=Ccascode_feed model=cap_mim
 C {devices/lab_pin.sym} 2600 570 0 1 {name=l143 lab=RFD}
 C {devices/lab_pin.sym} 2600 630 0 1 {name=l144 lab=CASCODE_GATE}
 T {lvt cascode lifts its source, which takes about 0.1 V off its drain-source crest} 3240 60 0 0 0.2 0.2 {}
-T {balun offset} 360 730 0 0 0.3 0.3 {}
-T {sinks current from the balun output only where the lvt threshold is low (fs and ff, hot)} 360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Moffset_ref
-L=1
-W=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l200 lab=VDD}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l201 lab=VDD}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l202 lab=OFFSET_GATE}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l203 lab=VSS}
-T {lvt at 20 uA, about 0.8 V, so the sense current passes the knee near 0.65 V of mirror gate-source voltage. 3.5 um rather than 4 for more offset at ff, 1.62 V, 85 C with low passives, where the knee units run high} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Moffset_bias
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l204 lab=OFFSET_GATE}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l205 lab=IB_BAL}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l206 lab=VSS}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l207 lab=VSS}
-T {one tail unit, 20 uA} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Moffset_pullup
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 870 0 1 {name=l208 lab=VDD}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l209 lab=EN_BAL}
-C {devices/lab_pin.sym} 420 930 0 1 {name=l210 lab=OFFSET_GATE}
-C {devices/lab_pin.sym} 420 900 0 1 {name=l211 lab=VDD}
-T {minimum size, holds the sense gate at VDD in power-down} 440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1100 0 0 {name=Moffset_sense
-L=0.35
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 1070 0 1 {name=l212 lab=OFFSET_SOURCE}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l213 lab=OFFSET_GATE}
-C {devices/lab_pin.sym} 420 1130 0 1 {name=l214 lab=OFFSET_DRAIN}
-C {devices/lab_pin.sym} 420 1100 0 1 {name=l215 lab=VDD}
-T {one 4 um finger at the mirror's length, so its threshold follows the mirror's} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Moffset_knee
-L=1
-W=4
-nf=1
-mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l216 lab=OFFSET_DRAIN}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l217 lab=IB_BAL}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l218 lab=VSS}
-C {devices/lab_pin.sym} 820 900 0 1 {name=l219 lab=VSS}
-T {four tail units, 80 uA. Only sense current above them reaches the diode, so the offset is near zero at tt, ss_hot and sf, -40 C} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=Moffset_diode
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 1070 0 1 {name=l220 lab=OFFSET_DRAIN}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l221 lab=OFFSET_DRAIN}
-C {devices/lab_pin.sym} 820 1130 0 1 {name=l222 lab=VSS}
-C {devices/lab_pin.sym} 820 1100 0 1 {name=l223 lab=VSS}
-T {small, so the sink's fingers add little capacitance to the balun output} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Moffset_sink
-L=0.5
-W=16
-nf=16
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l224 lab=BALUN_OUT}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l225 lab=OFFSET_DRAIN}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l226 lab=VSS}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=l227 lab=VSS}
-T {sixteen diode copies, about 0.13 V at fs and 85 C across half of Rload} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Moffset_switch
-L=0.15
-W=16
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 1070 0 1 {name=l228 lab=VDD}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l229 lab=EN_BAL_N}
-C {devices/lab_pin.sym} 1220 1130 0 1 {name=l230 lab=OFFSET_SOURCE}
-C {devices/lab_pin.sym} 1220 1100 0 1 {name=l231 lab=VDD}
-T {opens the sense source in power-down, because the lvt sense device leaks about 0.8 uA at ff_hot with its gate at VDD and the sink would multiply it. Wide, so that its drop moves the knee by under 10 mV} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=Moffset_pulldown
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 870 0 1 {name=l232 lab=OFFSET_DRAIN}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l233 lab=EN_BAL_N}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=l234 lab=VSS}
-C {devices/lab_pin.sym} 1620 900 0 1 {name=l235 lab=VSS}
-T {minimum size, holds the sink off in power-down, where the open switch still leaks a few nA into the diode} 1640 840 0 0 0.2 0.2 {}
