@@ -19,8 +19,8 @@ T {lvt holds saturation at the crest at ss_cold} 840 580 0 0 0.2 0.2 {}
 T {16 fingers against the diode's 20, so the load resistor carries the difference and the balun output sits about 50 mV below the diode node. This keeps the output side saturated at the crest at ff_hot} 1240 60 0 0 0.2 0.2 {}
 T {node pole above 1.3 GHz at ss_hot} 1240 180 0 0 0.2 0.2 {}
 T {35 ns gate settling with the coupling capacitor} 1640 -20 0 0 0.2 0.2 {}
-T {110 uA for the 1/50 replica} 2040 580 0 0 0.2 0.2 {}
-T {unit copies of the output device} 2440 380 0 0 0.2 0.2 {}
+T {220 uA for the two replica units, 8/2 units at the old current density for matching} 2040 580 0 0 0.2 0.2 {}
+T {two unit copies of the output device at its 110 uA a finger, one on each side of it, which halves the replica's share of the output current's mismatch} 2440 380 0 0 0.2 0.2 {}
 T {about 0.99 VDD at DC, open in power-down. The wide switch and the wide top resistor keep the gate near VDD, so the cascode takes less of the drain's crest into VSWR 3 at ss, 1.98 V and -40 C} 2840 -20 0 0 0.2 0.2 {}
 T {fifty copies match the replica} 2840 580 0 0 0.2 0.2 {}
 T {about 1.05 kohm, 440 ohm with the coil loss, solved with C1 and C2 for output power at ss_hot and return loss at both band edges, no DC current} 3240 380 0 0 0.2 0.2 {}
@@ -280,10 +280,10 @@ C {devices/lab_pin.sym} 1600 -30 0 1 {name=l59 lab=REPLICA_GATE}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l60 lab=GATE}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l61 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=Mbias_out
-L=1
-W=4
+L=4
+W=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -297,6 +297,7 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=l64 lab=IB_OUT}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l65 lab=IB_OUT}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l67 lab=VSS}
+T {two 8/4 units, a quarter of the 4/1's mismatch} 1640 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Moff_out
 L=0.15
 W=1
@@ -316,10 +317,10 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l69 lab=EN_OUT_N}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mbias_sink
-L=1
-W=4
+L=4
+W=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -333,9 +334,10 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l72 lab=PBIAS}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l73 lab=IB_OUT}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l75 lab=VSS}
+T {two 8/4 units as Mbias_out} 2040 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=Mpbias_diode
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,6 +353,7 @@ C {devices/lab_pin.sym} 2020 170 0 1 {name=l76 lab=VDD}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l77 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l78 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l79 lab=VDD}
+T {8/2 units, 10 uA each as before} 2040 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=Moff_pbias
 L=0.15
 W=1
@@ -370,10 +373,10 @@ C {devices/lab_pin.sym} 1980 400 0 0 {name=l81 lab=EN_OUT}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l82 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l83 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mreplica_source
-L=1
-W=4
+L=2
+W=8
 nf=1
-mult=11
+mult=22
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -409,7 +412,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=Mreplica_cascode
 L=0.15
 W=3
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -427,7 +430,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=Mreplica
 L=0.15
 W=3
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -21,7 +21,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1
 L=1
 W=10
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -35,13 +35,13 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=nbias}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
-T {l of 1 keeps the pbias load low} 40 -250 0 0 0.2 0.2 {}
+T {l of 1 keeps the pbias load low. Eight copies run the core at 80 uA a side, so the pair matches at the same pbias} 40 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP2
 L=1
 W=10
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -55,6 +55,7 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l7 lab=pbias}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l8 lab=VDD}
+T {eight copies as MP1} 240 -230 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MVGA
 L=1
@@ -97,7 +98,7 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l16 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MOUT
 L=1
-W=38.5
+W=37.3
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,13 +114,13 @@ C {devices/lab_pin.sym} 820 -330 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=ptat}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l19 lab=IB_OUT}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l20 lab=VDD}
-T {mirrors the ptat diode, 38.5/10 sets the output device to 5.5 mA at tt} 840 -250 0 0 0.2 0.2 {}
+T {mirrors the ptat diode, 37.3/40 sets the output device to 5.5 mA at tt} 840 -250 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 L=1
 W=4
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -133,12 +134,13 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l21 lab=nbias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l24 lab=VSS}
+T {eight copies at eight times the current keep nbias, so MW and MDONE see their old gate voltage} 40 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN2
 L=1
 W=32
 nf=8
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -152,18 +154,18 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l25 lab=pbias}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l26 lab=nbias}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l27 lab=res_top}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l28 lab=VSS}
-T {k of 8 holds the loop gain down} 240 50 0 0 0.2 0.2 {}
+T {k of 8 holds the loop gain down, eight copies at MN1's density} 240 80 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_generic_nd.sym} 200 200 0 0 {name=R1
 W=1
 L=85
 model=res_generic_nd
 spiceprefix=X
-mult=1}
+mult=8}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l29 lab=res_top}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l31 lab=VSS}
-T {n+ diffusion, its tc holds the current flat} 220 240 0 0 0.2 0.2 {}
+T {n+ diffusion, its tc holds the current flat. Eight in parallel for the core's 80 uA, each 1 um wide, because a wider body moves differently over the corners} 220 240 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MINP
 L=0.15
@@ -385,7 +387,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MW
 L=0.25
 W=64
 nf=16
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -400,25 +402,25 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l102 lab=nbias}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l103 lab=ptat_source}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l104 lab=VSS}
 T {l of 0.25, whose threshold falls less with temperature than that of MN1,
-gives the drop across RW its positive slope; 16 fingers of 4 um hold its share of
-IB_OUT's mismatch near that of the mirrors} 40 550 0 0 0.2 0.2 {}
+gives the drop across RW its positive slope. four copies at four times the
+branch current cut its share of IB_OUT's mismatch} 40 550 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RW
 W=1
 L=36
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l105 lab=ptat_source}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l107 lab=VSS}
-T {high-resistance poly, whose low tc keeps the slope} 20 740 0 0 0.2 0.2 {}
+T {high-resistance poly, whose low tc keeps the slope. Four in parallel for the fourfold branch current} 20 740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MPW
 L=1
 W=10
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -432,7 +434,7 @@ C {devices/lab_pin.sym} 420 470 0 0 {name=l108 lab=VDD}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l109 lab=ptat}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l110 lab=ptat}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l111 lab=VDD}
-T {ptat diode, l of 1 like the reference mirror} 440 550 0 0 0.2 0.2 {}
+T {ptat diode, l of 1 like the reference mirror. Four copies, so MOUT copies it at about 1:1 and matches it} 440 550 0 0 0.2 0.2 {}
 
 T {supply branch} 800 380 0 0 0.3 0.3 {}
 
@@ -440,7 +442,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MSD
 L=4
 W=4
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -459,7 +461,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=MSK
 L=4
 W=4
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -473,26 +475,26 @@ C {devices/lab_pin.sym} 1020 470 0 0 {name=l116 lab=VDD}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l117 lab=supply_diode}
 C {devices/lab_pin.sym} 1020 530 0 0 {name=l118 lab=ptat}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l119 lab=VDD}
-T {about 4 uA that rises with VDD is taken out of the ptat diode,
+T {about 16 uA that rises with VDD is taken out of the ptat diode,
 so IB_OUT falls with the supply and offsets the core mirrors, which rise.
-l of 4 keeps the copy from following VDD itself} 840 550 0 0 0.2 0.2 {}
+l of 4 keeps the copy from following VDD itself, and four copies of 4/4 hold its mismatch} 840 550 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=RS
 W=1
 L=320
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=4}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l120 lab=supply_diode}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l121 lab=supply_switch}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l122 lab=VSS}
-T {320 squares of poly set the supply branch current} 820 740 0 0 0.2 0.2 {}
+T {four in parallel of 320 squares set the supply branch current} 820 740 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MSW
 L=0.15
 W=1
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -506,4 +508,4 @@ C {devices/lab_pin.sym} 820 870 0 0 {name=l123 lab=supply_switch}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l124 lab=EN}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l125 lab=VSS}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l126 lab=VSS}
-T {opens the supply branch in power-down} 840 950 0 0 0.2 0.2 {}
+T {opens the supply branch in power-down, four copies so its drop follows RS} 840 950 0 0 0.2 0.2 {}

@@ -290,16 +290,16 @@ set x [expr {[resistor 2 2.7 1 $x 2.5 MIRROR BALUN_OUT] + $gap}]
 
 # output bias
 set x [expr {[resistor 0.5 9.7 2 $x 2.5 GATE REPLICA_GATE] + $gap}]
-set d [fet bias_out nfet_01v8 4 1 1 $x 0 IB_OUT VSS {IB_OUT} VSS]; set x [next $d]
+set d [fet bias_out nfet_01v8 8 4 2 $x 0 IB_OUT VSS {IB_OUT} VSS]; set x [next $d]
 set d [fet off_out nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {IB_OUT} VSS]; set x [next $d]
-set d [fet bias_sink nfet_01v8 4 1 1 $x 0 IB_OUT VSS {PBIAS} VSS]; set x [next $d]
-set d [fet pbias_diode pfet_01v8 4 1 2 $x 0 PBIAS VDD {PBIAS} VDD]; set x [next $d]
+set d [fet bias_sink nfet_01v8 8 4 2 $x 0 IB_OUT VSS {PBIAS} VSS]; set x [next $d]
+set d [fet pbias_diode pfet_01v8 8 2 2 $x 0 PBIAS VDD {PBIAS} VDD]; set x [next $d]
 set d [fet off_pbias pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {PBIAS} VDD]; set x [next $d]
-set d [fet replica_source pfet_01v8 4 1 11 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; set x [next $d]
+set d [fet replica_source pfet_01v8 8 2 22 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; set x [next $d]
 set d [fet off_gate nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
 
-# replica beside the output device, with dummies
-set d [fet replica_cascode nfet_01v8_lvt 3 0.15 1 $x 0 CASCODE_BIAS REPLICA_DRAIN {REPLICA_GATE} VSS]; set x [next $d]
+# replica units, one each side of the output device, each between dummies
+set d [fet replica_cascode nfet_01v8_lvt 3 0.15 2 $x 0 CASCODE_BIAS REPLICA_DRAIN {REPLICA_GATE} VSS]; set x [next $d]
 set d [fet replica_dummy_l nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set d [fet replica nfet_01v8 3 0.15 1 $x 0 REPLICA_GATE VSS {REPLICA_DRAIN} VSS]; set x [next $d]
 set d [fet replica_dummy_r nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
@@ -307,6 +307,9 @@ set d [fet replica_dummy_r nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [ne
 # output device and cascode
 set out_x $x
 set d [fet out nfet_01v8 3 0.15 50 $x 0 GATE VSS {OUT_DRAIN} VSS]; set x [next $d]
+set d [fet replica_b_dummy_l nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
+set d [fet replica_b nfet_01v8 3 0.15 1 $x 0 REPLICA_GATE VSS {REPLICA_DRAIN} VSS]; set x [next $d]
+set d [fet replica_b_dummy_r nfet_01v8 3 0.15 1 $x 0 VSS VSS {VSS} VSS]; set x [next $d]
 set d [fet cascode nfet_01v8_lvt 3 0.15 50 $x 0 CASCODE_GATE OUT_DRAIN {RFD} VSS]; set x [next $d]
 
 # cascode gate divider
