@@ -135,6 +135,7 @@ im3-transistors: all
 
 # tx at the skewed process corners, outside CI, at both temperature ends of each supply end
 # passives follow the supply as in the locked corners, high at 1.62 V and low at 1.98 V.
+# startup and loop at ff with high passives and ss with low passives, at both supply and temperature ends.
 # Rows held at tt alone (output_current, supply_current) print as missed here and are not judged.
 SKEW_CONFIG := benches/incaster_skew.toml
 skew: all
@@ -143,9 +144,18 @@ skew: all
 	  --out build/skew/low > build/skew/low.log 2>&1 || true
 	signoff sim $(SKEW_CONFIG) tx --corner sf_high,fs_high --samples 0 -j 2 --at vdd=1.98 --at temp=-40,85 \
 	  --out build/skew/high > build/skew/high.log 2>&1 || true
+	signoff sim $(SKEW_CONFIG) startup --corner ff_high_passives,ss_low_passives --samples 0 -j 2 \
+	  --at vdd=1.62,1.98 --at temp=-40,85 --out build/skew/startup > build/skew/startup.log 2>&1 || true
+	signoff sim $(SKEW_CONFIG) loop --corner ff_high_passives,ss_low_passives --samples 0 -j 2 \
+	  --at vdd=1.62,1.98 --at temp=-40,85 --out build/skew/loop > build/skew/loop.log 2>&1 || true
 	@grep -h "^tx " build/skew/low.log build/skew/high.log
+	@grep -h "^startup \|^loop " build/skew/startup.log build/skew/loop.log
 	@test "$$(cat build/skew/low.log build/skew/high.log | grep -c '^tx .*balun_margin_v=')" -eq 8 \
 	  || { echo "skew: a run printed no figures, see build/skew/*.log" >&2; exit 1; }
+	@test "$$(grep -c '^startup .*settle_ns=' build/skew/startup.log)" -eq 8 \
+	  || { echo "skew: a start-up run printed no figure, see build/skew/startup.log" >&2; exit 1; }
+	@test "$$(grep -c '^loop .*peak_db=' build/skew/loop.log)" -eq 8 \
+	  || { echo "skew: a loop run printed no figure, see build/skew/loop.log" >&2; exit 1; }
 
 clean:
 	rm -rf build
