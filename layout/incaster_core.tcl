@@ -266,6 +266,15 @@ set d [fet inv_bal_n nfet_01v8 1 0.15 1 $x 0 EN_BAL VSS {EN_BAL_N} VSS]; set x [
 set d [fet inv_out_p pfet_01v8 2 0.15 1 $x 0 EN_OUT VDD {EN_OUT_N} VDD]; set x [next $d]
 set d [fet inv_out_n nfet_01v8 1 0.15 1 $x 0 EN_OUT VSS {EN_OUT_N} VSS]; set x [next $d]
 
+# output bias mirrors, left of the balun to keep the gate track short
+set d [fet bias_out nfet_01v8 8 4 2 $x 0 IB_OUT VSS {IB_OUT} VSS]; set x [next $d]
+set d [fet off_out nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {IB_OUT} VSS]; set x [next $d]
+set d [fet bias_sink nfet_01v8 8 4 2 $x 0 IB_OUT VSS {PBIAS} VSS]; set x [next $d]
+set d [fet pbias_diode pfet_01v8 8 2 2 $x 0 PBIAS VDD {PBIAS} VDD]; set x [next $d]
+set d [fet off_pbias pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {PBIAS} VDD]; set x [next $d]
+set d [fet replica_source pfet_01v8 8 2 22 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; set x [next $d]
+set d [fet off_gate nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
+
 # balun bias and tails
 set d [fet bias_bal nfet_01v8 4 1 1 $x 0 IB_BAL VSS {IB_BAL} VSS]; set x [next $d]
 set d [fet off_bal nfet_01v8 1 0.15 1 $x 0 EN_BAL_N VSS {IB_BAL} VSS]; set x [next $d]
@@ -288,15 +297,8 @@ set d [fet mirror pfet_01v8_lvt 4 0.35 36 $x 0 MIRROR VDD \
      MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR BALUN_OUT MIRROR} VDD]; set x [next $d]
 set x [expr {[resistor 2 2.7 1 $x 2.5 MIRROR BALUN_OUT] + $gap}]
 
-# output bias
+# gate bias resistor
 set x [expr {[resistor 0.5 9.7 2 $x 2.5 GATE REPLICA_GATE] + $gap}]
-set d [fet bias_out nfet_01v8 8 4 2 $x 0 IB_OUT VSS {IB_OUT} VSS]; set x [next $d]
-set d [fet off_out nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {IB_OUT} VSS]; set x [next $d]
-set d [fet bias_sink nfet_01v8 8 4 2 $x 0 IB_OUT VSS {PBIAS} VSS]; set x [next $d]
-set d [fet pbias_diode pfet_01v8 8 2 2 $x 0 PBIAS VDD {PBIAS} VDD]; set x [next $d]
-set d [fet off_pbias pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {PBIAS} VDD]; set x [next $d]
-set d [fet replica_source pfet_01v8 8 2 22 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; set x [next $d]
-set d [fet off_gate nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
 
 # replica units, one each side of the output device, each between dummies
 set d [fet replica_cascode nfet_01v8_lvt 3 0.15 2 $x 0 CASCODE_BIAS REPLICA_DRAIN {REPLICA_GATE} VSS]; set x [next $d]
