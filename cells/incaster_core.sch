@@ -426,6 +426,7 @@ C {devices/lab_pin.sym} 2420 170 0 1 {name=l92 lab=REPLICA_GATE}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l93 lab=CASCODE_BIAS}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l94 lab=REPLICA_DRAIN}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l95 lab=VSS}
+T {a unit for each replica unit, so each keeps its drain voltage} 2440 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=Mreplica
 L=0.15
 W=3
