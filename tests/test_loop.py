@@ -104,10 +104,10 @@ def test_bias_window():
 
 
 def test_bias_window_follows_the_corner():
-    # ss with high passives at -40 C and 1.62 V expects about 17.1 uA, and 17.5 uA on ib_out
+    # ss with high passives at -40 C and 1.62 V expects about 17.1 uA, and 17.0 uA on ib_out
     cold = Conditions("ss", "high", 1.62, -40.0)
-    assert loop.bias_problems({"ib_vga_ua": 16.8, "ib_bal_ua": 16.8, "ib_out_ua": 13.4}, os.devnull, cold) == []
-    assert len(loop.bias_problems({"ib_vga_ua": 16.8, "ib_bal_ua": 16.8, "ib_out_ua": 12.8}, os.devnull, cold)) == 1
+    assert loop.bias_problems({"ib_vga_ua": 16.8, "ib_bal_ua": 16.8, "ib_out_ua": 13.0}, os.devnull, cold) == []
+    assert len(loop.bias_problems({"ib_vga_ua": 16.8, "ib_bal_ua": 16.8, "ib_out_ua": 12.5}, os.devnull, cold)) == 1
 
 
 def test_fallback_operating_point_is_outside(tmp_path):

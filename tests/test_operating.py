@@ -46,8 +46,8 @@ def test_expected_value_by_hand(model, conditions):
 
 
 def test_typical_values():
-    assert expected(OUTPUT_CURRENT, TYPICAL) == pytest.approx(5.59)
-    assert expected(CHIP_CURRENT, TYPICAL) == pytest.approx(3.02)
+    assert expected(OUTPUT_CURRENT, TYPICAL) == pytest.approx(5.51)
+    assert expected(CHIP_CURRENT, TYPICAL) == pytest.approx(3.30)
     assert expected(REFERENCE_CURRENT, TYPICAL) == pytest.approx(19.8)
 
 
@@ -87,7 +87,7 @@ def test_core_bench_takes_the_process_of_the_output_per_reference_current():
                  * OUTPUT_CURRENT.passives[conditions.passives]
                  / OUTPUT_REFERENCE_CURRENT.passives[conditions.passives])
         nominal = conditions._replace(vdd=1.8, temp=27.0)
-        assert expected(CORE_OUTPUT_CURRENT, nominal) == pytest.approx(5.72 * ratio, rel=1e-12)
+        assert expected(CORE_OUTPUT_CURRENT, nominal) == pytest.approx(5.80 * ratio, rel=1e-12)
 
 
 # today's design, from tx, startup and core at the corners and their supply and temperature ends
@@ -158,7 +158,7 @@ def test_reference_window_edges(name, conditions):
 
 
 def test_compensated_output_current_at_ff_hot():
-    # 7.5 mA with the compensated output bias, outside a window about the typical 5.59 mA
+    # 7.5 mA with the compensated output bias, outside a window about the typical 5.51 mA
     chip = by_hand(CHIP_CURRENT, *FF_HOT)
     assert bias_problems(7.5, chip, FF_HOT_RUN) == []
     assert bias_problems(7.5, 3.0, {}) != []

@@ -15,7 +15,7 @@ OMEGA = 2 * math.pi * 915e6
 def stress(peaks, margins):
     def extra(moment):
         swing = math.sin(OMEGA * moment)
-        return [-2.7e-3, -6.1e-3 - 1e-3 * swing] + [peak * (0.5 + 0.5 * swing) for peak in peaks] + \
+        return [-3.0e-3, -6.1e-3 - 1e-3 * swing] + [peak * (0.5 + 0.5 * swing) for peak in peaks] + \
                [margin + 0.1 * (1 - swing) for margin in margins]
     return extra
 
@@ -28,7 +28,7 @@ def make_run(folder, amplitude=0.316228, peaks=PEAKS, margins=(0.1, 0.2), log="N
                       for order, level, phase in zip((2, 3), harmonics, (0.4, 1.1)))
     rows = [[value for name, value in zip(CARRIER, row) if name in carrier] for row in rows]
     write_table(folder / "tx_carrier.txt", [name for name in CARRIER if name in carrier], rows)
-    quiet = [[index * 25e-12, -2.7e-3, quiet_coil] for index in range(1601)]
+    quiet = [[index * 25e-12, -3.0e-3, quiet_coil] for index in range(1601)]
     write_table(folder / "tx_quiet.txt", ["time", "i(vdd)", "i(vcoil)"], quiet)
     disabled = [[index * 25e-12, -2.5e-3, disabled_coil] for index in range(1201)]
     write_table(folder / "tx_disabled.txt", ["time", "i(vdd)", "i(vcoil)"], disabled)
@@ -44,12 +44,12 @@ def test_known_power_and_current(tmp_path):
     done, values = run(tmp_path)
     assert done.returncode == 0, done.stderr
     assert values["pout_dbm"] == pytest.approx(0.0, abs=0.02)
-    assert values["idd_ma"] == pytest.approx(8.8, abs=0.01)
-    assert values["idd_quiet_ma"] == pytest.approx(8.2, abs=0.01)
+    assert values["idd_ma"] == pytest.approx(9.1, abs=0.01)
+    assert values["idd_quiet_ma"] == pytest.approx(8.5, abs=0.01)
     assert values["iout_quiet_ma"] == pytest.approx(5.5, abs=0.01)
     assert values["iout_ma"] == pytest.approx(6.1, abs=0.01)
     assert values["idd_disabled_ma"] == pytest.approx(2.5, abs=0.01)
-    assert values["idd_drop_ma"] == pytest.approx(6.3, abs=0.01)
+    assert values["idd_drop_ma"] == pytest.approx(6.6, abs=0.01)
 
 
 def test_double_amplitude(tmp_path):
@@ -89,7 +89,7 @@ def test_supply_current_that_misses_the_coil_is_withheld(tmp_path):
     make_run(tmp_path, disabled_coil=-5.5e-3)
     done, values = run(tmp_path)
     assert "idd_ma" not in values
-    assert values["idd_drop_ma"] == pytest.approx(0.8, abs=0.01)
+    assert values["idd_drop_ma"] == pytest.approx(1.1, abs=0.01)
     assert "pout_dbm" in values
 
 

@@ -34,16 +34,16 @@ def per_reference(model, reference, typical):
 
 # output device
 OUTPUT_CURRENT = Expected(
-    typical=5.59,
-    process={"tt": 1.0, "ss": 1.035, "ff": 0.981, "sf": 1.012, "fs": 1.002},
+    typical=5.51,
+    process={"tt": 1.0, "ss": 1.025, "ff": 0.981, "sf": 1.012, "fs": 1.002},
     passives={"typ": 1.0, "high": 0.891, "low": 1.127},
-    temperature=0.00415,
-    supply=-0.553,
-    cross=0.00387)
+    temperature=0.0040,
+    supply=-0.55,
+    cross=0.0037)
 
 # chip without the output device
 CHIP_CURRENT = Expected(
-    typical=3.02,
+    typical=3.30,
     process={"tt": 1.0, "ss": 1.076, "ff": 0.922, "sf": 0.985, "fs": 1.033},
     passives={"typ": 1.0, "high": 0.883, "low": 1.141},
     temperature=0.00127,
@@ -58,13 +58,13 @@ REFERENCE_CURRENT = Expected(
     supply=0.140)
 
 # ib_out carries the compensated output bias
-OUTPUT_REFERENCE_CURRENT = REFERENCE_CURRENT._replace(temperature=0.00441, supply=-0.832, cross=0.00622)
+OUTPUT_REFERENCE_CURRENT = REFERENCE_CURRENT._replace(typical=19.2, temperature=0.00441, supply=-0.832, cross=0.00622)
 
 # the core bench feeds the balun and the output bias from ideal 20 uA sources
 # the core's own mirrors keep the uncompensated slopes, because ib_out's slope is the reference's
-CORE_OUTPUT_CURRENT = per_reference(OUTPUT_CURRENT, OUTPUT_REFERENCE_CURRENT, 5.72)._replace(
+CORE_OUTPUT_CURRENT = per_reference(OUTPUT_CURRENT, OUTPUT_REFERENCE_CURRENT, 5.80)._replace(
     temperature=0.00016, supply=0.326, cross=0.0)
-CORE_CURRENT = per_reference(CHIP_CURRENT, REFERENCE_CURRENT, 1.57)
+CORE_CURRENT = per_reference(CHIP_CURRENT, REFERENCE_CURRENT, 1.68)
 
 # every window, as fractions of the expected value
 LOW, HIGH = 0.75, 1.25
