@@ -6,7 +6,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **MIM capacitors at half size.** The capacitors were multiplied with `mult`, which the kit's MIM subcircuit reads only for mismatch, so each came out at half its value. The multiplier is now `MF`, which xschem writes as `m`.
 
-**Output current did not track the replica.** A single 3 um replica finger against a 150 um output device gave 5.43 to 7.39 mA over the corners, because the kit's threshold shift depends on the total width. The output device and its cascode are now 50 copies of the replica unit, and the bias mirrors are built from 4/1 units, which gives 5.15 to 5.88 mA.
+**Output current did not track the replica.** A single 3 um replica finger against a 150 um output device gave 5.43 to 7.39 mA over the corners, because the kit's threshold shift depends on the total width. The output device and its cascode are now 50 copies of the replica unit, and the bias mirrors are built from 4/1 units (since grown for matching, below), which gives 5.15 to 5.88 mA.
 
 **Output power short with 0.4 mA a side in the balun.** The first balun gave -4.6 dBm at tt. The node impedance is (R + 1/gm of the PMOS)/2, so the mirror's 1/gm costs bandwidth without adding gain, and the output device's gate (about 0.19 pF) dominates the node. The balun now runs 0.7 mA a side with less degeneration, and the coupling capacitor is 3.6 pF.
 
@@ -16,7 +16,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 **Cascode gate too low.** At about 0.8 VDD the output device kept only about 40 mV of saturation margin at the current crest at ss_hot. The cascode gate now sits at about 0.92 VDD, which also lowers the cascode's drain-source stress at ff_cold.
 
-**Slow or inaccurate output bias mirror.** A large 8/1 PMOS mirror took about 40 ns to charge from 20 uA and delayed wake-up, and short lvt units ran the replica 13% high from channel-length modulation. The mirror is now pfet_01v8 units of 4/1.
+**Slow or inaccurate output bias mirror.** A large 8/1 PMOS mirror took about 40 ns to charge from 20 uA and delayed wake-up, and short lvt units ran the replica 13% high from channel-length modulation. The mirror is now pfet_01v8 units of 4/1, since grown to 8/2 at the same current density for matching.
 
 **Self-biased cascode detuned the match.** The first cut of the self-biased cascode (a standard-threshold cascode with k of about 0.3 and the old C1, C2 and termination) lost 1.2 dB of output power at ss_hot and brought the return loss down to 10.4 dB, because the divider put about 0.17 pF on the drain. The cascode is now lvt, C1 and C2 are about 16% smaller, and the termination resistor is 12 um long (about 1.05 kohm).
 
@@ -29,6 +29,30 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Balun margin at the skewed process corners.** At fs and 85 C the mirror's output device left saturation at the crest (-37 mV at 1.62 V, -26 mV at 1.98 V), while at sf and -40 C the pair kept only 16 mV (tx, extracted core, make skew). A sink of eight tail units (160 uA) on the balun output lowered the output's DC level by 37 mV at sf, -40 C and by 49 mV at fs, 85 C. The mirror at fs, 85 C then kept about 20 mV, but the pair at sf, -40 C left saturation by about 20 mV and lost 0.38 dB of output power there, and the output power at ss_hot fell from -0.51 to -0.75 dBm. A narrower pair (10 or 8 fingers in place of 14) lowered its tail by 19 to 31 mV, but cost more output power again. The cause is that the balun output sits at VDD less the lvt diode's gate-source voltage, which spans 0.47 V at fs, 85 C to 0.83 V at sf, -40 C. The mirror needs the output lower where that voltage is small, and the pair needs it higher where it is large, so a fixed offset moves the failure from one corner to the other. The offset would have to follow the diode's gate-source voltage, from about 0 at sf, -40 C to about 130 mV at fs, 85 C. The pair's own gate-source voltage is 0.84 V at both corners, so an offset set by the difference between an NMOS and the lvt diode's gate-source voltage would serve both, but that is a new bias circuit and a change of the plan. The balun is kept as it was, and the skewed corners are recorded as failures.
 
 **Cascode stress into VSWR 3.** At ss, 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V into 69 - j65 ohm (reflection 0.5 at 315 degrees) and 1.980 V into 150 ohm (vswr, extracted core). With the output bias's cold current lowered to the compensated 0.82 times (the replica source at 9 units in place of 11) it fell to 1.940 V. A larger k, with Ccascode at 16 by 16 um in place of 18 by 18, gave 1.921 V on its own, but it lowered the output power at ss_hot from -0.51 to -0.74 dBm. k is kept. The cascode gate now sits at about 0.99 VDD in place of 0.95 VDD, with the divider switch 8 um wide and the top resistor 2 um wide, which moves about 60 mV of the crest from the cascode to the output device. The cascode then reaches 1.948 V at ss, 1.98 V, -40 C, and the output power at ss_hot rises from -0.51 to -0.40 dBm.
+
+**Replica and bias mirrors under mismatch.** Over 50 mismatch samples at tt the ratio of the output device's current to IB_OUT spread with a sigma of 6.6%, and the output device's current with 9.9% (seed 3, an operating point of the quiet transmit path outside the project's benches, core from its schematic). The 4/1 bias mirrors grown to 8/2 at the same current density left 6.0%, and with the replica's own mismatch removed the ratio spread by only 1.3% (seed 2), so the single 3 um replica finger carried nearly all of it. Two replica units gave 4.5% and four units 3.4%. Each unit costs 110 uA, so four units together with the reference's added 180 uA would have taken tx's supply current at tt to about 9.45 mA, at the 9.5 mA budget, and would have raised its mean plus three sigma rather than lowered it. The replica is now two units, one on each side of the output device between dummies, with a cascode of two units, Mbias_out and Mbias_sink are two 8/4 units each, and Mpbias_diode and Mreplica_source are 2 and 22 units of 8/2.
+
+**Replica cascode left at one unit.** With four replica units under the old single cascode unit, the cascode ran deeper in triode, the replica's drain fell from 0.79 to 0.60 V, and the output device's current rose 9% at tt, because the short replica then needs more gate voltage for its current. The cascode has as many units as the replica.
+
+**Supply current spread above its design target.** The aim was a supply current sigma of about 0.22 mA over 50 samples at a mean of about 9.1 mA. The attempts below are each a quiet operating point of the transmit path over 50 samples at tt (seed 3, core from its schematic unless marked extracted); the reference column is the scale of its core and of its ptat and supply branches in current, and the scaled references before the kept one are the first cut described under Reference.
+
+| Replica units | Core bias mirrors | Reference | Output current sigma | Supply current mean | Supply current sigma |
+|---|---|---|---|---|---|
+| 1 | 4/1 | 1, 1 | 9.9% | 8.79 mA | 0.66 mA |
+| 1 | 8/2 | 1, 1 | 9.4% | 8.85 mA | 0.64 mA |
+| 2 | 8/2 | 1, 1 | 8.1% | 8.92 mA | 0.58 mA |
+| 4 | 8/2 | 1, 1 | 7.3% | 9.10 mA | 0.55 mA |
+| 4 | 8/2 | 4, 1 | 5.7% | 9.01 mA | 0.39 mA |
+| 4 | 8/2 | 4, 2 | 5.3% | 9.13 mA | 0.37 mA |
+| 4 | 8/2 | 8, 4 | 4.7% | 9.18 mA | 0.32 mA |
+| 3 | 8/2 | 8, 4 | 5.1% | 9.08 mA | 0.33 mA |
+| 3 | 16/4 and 8/2 | 8, 4 | 4.9% | 9.12 mA | 0.32 mA |
+| 2 | 16/4 and 8/2 | 8, 4 | 5.5% | 9.03 mA | 0.36 mA |
+| 2, extracted, kept | two 8/4 and 8/2 | 8, 4 | 4.5% | 8.87 mA | 0.28 mA |
+
+Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.27 mA at a mean of 9.26 mA (mean plus three sigma 10.08 mA, largest sample 10.03 mA), and over the CI run's ten samples 0.32 mA at 9.31 mA, so supply_current_mismatch reads 10.27 mA and fails (tx, extracted core). The same circuit with the output bias mirrors still between the balun and the output device, whose extraction orders the devices differently and so draws other samples, gave 0.30 mA at 9.24 mA over seed 2 and 0.15 mA at 9.32 mA (9.79 mA) over the CI run's ten. At a true sigma near 0.27 mA a ten-sample mean plus three sigma falls between about 9.8 and 10.4 mA in 95% of draws, so the row is not held by this design. With the replica's mismatch removed the same bench's supply current sigma fell from 0.35 to 0.22 mA (seed 2), so the rest of the spread is the replica's, and each further unit raises the mean by more than it takes off three sigma. The chip's own current without the output device spreads by about 0.09 mA (the VGA and the balun), which sets a floor under the supply current's sigma.
+
+**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rises, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot and 557 to 614 ns at ff_hot (system, extracted core), within the 1000 ns limit. It is kept, because the 8/2 units are the ones whose current density and corners were measured, and PMOS units of 4/1 would need the trim and the corner runs again.
 
 ## Reference (incaster_iref)
 
@@ -49,6 +73,12 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Output power at ss_hot short of 0 dBm on the compensated bias alone.** With the compensated bias on the first release's core the output power at ss, 1.62 V, 85 C rose from -0.51 to -0.01 dBm (tx, extracted core, output device at 6.69 mA), and there it follows the output current only weakly: a trial with the output mirror 10% wider gave 7.28 mA and 0.10 dBm. More hot current would need a higher level, which the output_current row bounds at tt, or a steeper slope, which this branch reaches only by lowering the cold current further (3.1 mA at ss, 1.98 V, -40 C). The row was met once the cascode gate was raised to about 0.99 VDD (section Output stage), which gives 0.09 dBm there.
 
 **Output current spread under mismatch.** The compensated output takes the supply branch away from the branch current, about 4 of 9 uA at tt, so a mismatch of MW against MN1 is amplified about twice. With MW at W = 16 in 4 fingers the output device's current spread over the ten mismatch samples at tt with a sigma of 0.79 mA against 0.57 mA before, and one sample ran at 7.14 mA, 28% above the design value, where tx withholds its figures, so pout_mismatch was not measured. MW is now 64 um in 16 fingers with RW at 36 squares, which keeps the temperature slope and cuts IB_OUT's sigma at tt from 1.66 to 1.10 uA and the output current's from 0.79 to 0.53 mA (5.05 to 6.75 mA over the samples, tx with ten samples).
+
+**Reference core of 4 um2 under mismatch.** Over 50 samples at tt IB_OUT spread with a sigma of 6.1% and IB_VGA with 4.5% (seed 3, the operating point above). MN1 and MN2 at twice the width and length cut IB_VGA's spread only to 4.0%, and they moved MN1's gate-source voltage, so the compensation branch fell and IB_OUT with it, from 19.5 to 13.1 uA. MP1 and MP2 at 20/2 cut it to 3.0%, but their length against MVGA's raised IB_VGA to 25 uA. The core now runs at eight times its current, 80 uA a side, as eight copies each of MP1, MP2, MN1, MN2 and R1, so nbias and pbias keep their voltages and MW, MDONE and the mirrors see their old gates, at a cost of 140 uA. The ptat branch (MW, RW, MPW) and the supply branch (MSD, MSK, RS, MSW) run at four times their current as four copies, about 40 uA more, and MOUT is 37.3 um for 5.5 mA at tt. IB_OUT's sigma fell to 2.6% and IB_VGA's to 2.2% (seed 2). Of IB_OUT's 2.6%, MOUT against MPW carries about 1.8%, MP1 and MP2 1.4%, MN1 and MN2 1.4% and MW 0.7% (each found by removing that pair's mismatch). MOUT and MPW at L = 2 cut IB_OUT's sigma to 2.2%, but the longer diode moved MW's drain and raised the cold output current by about 1% (ss_cold, ff_cold) while lowering the hot one, so L stays 1.
+
+**Scaled reference moved the corners.** The first cut of the scaled reference drew the copies as single wide devices (MP1 80 um in 8 fingers) and R1 8 um wide. ngspice bins a device by its total width and the diffusion resistor's corners follow its width, so IB_VGA fell 8% at ss_cold and IB_OUT rose 11% at ff_cold against the old reference. Copies with mult keep the old bins and bodies. The supply branch switch MSW, left at one copy, then carried four times its old current, and its larger drop in series with RS raised IB_OUT by 1.6% at tt and 3.1% at ff_cold, and it is now four copies as well. IB_VGA then equals the old reference's at the five corners and IB_OUT lies within 0.3% of it.
+
+**Output reference below its window at ff, high passives, 1.98 V, -40 C.** make skew runs startup and loop at ff with high passives and ss with low passives at both supply and temperature ends. At ff with high passives, 1.98 V and -40 C both benches withhold their figures, because IB_OUT is 6.38 uA against a window of 7.01 to 11.68 uA (startup, loop and a scratch operating point agree). The kick node sits at 16 mV and IB_VGA at 15.6 uA, its expected value, so the core has started and only the compensated branch is low: at the cold, high-supply end the supply branch takes most of MW's current, and the high passives lower MW's current further. The released reference gives 6.57 uA there and is withheld in the same way, so the expected value's separate process and passives factors do not reach this crossing. The other seven crossings settle in 43 to 62 ns with the loop between -7.28 and -6.59 dB.
 
 ## VGA (incaster_vga)
 
@@ -81,6 +111,8 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 **Capacitor and transistor with one name.** The cascode bypass capacitor and the cascode transistor were both called cascode, so the capacitor was placed over the transistor and Magic reported overlapping contacts. Capacitor instances now start with c.
 
 **Coupling capacitor far from the balun.** With the capacitors at the left end, the balun output and gate tracks ran about 200 um. Placing the coupling capacitor over the mirror and the cascode's capacitors over the output stage took about 30 fF off the gate and the balun output, half of it the gate's coupling to the EN_OUT_N track, and raised the output power by 0.8 to 0.9 dB at tt and ss_hot (tx, extracted).
+
+**Gate track lengthened by the larger bias mirrors.** With the grown output bias mirrors placed where the 4/1 ones were, between the balun's mirror and the output device, the gate track ran over their added length, and the output power fell by 0.08 to 0.12 dB at every corner at unchanged currents (tt 1.19 against 1.29 dBm, ss_hot 0.01 against 0.09 dBm, tx, extracted). Drawing the replica source as eleven 16 um fingers in place of 22 of 8 um, and Mbias_out and Mbias_sink as single 16 um fingers, shortened the row but lowered the output current by 2 to 4% through the wider fingers' model bins. The output bias mirrors now sit left of the balun, which gave 0.16 dBm at ss_hot and 0.96 dBm at ff_cold (tx, extracted).
 
 ## Model (incaster_model and the model bench)
 
