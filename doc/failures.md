@@ -52,7 +52,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.27 mA at a mean of 9.26 mA (mean plus three sigma 10.08 mA, largest sample 10.03 mA), and over the CI run's ten samples 0.32 mA at 9.31 mA, so supply_current_mismatch reads 10.27 mA and fails (tx, extracted core). The same circuit with the output bias mirrors still between the balun and the output device, whose extraction orders the devices differently and so draws other samples, gave 0.30 mA at 9.24 mA over seed 2 and 0.15 mA at 9.32 mA (9.79 mA) over the CI run's ten. At a true sigma near 0.27 mA a ten-sample mean plus three sigma falls between about 9.8 and 10.4 mA in 95% of draws, so the row is not held by this design. With the replica's mismatch removed the same bench's supply current sigma fell from 0.35 to 0.22 mA (seed 2), so the rest of the spread is the replica's, and each further unit raises the mean by more than it takes off three sigma. The chip's own current without the output device spreads by about 0.09 mA (the VGA and the balun), which sets a floor under the supply current's sigma.
 
-**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rises, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot and 557 to 614 ns at ff_hot (system, extracted core), within the 1000 ns limit. It is kept, because the 8/2 units are the ones whose current density and corners were measured, and PMOS units of 4/1 would need the trim and the corner runs again.
+**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rises, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core), within the 1000 ns limit. It is kept, because the 8/2 units are the ones whose current density and corners were measured, and PMOS units of 4/1 would need the trim and the corner runs again.
 
 ## Reference (incaster_iref)
 
