@@ -471,6 +471,7 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l65 lab=IB_OUT}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l67 lab=VSS}
 T {two 8/4 units, a quarter of the 4/1's mismatch} 1640 450 0 0 0.2 0.2 {}
+T {output bias mirrors follow EN_BAL, so they settle with the balun before PA_EN rises} 1640 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Moff_out
 L=0.15
 W=1
@@ -486,7 +487,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l68 lab=IB_OUT}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l69 lab=EN_OUT_N}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l69 lab=EN_BAL_N}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mbias_sink
@@ -542,7 +543,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l80 lab=VDD}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l81 lab=EN_OUT}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l81 lab=EN_BAL}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l82 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l83 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mreplica_source
@@ -563,9 +564,10 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l85 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l86 lab=REPLICA_GATE}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l87 lab=VDD}
+T {4 um, so it holds the replica gate within about 40 mV of VSS against the replica source while PA_EN is low and the bias is up} 2440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Moff_gate
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

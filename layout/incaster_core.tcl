@@ -268,12 +268,12 @@ set d [fet inv_out_n nfet_01v8 1 0.15 1 $x 0 EN_OUT VSS {EN_OUT_N} VSS]; set x [
 
 # output bias mirrors, left of the balun to keep the gate track short
 set d [fet bias_out nfet_01v8 8 4 2 $x 0 IB_OUT VSS {IB_OUT} VSS]; set x [next $d]
-set d [fet off_out nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {IB_OUT} VSS]; set x [next $d]
+set d [fet off_out nfet_01v8 1 0.15 1 $x 0 EN_BAL_N VSS {IB_OUT} VSS]; set x [next $d]
 set d [fet bias_sink nfet_01v8 8 4 2 $x 0 IB_OUT VSS {PBIAS} VSS]; set x [next $d]
 set d [fet pbias_diode pfet_01v8 8 2 2 $x 0 PBIAS VDD {PBIAS} VDD]; set x [next $d]
-set d [fet off_pbias pfet_01v8 1 0.15 1 $x 0 EN_OUT VDD {PBIAS} VDD]; set x [next $d]
+set d [fet off_pbias pfet_01v8 1 0.15 1 $x 0 EN_BAL VDD {PBIAS} VDD]; set x [next $d]
 set d [fet replica_source pfet_01v8 8 2 22 $x 0 PBIAS VDD {REPLICA_GATE} VDD]; set x [next $d]
-set d [fet off_gate nfet_01v8 1 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
+set d [fet off_gate nfet_01v8 4 0.15 1 $x 0 EN_OUT_N VSS {REPLICA_GATE} VSS]; set x [next $d]
 
 # balun bias and tails
 set d [fet bias_bal nfet_01v8 4 1 1 $x 0 IB_BAL VSS {IB_BAL} VSS]; set x [next $d]
