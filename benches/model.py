@@ -36,8 +36,11 @@ SETTLED_DB = 1.0
 # reference outputs, the vga with the reference, and the core's bias without the output device
 REFERENCE_OUTPUTS = ("ib_vga_ua", "ib_bal_ua", "ib_out_ua")
 VGA_CURRENT_MA = 1.6
-CORE_BIAS_MA = 1.6
 BLOCK_LOW, BLOCK_HIGH = 0.6, 1.5
+
+# the core's bias with the reference follows the reference like the chip's current without the output
+# device, and the balun's offset sink adds to it where the lvt threshold is low (ff_hot)
+CORE_BIAS_CURRENT = CHIP_CURRENT._replace(typical=2.03)
 
 # drive staircase of the core, as fractions of the stated drive
 LEVELS = (0.1, 0.3, 0.5, 0.7, 0.85, 1.0, 1.2, 1.4, 1.7, 2.0)
@@ -370,8 +373,7 @@ def core_run(folder, header, netlist, source, drive, conditions, problems):
     values = printed_values(log)
     problems.extend(reference_problems(values, log, "core", conditions))
     check_window("core: output device current (mA)", need(values, "iout_ma"), OUTPUT_CURRENT, conditions, problems)
-    in_window("core: bias current (mA)", need(values, "ibias_ma"), BLOCK_LOW * CORE_BIAS_MA, BLOCK_HIGH * CORE_BIAS_MA,
-              problems)
+    check_window("core: bias current (mA)", need(values, "ibias_ma"), CORE_BIAS_CURRENT, conditions, problems)
     return level_points(read_table(os.path.join(folder, "core.txt")), ends)
 
 

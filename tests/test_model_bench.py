@@ -411,3 +411,15 @@ def test_tone_search_beyond_the_swept_drive_fails(tmp_path):
     values["amam_drive_max"] = 0.05
     with pytest.raises(model.OutOfReach, match="the most was"):
         model.tone_search(compiled(tmp_path, values), 0.05)
+
+
+# the core's bias window, with the design's model-bench runs at tt and ff_hot
+
+@pytest.mark.parametrize("conditions, value", [(Conditions("tt", "typ", 1.8, 27.0), 2.03),
+                                               (Conditions("ff", "low", 1.98, 85.0), 2.83)])
+def test_core_bias_window_holds_the_design_and_rejects_half_and_double(conditions, value):
+    from operating import window
+    low, high = window(model.CORE_BIAS_CURRENT, conditions)
+    assert low <= value <= high
+    assert not low <= value / 2 <= high
+    assert not low <= value * 2 <= high
