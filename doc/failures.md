@@ -60,7 +60,9 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.27 mA at a mean of 9.26 mA (mean plus three sigma 10.08 mA, largest sample 10.03 mA), and over the CI run's ten samples 0.32 mA at 9.31 mA, so supply_current_mismatch reads 10.27 mA and fails (tx, extracted core). The same circuit with the output bias mirrors still between the balun and the output device, whose extraction orders the devices differently and so draws other samples, gave 0.30 mA at 9.24 mA over seed 2 and 0.15 mA at 9.32 mA (9.79 mA) over the CI run's ten. At a true sigma near 0.27 mA a ten-sample mean plus three sigma falls between about 9.8 and 10.4 mA in 95% of draws, so the row is not held by this design. With the replica's mismatch removed the same bench's supply current sigma fell from 0.35 to 0.22 mA (seed 2), so the rest of the spread is the replica's, and each further unit raises the mean by more than it takes off three sigma. The chip's own current without the output device spreads by about 0.09 mA (the VGA and the balun), which sets a floor under the supply current's sigma.
 
-**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rises, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core), within the 1000 ns limit. It is kept, because the 8/2 units are the ones whose current density and corners were measured, and PMOS units of 4/1 would need the trim and the corner runs again.
+With the balun's offset added, over 50 samples of seed 2 the supply current has a sigma of 0.251 mA at a mean of 9.364 mA (mean plus three sigma 10.12 mA, largest sample 9.97 mA, none above 10 mA), and over the CI run's ten samples 0.293 mA at 9.46 mA, which reads 10.34 mA, with one sample at 10.02 mA (tx, extracted core, `signoff sim` at tt). The offset sink adds little to the spread, because it is near zero at tt. The row supply_current_mismatch is therefore unmet after the attempts in the table above (more replica units, larger core bias mirrors, a scaled reference, and their combinations), and stands in `signoff/pending` with this figure.
+
+**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rose, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core). At ss_cold the output then came within 1 dB about 28 ns after READY, and the model bench's settling runs at ss_cold and ff_cold ended before the output had settled. The pull-down of IB_OUT and the pull-up of PBIAS now follow EN_BAL, so both nodes settle with the balun two cycles before PA_EN, and only the replica's gate, held at VSS by its pull-down until PA_EN, is released at PA_EN. That pull-down is now 4 um wide, because it sinks the replica source's 220 uA in that interval and must keep the output device's gate within about 40 mV of VSS. The wake-up at ss_cold is 642.6 ns and the model bench's core settling 148.6 ns there (system and model by `signoff sim`, extracted core).
 
 ## Reference (incaster_iref)
 
@@ -137,6 +139,8 @@ Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.2
 **EN and VDD moved at the same instant in the range testbench.** Lowering EN and stepping VDD to 2.5 V in one time step gave three warnings, because BIAS_EN clears in the nonblocking region after the new VDD has been checked. The testbench waits 100 ns after EN falls, and the datasheet states the hazard.
 
 **Sequencer unknown in the model's testbench.** With EN declared low from time zero the counter stayed unknown and READY never rose. The testbench takes EN from unknown to low before raising it, as in the reset note below.
+
+**Core bias outside a fixed window at ff_hot.** The model bench held the core's bias current with the reference to one window of 0.96 to 2.4 mA at every corner. With the scaled reference, the second replica unit and the balun's offset sink, which draws most at low lvt threshold, it read 2.03 mA at tt and 2.83 mA at ff_hot, so the ff_hot run printed no figure. The window now follows an expected value at the run's process, passives, supply and temperature, with the chip current's factors and 2.03 mA at tt, as every other operating-point window does.
 
 ## Sequencer (incaster_ctrl)
 
