@@ -20,7 +20,7 @@ CORNER ?= tt
 
 all: netlists ctrl layout
 
-layout: build/layout/incaster_core.gds
+layout: build/layout/incaster_core.gds build/layout/incaster_core.spice
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,13 @@ build/layout/incaster_core.gds: layout/incaster_core.tcl
 	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout; see $(@D)/magic.log" >&2; exit 1; }
 	@! grep '^drc:' $(@D)/magic.log
+
+# the core as simulated: its flattened copy extracted with identical parallel devices merged
+CORE_PORTS := VDD VSS EN_BAL EN_OUT IB_BAL IB_OUT INP INN RFD
+build/layout/incaster_core.spice: build/layout/incaster_core.gds layout/extract_merged.tcl scripts/merged_netlist.py
+	cd $(@D) && LAYOUT_OUT=. LAYOUT_CELL=incaster_core magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/extract_merged.tcl > extract.log 2>&1
+	$(PYTHON) scripts/merged_netlist.py $(@D)/incaster_core.merged.spice $@ --cell incaster_core --ports "$(CORE_PORTS)"
 
 # picture of the drawn core for doc/, committed, made again by this target
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

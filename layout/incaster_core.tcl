@@ -234,6 +234,11 @@ proc tracks {base widths} {
         set xs {}
         foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
         hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y $width
+
+        # the net's name on its track, so the merged extraction keeps the schematic's names for probes
+        set xl [u [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]]
+        box $xl [u $y] $xl [u $y]
+        label $net c m4
         foreach s [dict get $stubs $net] {
             lassign $s x y0 layer
             switch $layer {

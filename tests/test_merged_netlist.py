@@ -1,0 +1,80 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from merged_netlist import NetlistError, convert
+
+PORTS = ["VDD", "VSS", "IN", "OUT"]
+SCRIPT = os.path.join(ROOT, "scripts", "merged_netlist.py")
+
+
+def case():
+    with open(os.path.join(CASES, "flat_extraction.spice")) as handle:
+        return handle.read()
+
+
+def devices(netlist):
+    found = []
+    for line in netlist.splitlines():
+        if line.startswith("XM"):
+            words = line.split()
+            found.append((words[1:6], dict(word.split("=") for word in words[6:])))
+    return found
+
+
+def three_micron(netlist):
+    return [values for _, values in devices(netlist) if values["w"] == "3"][0]
+
+
+def test_fingers_merge_with_their_areas_summed_and_mult_beside_m():
+    netlist, fingers, merged = convert(case(), "cell", PORTS)
+    assert (fingers, merged) == (5, 3)
+    assert netlist.splitlines()[0] == ".subckt cell VDD VSS IN OUT"
+    three = three_micron(netlist)
+    assert three["m"] == three["mult"] == "3"
+    # drain totals 3 x 0.495; the source's 0.93 + 0.495 + 0.93 over three fingers
+    assert 3 * float(three["ad"]) == pytest.approx(1.485)
+    assert 3 * float(three["as"]) == pytest.approx(2.355)
+    assert 3 * float(three["ps"]) == pytest.approx(16.57)
+
+
+def test_swapped_source_and_drain_swap_their_areas():
+    single = case().replace("X1 VSS IN OUT VSS sky130_fd_pr__nfet_01v8 ad=0.495 pd=3.33 as=0.495 ps=3.33",
+                            "X1 VSS IN OUT VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.0 as=0.7 ps=5.0")
+    netlist, _, _ = convert(single, "cell", PORTS)
+    three = three_micron(netlist)
+    # the finger listed as VSS IN OUT has its drain on VSS, so its 0.7 belongs to OUT
+    assert 3 * float(three["ad"]) == pytest.approx(0.495 + 0.7 + 0.495)
+    assert 3 * float(three["as"]) == pytest.approx(0.93 + 0.2 + 0.93)
+
+
+def test_other_sizes_and_models_stay_apart_and_passives_are_kept():
+    netlist, _, _ = convert(case(), "cell", PORTS)
+    assert sorted(values["m"] for _, values in devices(netlist)) == ["1", "1", "3"]
+    assert "X5 OUT VDD VSS sky130_fd_pr__res_high_po w=2 l=2.7" in netlist
+    assert "C1 IN OUT 0.2f" in netlist
+    assert netlist.rstrip().endswith(".ends")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".subckt cell_flat VDD VSS IN OUT", ".subckt cell_flat VSS VDD IN OUT"), "ports"),
+    (lambda text: text.replace(".subckt cell_flat VDD VSS IN OUT\n", ""), "subckt"),
+    (lambda text: text.replace(".ends\n", ""), "ends"),
+    (lambda text: text.replace(" w=3 l=0.15\nX1", " l=0.15\nX1"), "w"),
+    (lambda text: text.replace("w=1 l=0.15", "w=1 l=0.15 M=4"), "multiplied"),
+    (lambda text: text.replace("ps=2.58 w=1", "ps=2.58\n+ w=1"), "continuation"),
+    (lambda text: text.replace("ad=0.29 pd=2.58", "ad=0.29 2.58"), "parameter"),
+])
+def test_garbled_extraction_fails(change, message):
+    with pytest.raises(NetlistError, match=message):
+        convert(change(case()), "cell", PORTS)
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none.spice"), str(tmp_path / "out.spice"),
+                             "--cell", "cell", "--ports", " ".join(PORTS)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert not (tmp_path / "out.spice").exists()
