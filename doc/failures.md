@@ -60,7 +60,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.27 mA at a mean of 9.26 mA (mean plus three sigma 10.08 mA, largest sample 10.03 mA), and over the CI run's ten samples 0.32 mA at 9.31 mA, so supply_current_mismatch reads 10.27 mA and fails (tx, extracted core). The same circuit with the output bias mirrors still between the balun and the output device, whose extraction orders the devices differently and so draws other samples, gave 0.30 mA at 9.24 mA over seed 2 and 0.15 mA at 9.32 mA (9.79 mA) over the CI run's ten. At a true sigma near 0.27 mA a ten-sample mean plus three sigma falls between about 9.8 and 10.4 mA in 95% of draws, so the row is not held by this design. With the replica's mismatch removed the same bench's supply current sigma fell from 0.35 to 0.22 mA (seed 2), so the rest of the spread is the replica's, and each further unit raises the mean by more than it takes off three sigma. The chip's own current without the output device spreads by about 0.09 mA (the VGA and the balun), which sets a floor under the supply current's sigma.
 
-With the balun's offset added, over 50 samples of seed 2 the supply current has a sigma of 0.251 mA at a mean of 9.364 mA (mean plus three sigma 10.12 mA, largest sample 9.97 mA, none above 10 mA), and over the CI run's ten samples 0.293 mA at 9.46 mA, which reads 10.34 mA, with one sample at 10.02 mA (tx, extracted core, `signoff sim` at tt). The offset sink adds little to the spread, because it is near zero at tt. The row supply_current_mismatch is therefore unmet after the attempts in the table above (more replica units, larger core bias mirrors, a scaled reference, and their combinations), and stands in `signoff/pending` with this figure.
+With the balun's offset added and the core simulated from its merged extraction, over 50 samples of seed 2 the supply current has a sigma of 0.274 mA at a mean of 9.33 mA (mean plus three sigma 10.15 mA, largest sample 9.86 mA, none above 10 mA), and over the CI run's ten samples 0.340 mA at 9.53 mA, which reads 10.55 mA, with one sample at 10.13 mA (tx, extracted core, `signoff sim` at tt). The merged extraction draws one mismatch sample for each merged device, so these samples differ from the finger-by-finger ones (0.251 mA at 9.36 mA over seed 2, 10.34 mA over the CI run's ten), at the same spread within the scatter of 50 samples. The offset sink adds little to the spread, because it is near zero at tt. The row supply_current_mismatch is therefore unmet after the attempts in the table above (more replica units, larger core bias mirrors, a scaled reference, and their combinations), and stands in `signoff/pending` with this figure.
 
 **Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rose, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core). At ss_cold the output then came within 1 dB about 28 ns after READY, and the model bench's settling runs at ss_cold and ff_cold ended before the output had settled. The pull-down of IB_OUT and the pull-up of PBIAS now follow EN_BAL, so both nodes settle with the balun two cycles before PA_EN, and only the replica's gate, held at VSS by its pull-down until PA_EN, is released at PA_EN. That pull-down is now 4 um wide, because it sinks the replica source's 220 uA in that interval and must keep the output device's gate within about 40 mV of VSS. The wake-up at ss_cold is 642.6 ns and the model bench's core settling 148.6 ns there (system and model by `signoff sim`, extracted core).
 
@@ -123,6 +123,8 @@ With the balun's offset added, over 50 samples of seed 2 the supply current has 
 **Coupling capacitor far from the balun.** With the capacitors at the left end, the balun output and gate tracks ran about 200 um. Placing the coupling capacitor over the mirror and the cascode's capacitors over the output stage took about 30 fF off the gate and the balun output, half of it the gate's coupling to the EN_OUT_N track, and raised the output power by 0.8 to 0.9 dB at tt and ss_hot (tx, extracted).
 
 **Gate track lengthened by the larger bias mirrors.** With the grown output bias mirrors placed where the 4/1 ones were, between the balun's mirror and the output device, the gate track ran over their added length, and the output power fell by 0.08 to 0.12 dB at every corner at unchanged currents (tt 1.19 against 1.29 dBm, ss_hot 0.01 against 0.09 dBm, tx, extracted). Drawing the replica source as eleven 16 um fingers in place of 22 of 8 um, and Mbias_out and Mbias_sink as single 16 um fingers, shortened the row but lowered the output current by 2 to 4% through the wider fingers' model bins. The output bias mirrors now sit left of the balun, which gave 0.16 dBm at ss_hot and 0.96 dBm at ff_cold (tx, extracted).
+
+**Simulation cost of the grown core.** With the balun offset, the two-unit replica and the larger bias mirrors the extracted core grew from 304 to 353 transistor fingers and from 175 to 241 capacitors, and tx and system at tt took 164.0 and 312.2 CPU s against 142.5 and 273.6 s for the released tree, run side by side (about 1.15 times). Every bench now simulates the core from its own extraction (`layout/extract_merged.tcl`, `scripts/merged_netlist.py`), in which each transistor's identical fingers are one device with m and mult and with their summed junction areas and perimeters. Magic's own `ext2spice merge conservative` was tried first, and it gave 0.06 dB less output power at tt, because it keeps the first finger's junction areas for all of them, and an edge finger's are larger. With the areas summed the merged core gives the finger-by-finger figures within 0.0004 dB and 0.1 mV (tx at tt and its supply and temperature ends), with 38 transistors and 250 capacitors. Every track is labelled with its net, so that the extraction keeps the names that the benches probe.
 
 ## Model (incaster_model and the model bench)
 
