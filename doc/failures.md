@@ -126,6 +126,8 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **Simulation cost of the grown core.** With the balun offset, the two-unit replica and the larger bias mirrors the extracted core grew from 304 to 353 transistor fingers and from 175 to 241 capacitors, and tx and system at tt took 164.0 and 312.2 CPU s against 142.5 and 273.6 s for the released tree, run side by side (about 1.15 times). Every bench now simulates the core from its own extraction (`layout/extract_merged.tcl`, `scripts/merged_netlist.py`), in which each transistor's identical fingers are one device with m and mult and with their summed junction areas and perimeters. Magic's own `ext2spice merge conservative` was tried first, and it gave 0.06 dB less output power at tt, because it keeps the first finger's junction areas for all of them, and an edge finger's are larger. With the areas summed the merged core gives the finger-by-finger figures within 0.0004 dB and 0.1 mV (tx at tt and its supply and temperature ends), with 38 transistors and 250 capacitors. Every track is labelled with its net, so that the extraction keeps the names that the benches probe.
 
+**Cascode fault refused by the merged extraction.** The planted cascode fault drew the output cascode with five fingers and left the schematic at fifty. signoff accepts a cell's own extraction only where it matches the schematic, so with the merged extraction every model run of the fault stopped with 'not an extraction of this cell' and the fault counted as not caught (the first CI run of this tree). The fault is now the same dropped zero made in the schematic and in the drawing, which match, and its model's im3 is -22.7 dBc at tt (model bench on a patched copy, extracted).
+
 ## Model (incaster_model and the model bench)
 
 **AM-AM from a continuous drive ramp.** The core's output lagged its drive by about 3 ns, so gains read on a rising and a falling ramp differed by 10 to 25%. The drive is now a staircase of five carrier cycles a level, measured over the last two cycles of each.
