@@ -6,8 +6,8 @@ again after the first circuit by reading its netlists and benches and running th
 table keeps each failing case they showed, its severity, the fix that was taken, and the run or test that
 covers it. The state column says whether that run has been made and what it gave.
 
-incaster_core is drawn (``layout/incaster_core.tcl``) and every bench simulates its extracted netlist
-(capacitance only). The other cells are schematics with their wire estimates. A figure marked extracted
+incaster_core is drawn (``layout/incaster_core.tcl``) and every bench simulates its own extraction
+(capacitance only), with each transistor's identical fingers merged into one device. The other cells are schematics with their wire estimates. A figure marked extracted
 comes from the sign-off run of ``.ci/run`` on a clean clone of the submitted tree, unless a ``signoff sim``
 run is named (``make sim BENCH=... CORNER=...``, one bench at one corner). One marked schematic comes from
 a run before the core was drawn. A block run is a scratch deck of the block's designer on the block's
@@ -33,9 +33,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        the mirror, so the balun output and gate tracks stay short.
      - tx on the extracted core at every corner, at least 1 dB above the -3 dBm row; core_transconductance
        on the core alone.
-     - Closed. tx, extracted: 1.29 dBm at tt, 0.09 dBm at ss_hot (worst), 3.1 dB above the row, and -0.51
+     - Closed. tx, extracted: 1.38 dBm at tt, 0.23 dBm at ss_hot (worst), 3.2 dB above the row, and -0.43
        dBm at ff, 1.62 V, 85 C over the supply and temperature ends (pout_range).
-       core_transconductance, extracted: 27.5 mS at ss_hot (worst), 34.0 mS at tt, against 16 mS. The node
+       core_transconductance, extracted: 28.2 mS at ss_hot (worst), 34.7 mS at tt, against 16 mS. The node
        pole itself (1.36 GHz at ss_hot) comes from a schematic block run and was not measured on the
        extracted core.
    * - R2
@@ -46,8 +46,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        fingers in the layout; driven mean current budgeted with margin.
      - tx at tt: supply current with and without the carrier; the project's row output_current holds the
        quiescent output current to 5.5 mA within 5% at tt.
-     - Closed. tx, extracted, tt: 9.02 mA with the carrier, output current 5.59 mA (1.6% over design). The
-       planted layout fault (one 150 um finger) gives 6.41 mA and fails output_current.
+     - Closed. tx, extracted, tt: 9.38 mA with the carrier, output current 5.51 mA (0.3% over design). The
+       planted layout fault (one 150 um finger) gives 6.33 mA and fails output_current.
    * - R3
      - The bare drain reached 2.6 V at ff_cold, 2.2 V across a gate oxide.
      - reliability
@@ -60,7 +60,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - C1 and C2 solved again with both bond wires, the pads, the divider at the drain and the stage's
        own output admittance; termination about 1.05 kohm.
      - s22 on the extracted core at every corner, 902 to 928 MHz, at least 11 dB.
-     - Closed. s22, extracted: 22.8 dB at tt, 14.4 dB worst (ff_hot).
+     - Closed. s22, extracted: 23.2 dB at tt, 14.4 dB worst (ff_hot).
    * - R5
      - At the crest at ss_cold the balun's output-side device left saturation by about 0.13 V.
      - degrades pout, im3
@@ -155,9 +155,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        and the mirror's halves are equal again. Margins come from node voltages and kit probe devices in
        the bench, because the extracted core's devices cannot be read.
      - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V and -40 and 85 C.
-     - Closed for the row, open for the aim. tx, extracted (``signoff sim`` at tt, ss_cold and ff_hot at
-       both supply and temperature ends): least 48.2 mV (mirror, ff, 1.62 V, 85 C), short of the 50 mV
-       aim; 0.113 V at ff_hot, and the pair keeps 0.159 V at ss_cold. At the skewed corners see H2.
+     - Closed for the row, open for the aim. tx, extracted: least 47.5 mV (mirror, ff, 1.62 V, 85 C),
+       short of the 50 mV aim; 0.112 V at ff_hot, and the pair keeps 0.158 V at ss_cold. At the skewed
+       corners see H2.
    * - C3
      - The five system runs took 120 of the check's 145 CPU minutes, the sequencer on transistors 93% of
        each.
@@ -179,8 +179,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - tx runs a third transient with PA_EN low and withholds the supply current unless it drops by at
        least 0.95 times the output current.
      - tx with PA_EN low, every corner.
-     - Closed. tx, extracted, tt: 9.02 mA on, 2.90 mA with PA_EN low, a drop of 6.12 mA against 5.97 mA of
-       output current; the rest is the output bias.
+     - Closed. tx, extracted, tt: 9.38 mA on, 3.44 mA with PA_EN low, a drop of 5.94 mA against 5.91 mA of
+       output current. The output bias mirrors and the replica stay on with PA_EN low, because they follow
+       EN_BAL.
    * - C5
      - The rule of an overdrive at least 1.5 times the gate drive was missed at ss_cold (1.49) and ff_cold
        (1.42).
@@ -189,8 +190,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Block run of tx with device reads on the schematic.
      - Closed by the im3 row, with the rule itself still missed. Ratio 1.73 at tt, 1.30 at ss_cold, 1.99
        at ss_hot, 2.40 at ff_hot, 1.63 at ff_cold (block run). Both output devices stay saturated at the
-       trough (0.098 V and 0.306 V at ss_cold). The model's IM3 with two tones of -9 dBm is -39.6 dBc at
-       ss_cold and -42.9 dBc at ff_cold, against -30 dBc, and -38.5 dBc at ss_hot, the worst corner
+       trough (0.098 V and 0.306 V at ss_cold). The model's IM3 with two tones of -9 dBm is -40.5 dBc at
+       ss_cold and -41.0 dBc at ff_cold, against -30 dBc, and -37.7 dBc at ss_hot, the worst corner
        (model bench, CI run).
    * - C6
      - Every bench held VSS and VDD ideal at the die, although the output device's RF current returns
@@ -253,8 +254,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        kept, because a larger k cost 0.23 dB of output power at ss_hot.
      - The project's row vswr3_stress: the vswr bench runs the four VSWR 2 and eight VSWR 3 antennas in one
        transient at 1.98 V and both temperature ends of every process corner.
-     - Closed. vswr, extracted: largest 1.772 V (termination switch gate-source), the cascode's
-       drain-source 1.750 V at ss, 1.98 V, -40 C into the 315 degree load.
+     - Closed. vswr, extracted: largest 1.772 V at ss, 1.98 V, -40 C over the eight VSWR 3 loads (the
+       previous core's largest was the termination switch's gate-source voltage, and its cascode reached
+       1.750 V drain to source there).
    * - H2
      - At fs and 85 C the balun mirror's output device left saturation at the crest (-37 mV at 1.62 V,
        -26 mV at 1.98 V), and at sf and -40 C the pair kept 16 mV (tx, extracted, outside CI).
@@ -266,9 +268,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        and about 0.13 V at fs, 1.62 V, 85 C. The mirror's halves are equal again.
      - ``make skew``: tx at sf and fs, 1.62 V with high passives and 1.98 V with low passives, -40 and
        85 C.
-     - Closed. make skew, extracted: pair 54 mV least (sf, 1.62 V, -40 C), mirror 62 mV least (fs,
-       1.62 V, 85 C). Output power at the skewed corners -0.22 dBm at least (fs, 1.62 V, 85 C). tx and pdn
-       by ``signoff sim``, extracted: 0.150 dBm at ss_hot, 9.16 mA at tt, 0.575 uA at ff_hot.
+     - Closed. make skew, extracted: pair 53 mV least (sf, 1.62 V, -40 C), mirror 61 mV least (fs,
+       1.62 V, 85 C). Output power at the skewed corners -0.16 dBm at least (fs, 1.62 V, 85 C). tx, pdn
+       and system, extracted: 0.23 dBm at ss_hot, 9.38 mA at tt, 0.577 uA at ff_hot, wake-up 643 ns at
+       ss_cold.
    * - H3
      - No bench reported harmonics; the 3rd at ss_cold was -39.9 dBm, above the -41.2 dBm that restricted
        bands commonly allow without a board filter.
@@ -288,10 +291,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        code's gain. The fit is made on the gain of each level, so the small levels weigh as much as the
        large ones.
      - ``make im3-transistors CORNER=...`` at every corner, beside the model's im3 of the CI run.
-     - Closed. make im3-transistors, extracted, against the model's im3 of the CI run: -42.35 against
-       -42.39 dBc at tt, -40.09 against -40.28 at ss_cold, -38.62 against -37.63 at ss_hot, -43.26 against
-       -42.35 at ff_hot and -39.87 against -41.15 at ff_cold, so the model is within 1.3 dB and on the
-       pessimistic side at ss_hot. model_agreement holds within 0.08 dB.
+     - Closed. make im3-transistors, extracted, against the model's im3 of the CI run: -42.28 against
+       -42.35 dBc at tt, -40.36 against -40.51 at ss_cold, -38.72 against -37.67 at ss_hot, -43.45 against
+       -42.57 at ff_hot and -39.79 against -41.04 at ff_cold, so the model is within 1.3 dB and on the
+       pessimistic side at ss_hot. model_agreement holds within 0.09 dB.
    * - H5
      - Under mismatch at tt the output device's quiescent current had a sigma of 0.42 mA (7.5%, 50 samples
        of three seeds), the supply current's mean plus three sigma was 10.36 mA, and sample 1 of the CI
@@ -304,9 +307,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        of it between dummies, with a cascode of two units.
      - The project's row supply_current_mismatch, tx.idd_ma at most 10 mA as mean plus three sigma over
        the ten samples at tt; 50 samples of seed 2 recorded beside it.
-     - Open. tx, extracted, 50 samples of seed 2: sigma 0.251 mA at a mean of 9.36 mA (10.12 mA), none
-       above 10 mA, against the 0.22 mA aim. Over the CI run's ten samples the row reads 10.34 mA and is
-       in ``signoff/pending``. The two replica units carry most of the rest, and more units raise the
+     - Open. tx, extracted, 50 samples of seed 2: sigma 0.274 mA at a mean of 9.33 mA (10.15 mA), none
+       above 10 mA, against the 0.22 mA aim. Over the CI run's ten samples the row reads 10.55 mA (one
+       sample at 10.13 mA) and is in ``signoff/pending``. The two replica units carry most of the rest, and more units raise the
        mean by more than they take off three sigma (doc/failures.md, output stage).
    * - H6
      - At fs and 85 C the balun mirror's output device left saturation at the crest, and a fixed offset
@@ -337,7 +340,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Design aim of a supply current sigma of at most 0.22 mA over 50 samples of other seeds, recorded
        beside the row.
      - supply_current_mismatch on the CI run's samples; 50 samples of seed 2.
-     - Open with H5. The aim is missed (0.251 mA).
+     - Open with H5. The aim is missed (0.274 mA).
    * - X2
      - The offset's sink and each added replica unit raise the mean, which no budget line carried, and
        the core's 1:1 bias mirrors of 4 um2 were left out of the levers.

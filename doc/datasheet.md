@@ -73,41 +73,69 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power | | 0.09 (ss_hot) | 1.29 | 1.52 (ss_cold) | dBm | tx, extracted |
-| Output power over supply and temperature | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | -0.51 (ff, 1.62 V, 85 C) | | 1.52 (ss, 1.62 V, -40 C) | dBm | tx, extracted |
-| Output power change from -40 to 85 C | at each process corner, 1.62 V | -1.43 (ss) | -1.12 | -1.12 (tt) | dB | tx, extracted |
-| Output power change from -40 to 85 C | at each process corner, 1.98 V | -0.61 (ff) | -0.21 | -0.21 (tt) | dB | tx, extracted |
-| Output power after READY | whole circuit from the EN edge | 0.09 (ss_hot) | 1.29 | 1.51 (ss_cold) | dBm | system, extracted |
-| Output power over mismatch | ten fixed-seed samples, tt | 0.71 | | | dBm | tx, extracted |
-| Compression at the stated input | core and match, against their small-signal gain | -1.14 (ss_cold) | -0.78 | | dB | model bench, extracted |
+| Output power | | 0.23 (ss_hot) | 1.38 | 1.73 (ss_cold) | dBm | tx, extracted |
+| Output power over supply and temperature | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | -0.43 (ff, 1.62 V, 85 C) | | 1.73 (ss, 1.62 V, -40 C) | dBm | tx, extracted |
+| Output power change from -40 to 85 C | at each process corner, 1.62 V | -1.50 (ss) | -1.23 | -1.23 (tt) | dB | tx, extracted |
+| Output power change from -40 to 85 C | at each process corner, 1.98 V | -0.46 (ff) | -0.23 | -0.23 (tt) | dB | tx, extracted |
+| Output power at the skewed corners | sf and fs, 1.62 and 1.98 V, -40 and 85 C | -0.16 (fs, 1.62 V, 85 C) | | 1.96 (sf, 1.98 V, -40 C) | dBm | make skew, extracted |
+| Output power after READY | whole circuit from the EN edge | 0.23 (ss_hot) | 1.38 | 1.72 (ss_cold) | dBm | system, extracted |
+| Output power over mismatch | ten fixed-seed samples, tt | 1.03 | | | dBm | tx, extracted |
+| Compression at the stated input | core and match, against their small-signal gain | -1.17 (ss_cold) | -0.80 | | dB | model bench, extracted |
 | Compression at the stated input | VGA alone at code 8 | -0.25 (ss_hot) | -0.03 | | dB | model bench, extracted |
-| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.4 | -37.6 (ss_hot) | dBc | model bench, model |
-| 2nd harmonic at the antenna | | | -32.4 | -25.9 (ff_cold) | dBc | tx, extracted |
-| 3rd harmonic at the antenna | | | -42.9 | -39.8 (ff_cold) | dBm | tx, extracted |
+| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.4 | -37.7 (ss_hot) | dBc | model bench, model |
+| 2nd harmonic at the antenna | | | -32.2 | -25.8 (ff_cold) | dBc | tx, extracted |
+| 3rd harmonic at the antenna | | | -42.5 | -39.7 (ff_cold) | dBm | tx, extracted |
 | Gain range | code 8 less code 0, small signal | 16.94 (ss_hot) | 16.95 | | dB | gain, extracted |
 | Gain step | each of the eight steps, small signal, tt | 2.02 | | 2.18 | dB | gain, extracted |
 | Gain step error | largest distance of a step from 2 dB | | | 0.187 | dB | gain, extracted |
-| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.228 | dB | gain, extracted |
-| Output return loss | 902 to 928 MHz, transmitting | 14.4 (ff_hot) | 22.8 | | dB | s22, extracted |
-| Wake-up | EN edge to output within 1 dB of final | 557 (ff_hot) | 597 | 647 (ss_cold) | ns | system, extracted |
+| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.227 | dB | gain, extracted |
+| Output return loss | 902 to 928 MHz, transmitting | 14.4 (ff_hot) | 23.2 | | dB | s22, extracted |
+| Wake-up | EN edge to output within 1 dB of final | 541 (ff_hot) | 579 | 643 (ss_cold) | ns | system, extracted |
 | READY | after the EN edge | | 700.5 | 700.6 | ns | system, extracted |
-| Supply current, chip and coil | tt, carrier on | | 9.02 | | mA | tx, extracted |
-| Supply current with PA_EN low | tt, carrier on | | 2.90 | | mA | tx, extracted |
-| Output device current, quiescent | tt | | 5.59 | | mA | tx, extracted |
-| Output device current, quiescent | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 3.07 (ss, 1.98 V, -40 C) | | 8.21 (ff, 1.62 V, 85 C) | mA | tx, extracted |
-| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.566 | uA | pdn, extracted |
-| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.33 | 0.335 (ss_hot) | mS | s22, extracted |
-| Reference start-up | BIAS_EN edge to every output within 5% | | | 51.5 (ss_cold) | ns | startup, extracted |
+| Supply current, chip and coil | tt, carrier on | | 9.38 | | mA | tx, extracted |
+| Supply current, chip and coil | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 7.10 (ss, 1.98 V, -40 C) | | 12.28 (ff, 1.62 V, 85 C) | mA | tx, extracted |
+| Supply current, chip and coil | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 7.39 (sf, 1.62 V, -40 C) | | 12.65 (sf, 1.98 V, 85 C) | mA | make skew, extracted |
+| Supply current over mismatch | 50 samples of seed 2, tt: mean, sigma | | 9.33 | 0.274 | mA | tx, extracted |
+| Supply current over mismatch | ten fixed-seed samples, tt: mean plus three sigma | | | 10.55 | mA | tx, extracted |
+| Supply current with PA_EN low | tt, carrier on | | 3.44 | | mA | tx, extracted |
+| Output device current, quiescent | tt | | 5.51 | | mA | tx, extracted |
+| Output device current, quiescent | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 3.00 (ss, 1.98 V, -40 C) | | 8.20 (ff, 1.62 V, 85 C) | mA | tx, extracted |
+| Output device current over mismatch | 50 samples of seed 2, tt: sigma | | 0.304 | | mA | tx, extracted |
+| Balun saturation margin at the crest | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 47.5 (ff, 1.62 V, 85 C) | | | mV | tx, extracted |
+| Balun saturation margin at the crest | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 53 (sf, 1.62 V, -40 C) | | | mV | make skew, extracted |
+| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.577 | uA | pdn, extracted |
+| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.32 | 0.335 (ss_hot) | mS | s22, extracted |
+| Reference start-up | BIAS_EN edge to every output within 5% | | | 68.8 (ss_cold) | ns | startup, extracted |
 | Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.768 | V | tx, extracted |
 | The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V, -40 and 85 C | | | 1.770 | V | vswr, extracted |
 | The same into VSWR 3 | reflection 0.5 at 0 to 315 degrees in steps of 45, 1.98 V, -40 and 85 C | | | 1.772 | V | vswr, extracted |
 
-The model's output power agrees with the transistors' within 0.08 dB at every corner (see the section on
+The model's output power agrees with the transistors' within 0.09 dB at every corner (see the section on
 the real-number model). The output device's bias rises with temperature and falls with the supply, so
 that the output power changes little over temperature at 1.98 V. At 1.62 V and 85 C the drain's trough
-reaches the cascode's knee and the output follows the bias only weakly. The 3rd harmonic at the cold
-corners lies above the -41.2 dBm that restricted bands commonly allow, so the board needs a low-pass
-filter there.
+reaches the cascode's knee and the output follows the bias only weakly. The supply current follows the
+output device's bias, so it is largest hot. It stays within the specification's 10 mA at 1.8 V and
+27 C, but its mean plus three sigma over the ten fixed-seed samples does not (10.55 mA). The 3rd harmonic
+at the cold corners lies above the -41.2 dBm that restricted bands commonly allow, so the board needs a
+low-pass filter there.
+
+### Supply budget
+
+The budget is the driven mean current at code 8, 1.8 V and 27 C, chip and coil together. The block lines
+are design values. The measured lines come from tx at tt (extracted).
+
+| Block | Current |
+|---|---|
+| incaster_iref, core at eight times and branches at four times their current | 0.3 mA (design) |
+| incaster_vga | 1.5 mA (design) |
+| balun, cascode divider and core bias mirrors | 1.1 mA (design) |
+| replica of the output device, two units of 110 uA | 0.22 mA (design) |
+| balun offset: reference, knee and sink at tt | 0.14 mA (measured as the rise of tx's supply current when it was added) |
+| chip without the output device, measured | 3.47 mA |
+| output device, quiescent, measured | 5.51 mA |
+| output device, rise of the mean under the stated drive, measured | 0.40 mA |
+| incaster_ctrl, clocked | 0.02 mA (design, not in tx) |
+| total, measured | 9.38 mA, against 10 mA |
 
 ## Gain codes
 
@@ -209,14 +237,14 @@ in the CI run named above.
 
 | Corner | IM3, model (dBc) | IM3, whole chain on transistors, extracted (dBc) | Output power, model (dBm) | Output power, whole chain on transistors, extracted (dBm) | Difference (dB) |
 |---|---|---|---|---|---|
-| tt | -42.39 | -42.35 | 1.253 | 1.297 | 0.044 |
-| ss_cold | -40.28 | -40.09 | 1.521 | 1.537 | 0.016 |
-| ss_hot | -37.63 | -38.62 | 0.033 | 0.095 | 0.062 |
-| ff_hot | -42.35 | -43.26 | 0.286 | 0.358 | 0.071 |
-| ff_cold | -41.15 | -39.87 | 0.965 | 0.983 | 0.019 |
+| tt | -42.35 | -42.28 | 1.330 | 1.380 | 0.050 |
+| ss_cold | -40.51 | -40.36 | 1.718 | 1.744 | 0.026 |
+| ss_hot | -37.67 | -38.72 | 0.158 | 0.228 | 0.071 |
+| ff_hot | -42.57 | -43.45 | 0.344 | 0.426 | 0.081 |
+| ff_cold | -41.04 | -39.79 | 0.855 | 0.893 | 0.037 |
 
 The transistor IM3 comes from a two-tone transient of the whole chain at each corner (`make
-im3-transistors CORNER=<corner>`, run once outside CI, extracted), with tones of -8.95 to -9.03 dBm set
+im3-transistors CORNER=<corner>`, run once outside CI, extracted), with tones of -8.93 to -9.03 dBm set
 from the model. The model and the transistors agree within 1.3 dB.
 
 ## Curves
@@ -246,5 +274,7 @@ Wake-up at tt: the enables and READY, and the amplitude of the output at the ant
 
 ![incaster_core layout](incaster_core_layout.png)
 
-incaster_core, the balun, the output device and their bias, is drawn in Magic and is 47,000 um2. The VGA,
-the reference, the match and the decoupling are schematics in this release.
+incaster_core, the balun with its offset, the output device and their bias, is drawn in Magic and is
+64,061 um2. Its figures come from its own extraction with each transistor's identical fingers merged
+into one device (38 transistors and 250 parasitic capacitors). The VGA, the reference, the match and the
+decoupling are schematics in this release.
