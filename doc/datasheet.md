@@ -162,8 +162,8 @@ RTL. Times are for a 24 MHz clock (41.7 ns a cycle) and include up to two cycles
 | Event | Clock cycles after EN is synchronised | Latest time after the EN edge |
 |---|---|---|
 | BIAS_EN high, reference on | 0 | 83 ns |
-| VGA_EN high, VGA and balun on | 7 | 375 ns |
-| PA_EN high, output stage on | 9 | 458 ns |
+| VGA_EN high, VGA, balun and output bias on | 7 | 375 ns |
+| PA_EN high, output device released | 9 | 458 ns |
 | READY high | 15 | 708 ns |
 
 EN low clears every flip-flop asynchronously, so power-down needs no clock. A clock gate enabled by EN
@@ -171,7 +171,7 @@ stops every flip-flop while EN is low, so only the gate's own input sees the run
 during the wake-up, the sequence holds where it is with READY low, and goes on when the clock returns.
 
 In the whole-circuit runs READY rises 700.5 to 700.6 ns after the EN edge at every corner, and the output is within
-1 dB of its final level 557 to 647 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
+1 dB of its final level 541 to 643 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
 setup slack and 0.101 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5% derate, and no routing violation (flow bench in the CI run, the kit's stock OpenROAD flow).
 
