@@ -382,8 +382,8 @@ folders' file times, eight runs at once, is:
 
 The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim ...
 --corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side on
-the machine of this CI run, four at once, in this tree and in the tree before the balun offset and the
-matched output bias, which is the compensated release.
+the machine of this CI run, four at once beside a `make skew` of two runs at a time, in this tree and in
+the tree before the balun offset and the matched output bias, which is the compensated release.
 
 | Bench at tt | Compensated release | This tree | Ratio |
 |---|---|---|---|
