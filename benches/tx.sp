@@ -44,7 +44,10 @@ let vgd_term = v(xdut.xcore.term_top) - v(xdut.xcore.term_gate)
 let vgs_term = v(vdd_die) - v(xdut.xcore.term_gate)
 let margin_pair = v(xdut.xcore.balun_out) - v(xdut.xcore.tail_n) - abs(@m.xprobe_pair.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mirror = v(vdd_die) - v(xdut.xcore.balun_out) - abs(@m.xprobe_mirror.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-wrdata tx_carrier.txt v(ant) i(vdd) i(vcoil) vgd_out vds_out vgd_cas vds_cas vgs_cas vgd_term vgs_term margin_pair margin_mirror
+* the balun output to each rail, the offset sink's and the mirror's drain-source voltages
+let vds_offset = v(xdut.xcore.balun_out) - v(vss_die)
+let vsd_mirror = v(vdd_die) - v(xdut.xcore.balun_out)
+wrdata tx_carrier.txt v(ant) i(vdd) i(vcoil) vgd_out vds_out vgd_cas vds_cas vgs_cas vgd_term vgs_term margin_pair margin_mirror vds_offset vsd_mirror
 
 * output disabled, carrier on
 alter vpa_en dc = enable_low

@@ -564,7 +564,7 @@ C {devices/lab_pin.sym} 2020 570 0 1 {name=l84 lab=VDD}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l85 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l86 lab=REPLICA_GATE}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l87 lab=VDD}
-T {4 um, so it holds the replica gate within about 40 mV of VSS against the replica source while PA_EN is low and the bias is up} 2440 -60 0 0 0.2 0.2 {}
+T {4 um, because it sinks the replica source's 220 uA while PA_EN is low and the bias is up, and must keep the output device off} 2440 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Moff_gate
 L=0.15
 W=4

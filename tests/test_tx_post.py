@@ -7,22 +7,23 @@ from conftest import ROOT, sine_rows, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "tx.py")
 CARRIER = ["time", "v(ant)", "i(vdd)", "i(vcoil)", "vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term",
-           "vgs_term", "margin_pair", "margin_mirror"]
+           "vgs_term", "margin_pair", "margin_mirror", "vds_offset", "vsd_mirror"]
 PEAKS = (1.0, 1.2, 1.3, 1.6, 1.1, 1.5, 1.4)
+BALUN = (1.25, 0.9)
 OMEGA = 2 * math.pi * 915e6
 
 
-def stress(peaks, margins):
+def stress(peaks, margins, balun):
     def extra(moment):
         swing = math.sin(OMEGA * moment)
         return [-3.0e-3, -6.1e-3 - 1e-3 * swing] + [peak * (0.5 + 0.5 * swing) for peak in peaks] + \
-               [margin + 0.1 * (1 - swing) for margin in margins]
+               [margin + 0.1 * (1 - swing) for margin in margins] + [peak * (0.7 + 0.3 * swing) for peak in balun]
     return extra
 
 
 def make_run(folder, amplitude=0.316228, peaks=PEAKS, margins=(0.1, 0.2), log="No. of Data Rows : 1\n",
-             disabled_coil=0.0, harmonics=(0.0, 0.0), carrier=CARRIER, quiet_coil=-5.5e-3):
-    rows = sine_rows(lambda moment: amplitude, 80e-9, extra=stress(peaks, margins))
+             disabled_coil=0.0, harmonics=(0.0, 0.0), carrier=CARRIER, quiet_coil=-5.5e-3, balun=BALUN):
+    rows = sine_rows(lambda moment: amplitude, 80e-9, extra=stress(peaks, margins, balun))
     for row in rows:
         row[1] += sum(level * math.sin(order * OMEGA * row[0] + phase)
                       for order, level, phase in zip((2, 3), harmonics, (0.4, 1.1)))
@@ -68,6 +69,29 @@ def test_largest_stress_either_order(tmp_path, peaks, worst):
 def test_least_balun_margin_either_order(tmp_path, margins, least):
     make_run(tmp_path, margins=margins)
     assert run(tmp_path)[1]["balun_margin_v"] == pytest.approx(least, abs=1e-3)
+
+
+@pytest.mark.parametrize("balun, worst", [((1.7, 0.9), 1.7), ((0.9, 1.65), 1.65), ((1.25, 0.9), 1.6)])
+def test_balun_output_stress_either_order(tmp_path, balun, worst):
+    make_run(tmp_path, balun=balun)
+    done, values = run(tmp_path)
+    assert values["stress_max_v"] == pytest.approx(worst, abs=1e-3)
+    assert values["vds_offset_max_v"] == pytest.approx(balun[0], abs=1e-3)
+    assert values["vsd_mirror_max_v"] == pytest.approx(balun[1], abs=1e-3)
+
+
+def test_balun_output_overstress_withholds_power(tmp_path):
+    make_run(tmp_path, balun=(1.25, 2.0))
+    done, values = run(tmp_path)
+    assert "pout_dbm" not in values
+    assert "vsd_mirror" in done.stdout
+
+
+def test_missing_balun_column_fails(tmp_path):
+    make_run(tmp_path, carrier=[name for name in CARRIER if name != "vds_offset"])
+    done, values = run(tmp_path)
+    assert done.returncode != 0
+    assert values == {}
 
 
 def test_overstress_withholds_power(tmp_path):

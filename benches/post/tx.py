@@ -11,6 +11,8 @@ CYCLES = 27
 QUIET_CYCLES = 18
 STRESS_LIMIT_V = 1.98
 STRESS = ("vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term", "vgs_term")
+# devices on the balun output, which the antenna does not reach, so vswr leaves them out
+BALUN_STRESS = ("vds_offset", "vsd_mirror")
 MARGINS = ("margin_pair", "margin_mirror")
 DROP_FRACTION = 0.95
 HARMONICS = (2, 3)
@@ -55,9 +57,9 @@ def figures(carrier, quiet, disabled):
     disabled_start, disabled_stop = window(column(disabled, "time"), QUIET_CYCLES)
     result["idd_disabled_ma"] = supply_ma(disabled, disabled_start, disabled_stop)
     result["idd_drop_ma"] = result["idd_ma"] - result["idd_disabled_ma"]
-    for name in STRESS:
+    for name in STRESS + BALUN_STRESS:
         result[f"{name}_max_v"] = max(in_span(time, column(carrier, name), start, stop))
-    result["stress_max_v"] = max(result[f"{name}_max_v"] for name in STRESS)
+    result["stress_max_v"] = max(result[f"{name}_max_v"] for name in STRESS + BALUN_STRESS)
     for name in MARGINS:
         result[f"{name}_min_v"] = min(in_span(time, column(carrier, name), start, stop))
     result["balun_margin_v"] = min(result[f"{name}_min_v"] for name in MARGINS)
@@ -73,7 +75,7 @@ def withheld(result, log):
               f"less than the output current of {result['iout_ma']:.3f} mA")
         del result["idd_ma"]
     if not problems and result["stress_max_v"] > STRESS_LIMIT_V:
-        worst = max(STRESS, key=lambda name: result[f"{name}_max_v"])
+        worst = max(STRESS + BALUN_STRESS, key=lambda name: result[f"{name}_max_v"])
         print(f"withheld: pout_dbm, because {worst} reaches {result['stress_max_v']:.3f} V (limit {STRESS_LIMIT_V} V)")
         del result["pout_dbm"]
     return problems

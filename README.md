@@ -184,7 +184,8 @@ at all eight points. The balun output carries an offset below the mirror's diode
 lvt diode's gate-source voltage: an lvt sense finger, with its gate at VDD less an lvt NMOS's
 gate-source voltage, feeds a knee of four tail units, and only the current above the knee reaches a sink
 on the balun output through the load resistor. The offset is near zero at tt, ss_hot and sf, -40 C and
-about 0.13 V at fs, 1.62 V, 85 C (a block run on the schematic), and it costs 0.14 mA at tt. The skewed
+about 0.13 V at fs, 1.62 V, 85 C (a block run on the schematic), and it costs 0.14 mA at tt (tx's supply
+current at tt before and after it was added, `signoff sim`, extracted). The skewed
 corners also give the largest supply current, 12.65 mA at sf, 1.98 V, 85 C.
 
 | Crossing | Start-up (startup) | Return ratio (loop) |

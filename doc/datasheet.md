@@ -95,12 +95,12 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Supply current, chip and coil | tt, carrier on | | 9.38 | | mA | tx, extracted |
 | Supply current, chip and coil | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 7.10 (ss, 1.98 V, -40 C) | | 12.28 (ff, 1.62 V, 85 C) | mA | tx, extracted |
 | Supply current, chip and coil | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 7.39 (sf, 1.62 V, -40 C) | | 12.65 (sf, 1.98 V, 85 C) | mA | make skew, extracted |
-| Supply current over mismatch | 50 samples of seed 2, tt: mean, sigma | | 9.33 | 0.274 | mA | tx, extracted |
+| Supply current over mismatch | 50 samples of seed 2, tt: mean, sigma | | 9.33 | 0.274 | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
 | Supply current over mismatch | ten fixed-seed samples, tt: mean plus three sigma | | | 10.55 | mA | tx, extracted |
 | Supply current with PA_EN low | tt, carrier on | | 3.44 | | mA | tx, extracted |
 | Output device current, quiescent | tt | | 5.51 | | mA | tx, extracted |
 | Output device current, quiescent | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 3.00 (ss, 1.98 V, -40 C) | | 8.20 (ff, 1.62 V, 85 C) | mA | tx, extracted |
-| Output device current over mismatch | 50 samples of seed 2, tt: sigma | | 0.304 | | mA | tx, extracted |
+| Output device current over mismatch | 50 samples of seed 2, tt: sigma | | 0.304 | | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
 | Balun saturation margin at the crest | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 47.5 (ff, 1.62 V, 85 C) | | | mV | tx, extracted |
 | Balun saturation margin at the crest | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 53 (sf, 1.62 V, -40 C) | | | mV | make skew, extracted |
 | Power-down current | ff_hot, EN low, clock and carrier running | | | 0.577 | uA | pdn, extracted |
