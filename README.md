@@ -127,6 +127,7 @@ raises the mean by more than it takes off three sigma (doc/failures.md, output s
 | Largest step error from 2 dB | at most 0.5 dB | 0.187 dB; 0.227 dB over mismatch | every corner; tt sample 9 | gain, extracted |
 | Power-down current, clock and carrier running | at most 5 uA | 0.577 uA | ff_hot | pdn, extracted |
 | Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.768 V | ff, 1.98 V, -40 C | tx, extracted |
+| The balun output against VSS and VDD (the offset sink's and the mirror's drain-source voltages), in the same row | at most 1.98 V | 1.449 V and 0.986 V | ss, 1.98 V, 85 C and -40 C | tx, extracted |
 | The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.770 V | tt, 1.98 V, -40 C | vswr, extracted |
 | The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.772 V | ss, 1.98 V, -40 C | vswr, extracted |
 | Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 47.5 mV (mirror); pair 0.158 V at ss, 1.62 V, -40 C | ff, 1.62 V, 85 C | tx, extracted |
@@ -361,9 +362,9 @@ one-finger output device runs at 6.33 mA, and the late enables fail 146 checks o
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 29.3 min (1,683 s user, 72 s system) | 5.4 min |
-| `signoff run signoff/incaster.toml` | 28.1 min | 4.5 min |
-| `signoff run signoff/incaster_core.toml` | 0.4 min | 0.2 min |
+| whole `.ci/run` | 25.6 min (1,467 s user, 66 s system) | 4.8 min |
+| `signoff run signoff/incaster.toml` | 24.5 min | 4.0 min |
+| `signoff run signoff/incaster_core.toml` | 0.4 min | 0.1 min |
 
 The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. Every simulation uses the
 KLU solver (`[spice] options`), and the core is simulated as 38 merged transistors in place of 330
@@ -372,14 +373,14 @@ folders' file times, eight runs at once, is:
 
 | Bench | Runs | Minutes each | Minutes |
 |---|---|---|---|
-| system | 5 | 2.9 | 14.7 |
-| tx | 27 | 0.19 | 5.1 |
-| vswr | 6 | 0.33 | 2.0 |
-| model | 5 | 0.36 | 1.8 |
-| startup, gain, kick, s22, loop | 55 | | 2.8 |
-| pdn | 1 | 1.7 | 1.7 |
-| flow, logic | 2 | | 1.6 |
-| four faults, whole | | | 1.2 elapsed |
+| system | 5 | 2.6 | 12.8 |
+| tx | 27 | 0.16 | 4.3 |
+| vswr | 6 | 0.30 | 1.8 |
+| model | 5 | 0.33 | 1.6 |
+| startup, gain, kick, s22, loop | 55 | | 2.4 |
+| pdn | 1 | 1.4 | 1.4 |
+| flow, logic | 2 | | 1.5 |
+| four faults, whole | | | 1.0 elapsed |
 
 The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim ...
 --corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side on

@@ -107,6 +107,7 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.32 | 0.335 (ss_hot) | mS | s22, extracted |
 | Reference start-up | BIAS_EN edge to every output within 5% | | | 68.8 (ss_cold) | ns | startup, extracted |
 | Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.768 | V | tx, extracted |
+| Balun output to VSS and to VDD | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.449 and 0.986 | V | tx, extracted |
 | The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V, -40 and 85 C | | | 1.770 | V | vswr, extracted |
 | The same into VSWR 3 | reflection 0.5 at 0 to 315 degrees in steps of 45, 1.98 V, -40 and 85 C | | | 1.772 | V | vswr, extracted |
 
