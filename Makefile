@@ -8,6 +8,7 @@ CORE_CONFIG := signoff/incaster_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
+DRAWN := incaster_core
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS
 
@@ -20,7 +21,7 @@ CORNER ?= tt
 
 all: netlists ctrl layout
 
-layout: build/layout/incaster_core.gds build/layout/incaster_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.spice)
 
 netlists: $(NETLISTS)
 
@@ -34,25 +35,27 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# drawn core, from the kit's device generators
-# the script also prints Magic's full-rule DRC, one line a rule that fails
-build/layout/incaster_core.gds: layout/incaster_core.tcl
-	@mkdir -p $(@D)
-	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no layout; see $(@D)/magic.log" >&2; exit 1; }
-	@! grep '^drc:' $(@D)/magic.log
+# drawn cells, from the kit's device generators, each in a folder of its own for its generated devices
+# each script also prints Magic's full-rule DRC, one line a rule that fails
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout/$*
+	rm -f $@
+	cd build/layout/$* && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no layout; see build/layout/$*/magic.log" >&2; exit 1; }
+	@! grep '^drc:' build/layout/$*/magic.log
+	cp build/layout/$*/$*.gds $@
 
-# the core as simulated: its flattened copy extracted with identical parallel devices merged
-CORE_PORTS := VDD VSS EN_BAL EN_OUT IB_BAL IB_OUT INP INN RFD
-build/layout/incaster_core.spice: build/layout/incaster_core.gds layout/extract_merged.tcl scripts/merged_netlist.py
-	cd $(@D) && LAYOUT_OUT=. LAYOUT_CELL=incaster_core magic -dnull -noconsole -rcfile $(MAGICRC) \
+# each cell as simulated: its flattened copy extracted, with identical parallel devices merged
+build/layout/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract_merged.tcl scripts/merged_netlist.py
+	cd build/layout/$* && LAYOUT_OUT=. LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/extract_merged.tcl > extract.log 2>&1
-	$(PYTHON) scripts/merged_netlist.py $(@D)/incaster_core.merged.spice $@ --cell incaster_core --ports "$(CORE_PORTS)"
+	$(PYTHON) scripts/merged_netlist.py build/layout/$*/$*.merged.spice $@ --cell $* \
+	  --ports "$$(sed -n 's/^\*\*\.subckt [^ ]* //p' build/netlist/$*.spice)"
 
-# picture of the drawn core for doc/, committed, made again by this target
+# pictures of the drawn cells for doc/, committed, made again by this target
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
-layout-png: build/layout/incaster_core.gds scripts/layout_png.py
-	$(PYTHON_KLAYOUT) scripts/layout_png.py $< doc/incaster_core_layout.png
+layout-png: $(DRAWN:%=build/layout/%.gds) scripts/layout_png.py
+	for cell in $(DRAWN); do $(PYTHON_KLAYOUT) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # datasheet curves from the last sign-off run, committed, made again by this target
 datasheet-plots: scripts/datasheet_plots.py

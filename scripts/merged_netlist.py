@@ -85,8 +85,8 @@ def convert(text, cell, ports):
     transistors = [line for line in body if line.startswith(("X", "x")) and len(line.split()) > 5
                    and TRANSISTOR.match(line.split()[5])]
     others = [line for line in body if line not in transistors]
-    if not transistors:
-        raise NetlistError("no transistors")
+    if not any(line.startswith(("X", "x")) for line in body):
+        raise NetlistError("no devices")
     merged = merge(transistors)
     netlist = [" ".join([".subckt", cell] + ports)] + merged + others + [".ends"]
     return "\n".join(netlist) + "\n", len(transistors), len(merged)

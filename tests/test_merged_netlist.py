@@ -59,6 +59,19 @@ def test_other_sizes_and_models_stay_apart_and_passives_are_kept():
     assert netlist.rstrip().endswith(".ends")
 
 
+def test_capacitor_cell_passes_through():
+    text = ".subckt match_flat RFD RFOUT VSS\nXC0 RFD RFOUT sky130_fd_pr__cap_mim_m3_1 l=23.2 w=23.2\n" \
+           "C0 RFOUT VSS 1.5f\n.ends\n"
+    netlist, fingers, devices = convert(text, "match", ["RFD", "RFOUT", "VSS"])
+    assert (fingers, devices) == (0, 0)
+    assert "XC0 RFD RFOUT sky130_fd_pr__cap_mim_m3_1 l=23.2 w=23.2" in netlist.splitlines()
+
+
+def test_extraction_without_devices_fails():
+    with pytest.raises(NetlistError, match="no devices"):
+        convert(".subckt empty_flat A B\nC0 A B 1f\n.ends\n", "empty", ["A", "B"])
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace(".subckt cell_flat VDD VSS IN OUT", ".subckt cell_flat VSS VDD IN OUT"), "ports"),
     (lambda text: text.replace(".subckt cell_flat VDD VSS IN OUT\n", ""), "subckt"),

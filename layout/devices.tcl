@@ -1,0 +1,274 @@
+# drawing procedures shared by the cell scripts in layout/
+# each script sources this file, then calls start, places its devices and calls finish
+
+# open a fresh cell in $LAYOUT_OUT, keeping other cells' files
+proc start {cell} {
+    cd $::env(LAYOUT_OUT)
+    foreach stale [glob -nocomplain $cell.mag $cell.gds] { file delete $stale }
+    load $cell -force
+    snap internal
+    box 0 0 0 0
+}
+
+# write the cell and its generated devices, then print magic's full-rule drc, one line a rule that fails
+proc finish {cell} {
+    select top cell
+    writeall force
+    gds write $cell.gds
+    drc style drc(full)
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] { puts "drc: [llength $boxes] $why [lindex $boxes 0]" }
+}
+
+# units and shapes
+proc u {x} { expr {round($x * 200.0)} }
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+proc sq {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc hwire {layer x1 x2 y width} { set h [expr {$width / 2.0}]; rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
+proc vwire {layer x y1 y2 width} { set h [expr {$width / 2.0}]; rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
+proc via12 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    sq via1 $x $y 0.26
+}
+proc via23 {x y} { sq m2 $x $y 0.40; sq m3 $x $y 0.40; sq via2 $x $y 0.28 }
+proc via34 {x y} { sq m3 $x $y 0.5; sq m4 $x $y 0.5; sq via3 $x $y 0.32 }
+proc lim1 {x y} { sq li $x $y 0.33; sq m1 $x $y 0.29; sq mcon $x $y 0.17 }
+
+# every stub that rises to a net's track is kept here: net -> list of {x layer}
+set stubs [dict create]
+set row_top 0.0
+proc stub {net x y layer} {
+    global stubs
+    dict lappend stubs $net [list $x $y $layer]
+}
+
+# transistors from the kit's generator, each in its own guard ring
+# the generator alternates gate contacts top and bottom below l = 0.26
+proc mos {name model w l nf x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 guard 1 full_metal 1
+    select cell $name
+    set b [box values]
+    select clear
+    set left [expr {[lindex $b 0] / 200.0}]
+    set bottom [expr {[lindex $b 1] / 200.0}]
+    set right [expr {[lindex $b 2] / 200.0}]
+    set top [expr {[lindex $b 3] / 200.0}]
+    set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
+    set half [expr {ceil(($he + 0.29) / 0.005 - 1e-6) * 0.005}]
+    set pitch [expr {2.0 * $half - 0.29}]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($bottom + $top) / 2.0}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    global row_top
+    set row_top [expr {max($row_top, $top)}]
+    puts "device $name $left $bottom $right $top"
+    return [dict create name $name w $w l $l nf $nf left $left right $right bottom $bottom top $top \
+        cx $cx cy $cy pitch $pitch alternate $alternate]
+}
+
+proc stripe_x {dev j} {
+    expr {[dict get $dev cx] + ($j - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}
+}
+proc finger_x {dev i} {
+    expr {[dict get $dev cx] + ($i + 0.5 - [dict get $dev nf] / 2.0) * [dict get $dev pitch]}
+}
+
+# gate straps on both contact rows, joined left of the ring, rising as m2
+proc gates {dev net} {
+    set w [dict get $dev w]
+    set cy [dict get $dev cy]
+    set nf [dict get $dev nf]
+    set ytop [expr {$cy + $w / 2.0 + 0.275}]
+    set ybot [expr {$cy - $w / 2.0 - 0.275}]
+    set column [expr {[dict get $dev left] - 0.5}]
+    set xlast [expr {[finger_x $dev [expr {$nf - 1}]] + 0.145}]
+    foreach yrow [list $ytop $ybot] { hwire m1 [expr {$column - 0.13}] $xlast $yrow 0.23 }
+    vwire m1 $column [expr {$ybot - 0.115}] [expr {$ytop + 0.115}] 0.26
+    via12 $column $ytop
+    stub $net $column $ytop m2
+}
+
+# source and drain buses: even stripes on the source net, odd stripes on the drain nets
+# a drain list longer than two is a net for each odd stripe in turn
+proc buses {dev snet dnets} {
+    set w [dict get $dev w]
+    set cy [dict get $dev cy]
+    set nf [dict get $dev nf]
+    set left [dict get $dev left]
+    set right [dict get $dev right]
+    set odd [expr {($nf + 1) / 2}]
+    if {[llength $dnets] <= 2} {
+        set pattern {}
+        for {set k 0} {$k < $odd} {incr k} { lappend pattern [lindex $dnets [expr {$k % [llength $dnets]}]] }
+    } else {
+        set pattern $dnets
+    }
+    set nets [lsort -unique $pattern]
+    set nets [lsort -command {apply {{a b} { upvar pattern p; expr {[lsearch $p $a] - [lsearch $p $b]}}}} $nets]
+    if {$nf == 1} {
+        set ys $cy
+        set yd [list $cy]
+    } elseif {[llength $nets] == 1} {
+        set ys [expr {$cy + $w / 4.0}]
+        set yd [list [expr {$cy - $w / 4.0}]]
+    } else {
+        set ys [expr {$cy + $w / 4.0}]
+        set yd [list [expr {$cy - 0.1}] [expr {$cy - $w / 4.0 - 0.2}]]
+    }
+
+    # sources
+    set xs [expr {$left - 1.3}]
+    for {set j 0} {$j <= $nf} {incr j 2} { via12 [stripe_x $dev $j] $ys }
+    hwire m2 $xs [stripe_x $dev [expr {$nf - ($nf % 2)}]] $ys 0.32
+    stub $snet $xs $ys m2
+
+    # drains, one column each right of the ring
+    foreach dnet $nets y $yd k [list 0 1] {
+        if {$dnet eq ""} { break }
+        set xd [expr {$right + 0.5 + 0.8 * $k}]
+        set first ""
+        for {set i 0} {$i < $odd} {incr i} {
+            if {[lindex $pattern $i] ne $dnet} { continue }
+            set j [expr {2 * $i + 1}]
+            via12 [stripe_x $dev $j] $y
+            if {$first eq ""} { set first $j }
+        }
+        hwire m2 [stripe_x $dev $first] $xd $y 0.32
+        via23 $xd $y
+        stub $dnet $xd $y m3
+    }
+}
+
+# body tie on the guard ring's left side
+proc body {dev net} {
+    set x [expr {[dict get $dev left] + 0.265}]
+    set y [expr {[dict get $dev bottom] + 0.265}]
+    lim1 $x $y
+    via12 $x $y
+    set xb [expr {[dict get $dev left] - 2.1}]
+    hwire m2 $xb $x $y 0.32
+    stub $net $xb $y m2
+}
+
+proc fet {name model w l nf x y gate source drains bulk} {
+    set dev [mos $name $model $w $l $nf $x $y]
+    gates $dev $gate
+    buses $dev $source $drains
+    body $dev $bulk
+    return $dev
+}
+
+# high-resistance poly, folded into segments joined head to head
+# the extractor adds 0.16 um to each body, so a body is drawn that much shorter
+proc resistor {w l segments x y net_a net_b} {
+    set body [expr {double($l) / $segments - 0.16}]
+    set head 2.16
+    set pitch [expr {$w + 1.5}]
+    for {set s 0} {$s < $segments} {incr s} {
+        set x1 [expr {$x + $s * $pitch}]
+        set x2 [expr {$x1 + $w}]
+        rect xhrpoly $x1 $y $x2 [expr {$y + $body}]
+        rect xpc $x1 [expr {$y - $head}] $x2 $y
+        rect xpc $x1 [expr {$y + $body}] $x2 [expr {$y + $body + $head}]
+        rect li $x1 [expr {$y - $head}] $x2 $y
+        rect li $x1 [expr {$y + $body}] $x2 [expr {$y + $body + $head}]
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set lo($s) [list $xc [expr {$y - $head / 2.0}]]
+        set hi($s) [list $xc [expr {$y + $body + $head / 2.0}]]
+        lim1 {*}$lo($s)
+        lim1 {*}$hi($s)
+    }
+    global row_top
+    set row_top [expr {max($row_top, $y + $body + $head)}]
+
+    # serpentine joints in m1
+    for {set s 1} {$s < $segments} {incr s} {
+        set p [expr {$s - 1}]
+        if {$s % 2} { set a $hi($p); set b $hi($s) } else { set a $lo($p); set b $lo($s) }
+        hwire m1 [lindex $a 0] [lindex $b 0] [lindex $a 1] 0.29
+    }
+    # ends: the first segment's foot and the last segment's free head
+    set last [expr {$segments - 1}]
+    set end_a $lo(0)
+    set end_b [expr {$segments % 2 ? $hi($last) : $lo($last)}]
+    foreach end [list $end_a $end_b] net [list $net_a $net_b] side {-1 1} {
+        set xe [lindex $end 0]
+        set ye [lindex $end 1]
+        via12 $xe $ye
+        set xs [expr {$side < 0 ? $x - 0.9 : $x + $last * $pitch + $w + 0.9}]
+        hwire m2 $xe $xs $ye 0.32
+        stub $net $xs $ye m2
+    }
+    return [expr {$x + $last * $pitch + $w + 1.5}]
+}
+
+# MIM units above the tracks: both plates come down to their tracks in m5
+proc via45 {x y} { sq m4 $x $y 1.6; sq m5 $x $y 1.6; sq via4 $x $y 1.18 }
+proc mim {name w l x y top bottom} {
+    box [u $x] [u $y] [u $x] [u $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l nx 1 ny 1
+    select cell $name
+    set b [box values]
+    select clear
+    set left [expr {[lindex $b 0] / 200.0}]
+    set base [expr {[lindex $b 1] / 200.0}]
+    # the top plate's m4 is full of via3, so its via4 sits on a tab above the unit
+    set xt [expr {$left + $w / 2.0}]
+    set yt [expr {$base + $l + 2.2}]
+    vwire m4 $xt [expr {$base + $l - 0.5}] [expr {$yt + 0.8}] 1.6
+    via45 $xt $yt
+    stub $top $xt $yt m5
+    set xb [expr {$left + 1.2}]
+    vwire m3 $xb [expr {$base - 2.0}] [expr {$base + 0.5}] 1.6
+    sq via3 $xb [expr {$base - 1.2}] 0.8
+    via45 $xb [expr {$base - 1.2}]
+    stub $bottom $xb [expr {$base - 1.2}] m5
+    return [expr {[lindex $b 2] / 200.0}]
+}
+
+# tracks: one m4 line a net above the devices, each stub rising or falling onto it
+proc tracks {base widths} {
+    global stubs
+    set y $base
+    set ys [dict create]
+    foreach net [lsort [dict keys $stubs]] {
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.6}]
+        set y [expr {$y + $width / 2.0}]
+        dict set ys $net $y
+        set xs {}
+        foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
+        hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y $width
+
+        # the net's name on its track, so the merged extraction keeps the schematic's names for probes
+        set xl [u [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]]
+        box $xl [u $y] $xl [u $y]
+        label $net c m4
+        foreach s [dict get $stubs $net] {
+            lassign $s x y0 layer
+            switch $layer {
+                m2 { vwire m2 $x $y0 $y 0.32; via23 $x $y; via34 $x $y }
+                m3 { vwire m3 $x $y0 $y 0.40; via34 $x $y }
+                m5 { vwire m5 $x $y0 $y 1.6; via45 $x $y }
+            }
+        }
+        set y [expr {$y + $width / 2.0 + 0.5}]
+    }
+    return $ys
+}
+
+proc pin {name index x y} {
+    box [u $x] [u $y] [u $x] [u $y]
+    label $name c m4
+    select area labels
+    port make $index
+    select clear
+}
