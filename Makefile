@@ -4,11 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/incaster.toml
-CORE_CONFIG := signoff/incaster_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
 DRAWN := incaster_core
+# the models configuration, then each drawn cell's own
+CONFIGS = $(CONFIG) $(DRAWN:%=signoff/%.toml)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS
 
@@ -87,8 +88,8 @@ sim: all
 
 # whole sign-off run
 run: all
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	@failed=""; for config in $(CONFIGS); do signoff run $$config || failed="$$failed $$config"; done; \
+	  test -z "$$failed" || { echo "failed:$$failed" >&2; exit 1; }
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -98,8 +99,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: all
-	/usr/bin/time -f "signoff run $(CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
-	/usr/bin/time -f "signoff run $(CORE_CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CORE_CONFIG)
+	@failed=""; for config in $(CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" signoff run $$config || failed="$$failed $$config"; \
+	done; test -z "$$failed" || { echo "failed:$$failed" >&2; exit 1; }
 	@$(MAKE) --no-print-directory pending
 	$(PYTHON) -m pytest -q tests
 
