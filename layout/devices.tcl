@@ -272,3 +272,137 @@ proc pin {name index x y} {
     port make $index
     select clear
 }
+
+# reference cell: devices whose drain stripes serve several nets, n+ diffusion resistors, substrate taps
+
+# a coordinate on the 5 nm grid, so that a via stays centred on its pads
+proc grid {v} { expr {round($v * 200.0) / 200.0} }
+
+# source and drain buses as in buses, with a drain level below the middle and a drain column for each net
+# pattern names the net of every odd stripe in turn; every level is snapped to the grid, for widths such as 18.65
+proc interleaved_buses {dev snet pattern} {
+    set w [dict get $dev w]
+    set cy [dict get $dev cy]
+    set nf [dict get $dev nf]
+    set left [dict get $dev left]
+    set right [dict get $dev right]
+    if {[llength $pattern] != ($nf + 1) / 2} { error "[dict get $dev name]: [llength $pattern] drain nets for $nf fingers" }
+    set nets {}
+    foreach net $pattern { if {$net ni $nets} { lappend nets $net } }
+    if {0.1 + 0.8 * ([llength $nets] - 1) + 0.16 > $w / 2.0} { error "[dict get $dev name]: no room for [llength $nets] drain levels" }
+
+    # sources
+    set ys [grid [expr {$cy + $w / 4.0}]]
+    set xs [grid [expr {$left - 1.3}]]
+    for {set j 0} {$j <= $nf} {incr j 2} { via12 [grid [stripe_x $dev $j]] $ys }
+    hwire m2 $xs [grid [stripe_x $dev [expr {$nf - ($nf % 2)}]]] $ys 0.32
+    stub $snet $xs $ys m2
+
+    # drains
+    set k 0
+    foreach dnet $nets {
+        set y [grid [expr {$cy - 0.1 - 0.8 * $k}]]
+        set xd [grid [expr {$right + 0.5 + 0.8 * $k}]]
+        set first ""
+        for {set i 0} {$i < [llength $pattern]} {incr i} {
+            if {[lindex $pattern $i] ne $dnet} { continue }
+            set j [expr {2 * $i + 1}]
+            via12 [grid [stripe_x $dev $j]] $y
+            if {$first eq ""} { set first $j }
+        }
+        hwire m2 [grid [stripe_x $dev $first]] $xd $y 0.32
+        via23 $xd $y
+        stub $dnet $xd $y m3
+        incr k
+    }
+}
+
+proc interleaved_fet {name model w l nf x y gate source pattern bulk} {
+    set dev [mos $name $model $w $l $nf $x $y]
+    gates $dev $gate
+    interleaved_buses $dev $source $pattern
+    body $dev $bulk
+    return $dev
+}
+
+# n+ diffusion resistor, folded into segments joined head to head
+# the extractor takes each body as drawn, so the bodies add up to l
+proc diffusion_resistor {w l segments x y net_a net_b} {
+    set body [expr {double($l) / $segments}]
+    set head 0.65
+    set reach 0.455
+    set pitch [expr {$w + 1.5}]
+    set count [expr {max(1, int(($w - 0.12 + 0.17) / 0.34))}]
+    for {set s 0} {$s < $segments} {incr s} {
+        set x1 [expr {$x + $s * $pitch}]
+        set x2 [expr {$x1 + $w}]
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect rdn $x1 $y $x2 [expr {$y + $body}]
+        rect ndiff $x1 [expr {$y - $head}] $x2 $y
+        rect ndiff $x1 [expr {$y + $body}] $x2 [expr {$y + $body + $head}]
+        set lo($s) [list $xc [expr {$y - $reach}]]
+        set hi($s) [list $xc [expr {$y + $body + $reach}]]
+        foreach end [list $lo($s) $hi($s)] {
+            set yc [lindex $end 1]
+            for {set c 0} {$c < $count} {incr c} {
+                sq ndc [expr {$xc + ($c - ($count - 1) / 2.0) * 0.34}] $yc 0.17
+            }
+            set half [expr {($count - 1) * 0.17 + 0.085 + 0.08}]
+            rect li [expr {$xc - $half}] [expr {$yc - 0.085}] [expr {$xc + $half}] [expr {$yc + 0.085}]
+            lim1 $xc $yc
+        }
+    }
+    global row_top
+    set row_top [expr {max($row_top, $y + $body + $head)}]
+
+    # serpentine joints in m1
+    for {set s 1} {$s < $segments} {incr s} {
+        set p [expr {$s - 1}]
+        if {$s % 2} { set a $hi($p); set b $hi($s) } else { set a $lo($p); set b $lo($s) }
+        hwire m1 [lindex $a 0] [lindex $b 0] [lindex $a 1] 0.29
+    }
+    set last [expr {$segments - 1}]
+    set end_a $lo(0)
+    set end_b [expr {$segments % 2 ? $hi($last) : $lo($last)}]
+    foreach end [list $end_a $end_b] net [list $net_a $net_b] side {-1 1} {
+        set xe [lindex $end 0]
+        set ye [lindex $end 1]
+        via12 $xe $ye
+        set xs [expr {$side < 0 ? $x - 0.9 : $x + $last * $pitch + $w + 0.9}]
+        hwire m2 $xe $xs $ye 0.32
+        stub $net $xs $ye m2
+    }
+    return [expr {$x + $last * $pitch + $w + 1.5}]
+}
+
+# p+ substrate tap along a row of resistors, tied to its net at the left end
+proc substrate_tap {x1 x2 y net} {
+    rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    set count [expr {int(($x2 - $x1 - 0.3) / 0.5)}]
+    for {set c 0} {$c <= $count} {incr c} { sq psc [expr {$x1 + 0.235 + $c * 0.5}] $y 0.17 }
+    rect li $x1 [expr {$y - 0.085}] [expr {$x1 + 0.235 + $count * 0.5 + 0.165}] [expr {$y + 0.085}]
+    lim1 [expr {$x1 + 0.235}] $y
+    via12 [expr {$x1 + 0.235}] $y
+    hwire m2 [expr {$x1 - 1.0}] [expr {$x1 + 0.235}] $y 0.32
+    stub $net [expr {$x1 - 1.0}] $y m2
+}
+
+# high-resistance poly lying along the row, one body between two heads, each head's stub falling to its track
+# a long resistor kept in one body carries one pair of heads, as its schematic does
+proc horizontal_resistor {w l x y net_a net_b} {
+    set body [expr {double($l) - 0.16}]
+    set head 2.16
+    set x1 [expr {$x + $head}]
+    set x2 [expr {$x1 + $body}]
+    rect xhrpoly $x1 $y $x2 [expr {$y + $w}]
+    set yc [expr {$y + $w / 2.0}]
+    foreach start [list $x $x2] net [list $net_a $net_b] {
+        rect xpc $start $y [expr {$start + $head}] [expr {$y + $w}]
+        rect li $start $y [expr {$start + $head}] [expr {$y + $w}]
+        set xc [expr {$start + $head / 2.0}]
+        lim1 $xc $yc
+        via12 $xc $yc
+        stub $net $xc $yc m2
+    }
+    return [expr {$x2 + $head}]
+}
