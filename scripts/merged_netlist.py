@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Simulation netlist of a drawn cell from Magic's extraction of its flattened copy, with the identical
-fingers of each transistor merged into one device."""
+fingers of each transistor merged into one device, named as in the schematic where one device there matches."""
 import argparse
 import re
 import sys
@@ -31,13 +31,54 @@ def number(values, name, line):
         raise NetlistError(f"no number for {name} in '{line}'") from None
 
 
-def merge(devices):
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def finger_key(model, drain, gate, source, bulk, width, length):
+    nets = tuple(sorted((drain.lower(), source.lower())))
+    return (model.lower(), nets, gate.lower(), bulk.lower(), round(width, 6), round(length, 6))
+
+
+def schematic_names(text):
+    """Instance name of each schematic transistor by its finger's key; a key that two devices share has none.
+
+    Benches probe the schematic's devices by name (@m.xdut.xiref.xmvga...), so a merged device keeps it.
+    """
+    names = {}
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or not TRANSISTOR.match(words[5]):
+            continue
+        values = {}
+        for word in words[6:]:
+            name, equals, value = word.partition("=")
+            if equals:
+                values[name.lower()] = value.strip("'")
+        try:
+            fingers = float(values.get("nf", "1"))
+            key = finger_key(words[5], words[1], words[2], words[3], words[4],
+                             float(values["w"]) / fingers, float(values["l"]))
+        except (KeyError, ValueError, ZeroDivisionError):
+            continue
+        names[key] = None if key in names else words[0]
+    return {key: name for key, name in names.items() if name}
+
+
+def merge(devices, names=None):
     """One transistor for each group of fingers with the same model, size and nets.
 
     Source and drain are taken in either order. The merged device carries the group's mean junction
     areas and perimeters with m = N, so the totals are the drawn ones, and mult = N, because the kit
     scales a device's mismatch by 1/sqrt(l w mult) and N fingers as one device need it.
     """
+    names = names or {}
     groups = OrderedDict()
     for line in devices:
         words = line.split()
@@ -55,9 +96,15 @@ def merge(devices):
         groups.setdefault(key, []).append(values)
 
     merged = []
+    taken = {name.lower() for name in names.values()}
     for index, ((model, drain, gate, source, bulk, width, length), members) in enumerate(groups.items()):
         count = len(members)
-        fields = [f"XM{index}", drain, gate, source, bulk, model, f"w={width:g}", f"l={length:g}"]
+        name = names.get(finger_key(model, drain, gate, source, bulk, width, length))
+        if name is None:
+            name = f"XM{index}"
+            while name.lower() in taken:
+                name += "_"
+        fields = [name, drain, gate, source, bulk, model, f"w={width:g}", f"l={length:g}"]
         for pair in AREAS:
             for name in pair:
                 total = sum(number(member, name, model) for member in members)
@@ -67,7 +114,7 @@ def merge(devices):
     return merged
 
 
-def convert(text, cell, ports):
+def convert(text, cell, ports, names=None):
     lines = text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     if len(heads) != 1:
@@ -87,7 +134,7 @@ def convert(text, cell, ports):
     others = [line for line in body if line not in transistors]
     if not any(line.startswith(("X", "x")) for line in body):
         raise NetlistError("no devices")
-    merged = merge(transistors)
+    merged = merge(transistors, names)
     netlist = [" ".join([".subckt", cell] + ports)] + merged + others + [".ends"]
     return "\n".join(netlist) + "\n", len(transistors), len(merged)
 
@@ -98,11 +145,16 @@ def main():
     parser.add_argument("target")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--ports", required=True)
+    parser.add_argument("--schematic", help="the cell's schematic netlist, whose device names the merged devices take")
     arguments = parser.parse_args()
     try:
         with open(arguments.source) as handle:
             text = handle.read()
-        netlist, fingers, devices = convert(text, arguments.cell, arguments.ports.split())
+        names = None
+        if arguments.schematic:
+            with open(arguments.schematic) as handle:
+                names = schematic_names(handle.read())
+        netlist, fingers, devices = convert(text, arguments.cell, arguments.ports.split(), names)
     except (OSError, NetlistError) as error:
         print(f"merged_netlist: {arguments.source}: {error}", file=sys.stderr)
         return 1

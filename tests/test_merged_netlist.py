@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
-from merged_netlist import NetlistError, convert
+from merged_netlist import NetlistError, convert, schematic_names
 
 PORTS = ["VDD", "VSS", "IN", "OUT"]
 SCRIPT = os.path.join(ROOT, "scripts", "merged_netlist.py")
@@ -59,6 +59,42 @@ def test_other_sizes_and_models_stay_apart_and_passives_are_kept():
     assert netlist.rstrip().endswith(".ends")
 
 
+SCHEMATIC = """**.subckt cell VDD VSS IN OUT
+XMPULL VSS IN OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=3 ad='0.29' as='0.29'
++ pd='2.58' ps='2.58' mult=1 m=1
+XMUP OUT IN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 mult=1 m=1
+XMSMALL OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 m=1
+XR1 OUT VDD VSS sky130_fd_pr__res_high_po W=2 L=2.7 mult=1 m=1
+**.ends
+"""
+
+
+def test_merged_devices_take_their_schematic_names():
+    netlist, _, _ = convert(case(), "cell", PORTS, schematic_names(SCHEMATIC))
+    names = [line.split()[0] for line in netlist.splitlines() if "fet" in line]
+    # three 3 um fingers of a 9 um device of nf = 3, listed with source and drain the other way round
+    assert "XMPULL" in names
+    assert "XMUP" in names
+    # the 1 um finger has no schematic device of its size, so it keeps a number
+    assert "XMSMALL" not in names
+    assert len(names) == 3
+
+
+def test_shared_key_gives_no_name():
+    twin = SCHEMATIC.replace("XMSMALL OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2",
+                             "XMTWIN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3")
+    assert "XMTWIN" not in schematic_names(twin).values()
+    assert "XMPULL" not in schematic_names(twin).values()
+
+
+def test_numbered_name_steps_aside_from_a_schematic_name():
+    clash = SCHEMATIC.replace("XMUP ", "XM1 ")
+    netlist, _, _ = convert(case(), "cell", PORTS, schematic_names(clash))
+    names = [line.split()[0] for line in netlist.splitlines() if "fet" in line]
+    assert names.count("XM1") == 1
+    assert len(set(name.lower() for name in names)) == 3
+
+
 def test_capacitor_cell_passes_through():
     text = ".subckt match_flat RFD RFOUT VSS\nXC0 RFD RFOUT sky130_fd_pr__cap_mim_m3_1 l=23.2 w=23.2\n" \
            "C0 RFOUT VSS 1.5f\n.ends\n"
@@ -84,6 +120,14 @@ def test_extraction_without_devices_fails():
 def test_garbled_extraction_fails(change, message):
     with pytest.raises(NetlistError, match=message):
         convert(change(case()), "cell", PORTS)
+
+
+def test_missing_schematic_fails(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "flat_extraction.spice"),
+                             str(tmp_path / "out.spice"), "--cell", "cell", "--ports", " ".join(PORTS),
+                             "--schematic", str(tmp_path / "none.spice")], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert not (tmp_path / "out.spice").exists()
 
 
 def test_missing_file_fails(tmp_path):
