@@ -9,7 +9,6 @@ T {beta multiplier core} 0 -120 0 0 0.3 0.3 {}
 T {power-down switches} 1000 -460 0 0 0.3 0.3 {}
 T {enable inverter} 1400 -480 0 0 0.3 0.3 {}
 T {start-up} 1200 -120 0 0 0.3 0.3 {}
-T {wire load estimates} 1700 -420 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=EN}
@@ -346,21 +345,6 @@ C {devices/lab_pin.sym} 1520 180 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l63 lab=VSS}
 T {opens the kick path in power-down} 1540 200 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 1700 -300 0 0 {name=Cw_pbias
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 -330 0 0 {name=l64 lab=pbias}
-C {devices/lab_pin.sym} 1700 -270 0 0 {name=l65 lab=VSS}
-
-C {devices/capa.sym} 1850 -300 0 0 {name=Cw_nbias
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1850 -330 0 0 {name=l66 lab=nbias}
-C {devices/lab_pin.sym} 1850 -270 0 0 {name=l67 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MKEEP
 L=8
 W=0.42
