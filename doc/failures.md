@@ -90,6 +90,14 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **Output reference below its window at ff, high passives, 1.98 V, -40 C.** make skew runs startup and loop at ff with high passives and ss with low passives at both supply and temperature ends. At ff with high passives, 1.98 V and -40 C both benches withhold their figures, because IB_OUT is 6.38 uA against a window of 7.01 to 11.68 uA (startup, loop and a scratch operating point agree). The kick node sits at 16 mV and IB_VGA at 15.6 uA, its expected value, so the core has started and only the compensated branch is low: at the cold, high-supply end the supply branch takes most of MW's current, and the high passives lower MW's current further. The released reference gives 6.57 uA there and is withheld in the same way, so the expected value's separate process and passives factors do not reach this crossing. The other seven crossings settle in 43 to 62 ns with the loop between -7.28 and -6.59 dB.
 
+**Supply resistor in segments refused by the extraction check.** The first drawing folded each of the four RS copies into eight segments, with the bodies shortened by 1.17 squares for every added head (about 300 ohm at tt), so that each copy kept its resistance. signoff accepts the project's extraction only where its sizes match the schematic, and it refused RS at L = 311.8 against 320. Each copy is now one 320 um body between two heads, lying along the row above the tracks, which keeps both the schematic's value and its size.
+
+**Rule errors of the first drawing.** The mirror's four drain columns came within the metal 3 spacing of the next device's stubs, so the next device now starts 1.6 um further right, and the supply pair's two columns 0.8 um. MOUT's 18.65 um fingers put the source and drain levels, a quarter of the width from the middle, off the 5 nm grid, and the via pads lost their enclosure. The levels of the interleaved drain procedure are now snapped to the grid. The top heads of the 42.5 um n+ diffusion segments lay more than 15 um from a substrate tap (LU.2), so a tap runs above the heads as well as below.
+
+**Start-up slower with the extracted bias lines.** The extraction puts 0.21 pF on nbias and 0.17 pF on pbias, 54 fF of it between the two, where the schematic estimated 3 and 10 fF. With the first placement the outputs settled in 64.5 ns at tt and 90.0 ns at ss_cold against 49.9 and 68.8 ns on the schematic (startup). The supply pair and the start-up devices now sit left of the mirror and the kick sink and bias pull-downs between the mirror and the array, which shortens the bias tracks, and the outputs settle in 61.2 ns at tt, 83.3 ns at ss_cold and 50.6 ns at ff_cold (47.7 ns on the schematic). The same run at tt without the reference's extracted capacitors settles in 46.2 ns. The row bias_startup (at most 250 ns) keeps its margin.
+
+**Extracted outputs move at the process corners.** The merged extraction simulates each drawn finger at its own width with m, while the schematic's multi-finger devices (MN2 W = 32 with nf = 8, MW W = 64 with nf = 16, MVGA and MBAL W = 20 and MOUT W = 37.3 with nf = 2) take the model bin of their total width. A W = 32, nf = 8 nfet and eight 4 um fingers at the same bias agree at tt and differ by 1.6% at ss_cold and 1.4% at ff_cold, while the diffusion and poly resistors agree exactly. Against the schematic, IB_VGA moves by -0.2% at tt, -1.7% at ss_cold, -1.3% at ss_hot, +0.9% at ff_hot and +1.2% at ff_cold, and IB_OUT by -0.5, -3.4, -2.3, +2.2 and +4.5% (iref bench). The extracted netlist with the five devices written back in the schematic's shapes gives the schematic's currents within 1.0%. On tx at ss_hot the output power falls from 0.226 to 0.157 dBm at 1.62 V and 85 C and from 1.729 to 1.560 dBm at -40 C. The figures are those of the drawn fingers, as for the core, and the schematic keeps its sizes.
+
 ## VGA (incaster_vga)
 
 **Poly resistors sized for the wrong sheet resistance.** res_high_po is about 325 ohm/sq of body plus about 300 ohm of heads in this kit, not 2 kohm/sq. The first cut put the pair drains at 0.19 V with the pair in triode, and code 8 at -16.7 dB. The resistors were resized.
