@@ -23,7 +23,7 @@ set d [fet MKEN nfet_01v8 0.42 0.15 1 $x 0 EN VSS {kick_source} VSS]; set x [nex
 set d [fet MKICK nfet_01v8 1 0.5 1 $x 0 kick kick_source {pbias} VSS]; set x [next $d]
 set d [fet MPDP pfet_01v8 1 0.15 1 $x 0 EN VDD {pbias} VDD]; set x [next $d]
 
-# mirror row: the core's pair and the two 20 uA outputs share one device, drains A B A B V L B A B A
+# mirror row: MP1 (A), MP2 (B), MVGA (V) and MBAL (L) share one device, drains A B A B V L B A B A
 set d [fet mirror_dummy_l pfet_01v8 10 1 2 $x 0 VDD VDD {VDD} VDD]; set x [next $d]
 set d [interleaved_fet mirror pfet_01v8 10 1 20 $x 0 pbias VDD \
     {nbias pbias nbias pbias IB_VGA IB_BAL pbias nbias pbias nbias} VDD]
