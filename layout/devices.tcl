@@ -272,3 +272,75 @@ proc pin {name index x y} {
     port make $index
     select clear
 }
+
+# passive cells (incaster_match, incaster_decap)
+
+# substrate tap, for a cell with no transistor ring to tie its substrate to the ground
+proc tap {x y net} {
+    rect psd [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    sq psc $x $y 0.17
+    lim1 $x $y
+    via12 $x $y
+    stub $net $x $y m2
+}
+
+# MOS capacitor fingers with their gates strapped at one end or both (ends 1 or 2)
+# the gate rows are strapped in m2 and joined outside the ring at both sides, and source, drain and ring share
+# one m2 bus, because all three are the bulk net
+proc capacitor_fingers {name model w l nf ends x y gate bulk} {
+    set dev [mos $name $model $w $l $nf $x $y]
+    set cy [dict get $dev cy]
+    set left [dict get $dev left]
+    set right [dict get $dev right]
+    set ytop [expr {$cy + $w / 2.0 + 0.275}]
+    set ybot [expr {$cy - $w / 2.0 - 0.275}]
+    set reach [expr {$l / 2.0 - 0.5}]
+
+    # gates
+    set strapped [expr {$ends == 2 ? [list $ytop $ybot] : [list $ytop]}]
+    foreach yrow $strapped {
+        hwire m1 [expr {[finger_x $dev 0] - 0.145}] [expr {[finger_x $dev [expr {$nf - 1}]] + 0.145}] $yrow 0.23
+        hwire m2 [expr {$left - 0.7}] [expr {$right + 0.7}] $yrow 0.4
+        for {set i 0} {$i < $nf} {incr i} {
+            foreach dx [list [expr {-$reach}] 0.0 $reach] { via12 [expr {[finger_x $dev $i] + $dx}] $yrow }
+        }
+    }
+    foreach xside [list [expr {$left - 0.5}] [expr {$right + 0.5}]] {
+        vwire m2 $xside [expr {[tcl::mathfunc::min {*}$strapped] - 0.2}] [expr {$ytop + 0.2}] 0.4
+        stub $gate $xside $ytop m2
+    }
+
+    # source, drain and ring
+    set xring [expr {$left + 0.265}]
+    lim1 $xring $cy
+    via12 $xring $cy
+    for {set j 0} {$j <= $nf} {incr j} { via12 [stripe_x $dev $j] $cy }
+    hwire m2 $xring [stripe_x $dev $nf] $cy 1.0
+    for {set j 0} {$j <= $nf} {incr j 4} {
+        via23 [stripe_x $dev $j] $cy
+        stub $bulk [stripe_x $dev $j] $cy m3
+    }
+    global row_top
+    set row_top [expr {max($row_top, [dict get $dev top])}]
+    return $dev
+}
+
+# n+ poly resistor of w by l, current along x, with a contact head of the given depth at each end
+proc poly_resistor {w l head x y net_a net_b} {
+    rect mrp1 $x $y [expr {$x + $l}] [expr {$y + $w}]
+    foreach x1 [list [expr {$x - $head}] [expr {$x + $l}]] net [list $net_a $net_b] {
+        set x2 [expr {$x1 + $head}]
+        rect poly $x1 $y $x2 [expr {$y + $w}]
+        set inset [list [expr {$x1 + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y + $w - 0.3}]]
+        rect pc {*}$inset
+        rect li [expr {$x1 + 0.22}] [expr {$y + 0.22}] [expr {$x2 - 0.22}] [expr {$y + $w - 0.22}]
+        rect mcon {*}$inset
+        rect m1 [expr {$x1 + 0.24}] [expr {$y + 0.24}] [expr {$x2 - 0.24}] [expr {$y + $w - 0.24}]
+        rect m2 [expr {$x1 + 0.24}] [expr {$y + 0.24}] [expr {$x2 - 0.24}] [expr {$y + $w - 0.24}]
+        rect via1 [expr {$x1 + 0.4}] [expr {$y + 0.4}] [expr {$x2 - 0.4}] [expr {$y + $w - 0.4}]
+        stub $net [expr {($x1 + $x2) / 2.0}] [expr {$y + $w - 0.4}] m2
+    }
+    global row_top
+    set row_top [expr {max($row_top, $y + $w)}]
+    return [expr {$x + $l + $head}]
+}
