@@ -24,10 +24,22 @@ def parameters(words, line):
     return values
 
 
+# Magic writes a large junction area or perimeter with a scale suffix (ps=3.0618k)
+SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+            ("p", 1e-12), ("f", 1e-15))
+
+
 def number(values, name, line):
+    text = (values.get(name) or "").lower()
+    for suffix, scale in SUFFIXES:
+        if text.endswith(suffix):
+            text, factor = text[:-len(suffix)], scale
+            break
+    else:
+        factor = 1.0
     try:
-        return float(values[name])
-    except (KeyError, ValueError):
+        return float(text) * factor
+    except ValueError:
         raise NetlistError(f"no number for {name} in '{line}'") from None
 
 

@@ -67,6 +67,18 @@ def test_capacitor_cell_passes_through():
     assert "XC0 RFD RFOUT sky130_fd_pr__cap_mim_m3_1 l=23.2 w=23.2" in netlist.splitlines()
 
 
+def test_scaled_areas_are_read_with_their_suffix():
+    text = ".subckt decap_flat VDD VSS\n" \
+           "X0 VSS G VSS VSS sky130_fd_pr__nfet_01v8 ad=2 pd=14 as=0.4k ps=3.2k w=7 l=8\n" \
+           "X1 VSS G VSS VSS sky130_fd_pr__nfet_01v8 ad=2 pd=14 as=0 ps=0 w=7 l=8\n" \
+           "X2 VDD G sky130_fd_pr__res_generic_po w=12 l=0.5\n.ends\n"
+    netlist, fingers, merged = convert(text, "decap", ["VDD", "VSS"])
+    assert (fingers, merged) == (2, 1)
+    values = devices(netlist)[0][1]
+    assert 2 * float(values["as"]) == pytest.approx(400)
+    assert 2 * float(values["ps"]) == pytest.approx(3200)
+
+
 def test_extraction_without_devices_fails():
     with pytest.raises(NetlistError, match="no devices"):
         convert(".subckt empty_flat A B\nC0 A B 1f\n.ends\n", "empty", ["A", "B"])
@@ -80,6 +92,7 @@ def test_extraction_without_devices_fails():
     (lambda text: text.replace("w=1 l=0.15", "w=1 l=0.15 M=4"), "multiplied"),
     (lambda text: text.replace("ps=2.58 w=1", "ps=2.58\n+ w=1"), "continuation"),
     (lambda text: text.replace("ad=0.29 pd=2.58", "ad=0.29 2.58"), "parameter"),
+    (lambda text: text.replace("ps=2.58 w=1", "ps=2.58q w=1"), "ps"),
 ])
 def test_garbled_extraction_fails(change, message):
     with pytest.raises(NetlistError, match=message):
