@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CONFIG := signoff/incaster.toml
-CORE_CONFIG := signoff/incaster_core.toml
+CELL_CONFIGS := $(sort $(wildcard signoff/incaster_*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
@@ -88,7 +88,7 @@ sim: all
 # whole sign-off run
 run: all
 	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	for config in $(CELL_CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -99,7 +99,9 @@ test:
 
 check: all
 	/usr/bin/time -f "signoff run $(CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CONFIG)
-	/usr/bin/time -f "signoff run $(CORE_CONFIG): %U s user, %S s system, %e s elapsed" signoff run $(CORE_CONFIG)
+	for config in $(CELL_CONFIGS); do \
+	  /usr/bin/time -f "signoff run $$config: %U s user, %S s system, %e s elapsed" signoff run $$config || exit 1; \
+	done
 	@$(MAKE) --no-print-directory pending
 	$(PYTHON) -m pytest -q tests
 
