@@ -128,6 +128,16 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **Cascode fault refused by the merged extraction.** The planted cascode fault drew the output cascode with five fingers and left the schematic at fifty. signoff accepts a cell's own extraction only where it matches the schematic, so with the merged extraction every model run of the fault stopped with 'not an extraction of this cell' and the fault counted as not caught (the first CI run of this tree). The fault is now the same dropped zero made in the schematic and in the drawing, which match, and its model's im3 is -22.7 dBc at tt (model bench on a patched copy, extracted).
 
+## Match layout (layout/incaster_match.tcl)
+
+**Substrate left floating.** The first drawing had no substrate tap, so the extraction put C1's bottom plate and the tracks on a substrate node of their own (41 fF from RFOUT and 26 fF from VSS to it). A substrate tap on the VSS track now ties the substrate to the one ground.
+
+**Drawn plates moved the match.** Drawn with the schematic's units (23.2 and 23.1 um), the extraction added about 0.10 pF of plate fringe across each capacitor, 0.04 pF of C1's bottom plate and the RFOUT track to VSS, and 13 fF at RFD. The impedance at RFD with 50 ohm at RFOUT moved from 36.07 - j102.17 ohm (schematic) to 34.20 - j98.58 ohm at tt, and the worst in-band return loss from 23.2 to 18.7 dB at tt, from 14.8 to 12.8 dB at ss_hot and from 14.8 to 17.6 dB at ff_cold (s22, extracted match). C1 and C2 were solved again with that capacitance, to the schematic's impedance: units of 22.55 and 22.05 um give 36.02 - j102.09 ohm, and 23.1, 15.0 and 15.1 dB (s22, extracted).
+
+## Decap layout (layout/incaster_decap.tcl)
+
+**Merged extraction stopped at the decap.** Source, drain and bulk of every finger are VSS, so Magic put the whole node's diffusion on one finger and wrote its perimeter with a scale suffix (ps=3.0618k), which scripts/merged_netlist.py could not read. It now reads SPICE scale suffixes. The junctions of the decap have both ends on VSS and carry no current.
+
 ## Model (incaster_model and the model bench)
 
 **AM-AM from a continuous drive ramp.** The core's output lagged its drive by about 3 ns, so gains read on a rising and a falling ramp differed by 10 to 25%. The drive is now a staircase of five carrier cycles a level, measured over the last two cycles of each.
