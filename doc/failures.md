@@ -138,6 +138,8 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **Merged extraction stopped at the decap.** Source, drain and bulk of every finger are VSS, so Magic put the whole node's diffusion on one finger and wrote its perimeter with a scale suffix (ps=3.0618k), which scripts/merged_netlist.py could not read. It now reads SPICE scale suffixes. The junctions of the decap have both ends on VSS and carry no current.
 
+**Guard rings contacted at their sides only.** Every simulation of the main configuration extracts each drawn cell again from its GDS, and the decap's 200 fingers in ten rings take 5.4 s of it (`signoff extract`, against 1.5 s for the match). Most of the decap's 24,000 contact cuts are its rings', so the rings were drawn with contacts on their left and right sides only. Magic then reported 187 places where n-diffusion lies more than 15 um from a tap contact (latch-up rule LU.2), because a row is 170 um long. The rings keep their contacts all round.
+
 ## Model (incaster_model and the model bench)
 
 **AM-AM from a continuous drive ramp.** The core's output lagged its drive by about 3 ns, so gains read on a rising and a falling ramp differed by 10 to 25%. The drive is now a staircase of five carrier cycles a level, measured over the last two cycles of each.
