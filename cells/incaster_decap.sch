@@ -7,12 +7,12 @@ E {}
 T {supply decoupling} 0 -120 0 0 0.3 0.3 {}
 T {about 90 pF, its resonance with the bond wires near 610 MHz} 60 60 0 0 0.2 0.2 {}
 T {narrow 7/8 fingers strapped at both gate ends, so the gate poly adds only about 0.02 ohm} 60 80 0 0 0.2 0.2 {}
-T {2 ohm damps that resonance to a Q near 1.4} 260 -60 0 0 0.2 0.2 {}
+T {2 ohm damps that resonance to a Q near 1.4, 180 um wide so that its unextracted contact heads add only about 0.2 to 0.5 ohm} 260 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 20 0 0 {name=p2 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 200 -30 0 0 {name=Rdamp
-L=0.5
-W=12
+L=7.5
+W=180
 model=res_generic_po
 spiceprefix=X
 mult=1}

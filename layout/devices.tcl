@@ -325,22 +325,22 @@ proc capacitor_fingers {name model w l nf ends x y gate bulk} {
     return $dev
 }
 
-# n+ poly resistor of w by l, current along x, with a contact head of the given depth at each end
-proc poly_resistor {w l head x y net_a net_b} {
-    rect mrp1 $x $y [expr {$x + $l}] [expr {$y + $w}]
-    foreach x1 [list [expr {$x - $head}] [expr {$x + $l}]] net [list $net_a $net_b] {
-        set x2 [expr {$x1 + $head}]
-        rect poly $x1 $y $x2 [expr {$y + $w}]
-        set inset [list [expr {$x1 + 0.3}] [expr {$y + 0.3}] [expr {$x2 - 0.3}] [expr {$y + $w - 0.3}]]
-        rect pc {*}$inset
-        rect li [expr {$x1 + 0.22}] [expr {$y + 0.22}] [expr {$x2 - 0.22}] [expr {$y + $w - 0.22}]
-        rect mcon {*}$inset
-        rect m1 [expr {$x1 + 0.24}] [expr {$y + 0.24}] [expr {$x2 - 0.24}] [expr {$y + $w - 0.24}]
-        rect m2 [expr {$x1 + 0.24}] [expr {$y + 0.24}] [expr {$x2 - 0.24}] [expr {$y + $w - 0.24}]
-        rect via1 [expr {$x1 + 0.4}] [expr {$y + 0.4}] [expr {$x2 - 0.4}] [expr {$y + $w - 0.4}]
-        stub $net [expr {($x1 + $x2) / 2.0}] [expr {$y + $w - 0.4}] m2
+# n+ poly resistor of w by l, current along y, with a contact head of the given depth at each end
+# each head is stacked up to m5 over its whole width, because for a resistor of a few ohm the contacts and
+# the metal along a head would otherwise be a large part of the value and are not extracted
+proc poly_resistor {w l head x y} {
+    rect mrp1 $x $y [expr {$x + $w}] [expr {$y + $l}]
+    set centres {}
+    foreach y1 [list [expr {$y - $head}] [expr {$y + $l}]] {
+        set y2 [expr {$y1 + $head}]
+        rect poly $x $y1 [expr {$x + $w}] $y2
+        foreach {layer inset} {pc 0.3 li 0.22 mcon 0.3 m1 0.24 via1 0.4 m2 0.24 via2 0.4 m3 0.24 via3 0.4 m4 0.24
+                               via4 0.6 m5 0.24} {
+            rect $layer [expr {$x + $inset}] [expr {$y1 + $inset}] [expr {$x + $w - $inset}] [expr {$y2 - $inset}]
+        }
+        lappend centres [expr {($y1 + $y2) / 2.0}]
     }
     global row_top
-    set row_top [expr {max($row_top, $y + $w)}]
-    return [expr {$x + $l + $head}]
+    set row_top [expr {max($row_top, $y + $l + $head)}]
+    return $centres
 }
