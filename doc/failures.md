@@ -138,6 +138,8 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **Merged extraction stopped at the decap.** Source, drain and bulk of every finger are VSS, so Magic put the whole node's diffusion on one finger and wrote its perimeter with a scale suffix (ps=3.0618k), which scripts/merged_netlist.py could not read. It now reads SPICE scale suffixes. The junctions of the decap have both ends on VSS and carry no current.
 
+**Damping resistor mostly contact heads.** The first drawing of Rdamp kept the schematic's 12 by 0.5 um body, with a 2 um contact head at each end. Neither the kit's n+ poly model nor a capacitance-only extraction counts the heads, yet each put 0.3 um of plain poly (1.2 ohm at 48.2 ohm a square) and 136 poly contacts (1.07 ohm at the kit's 145.28 ohm a contact, about twice that once the current crowds into the contacts nearest the body) in series with the 2 ohm body, so the decap's series resistance on silicon would have been about 4.5 to 7 ohm. With the body alone raised to 4.3 and 9.1 ohm in scratch copies, tx at tt gave 1.126 and 1.028 dBm against 1.385 dBm (extracted), and the decap row's loop Q fell to 0.68 and 0.32. Rdamp is now 180 by 7.5 um, the same 2.0 ohm, across the top of the array, with 4 um heads stacked up to m5 over their whole width, which leaves about 0.2 to 0.5 ohm unextracted.
+
 **Guard rings contacted at their sides only.** Every simulation of the main configuration extracts each drawn cell again from its GDS, and the decap's 200 fingers in ten rings take 5.4 s of it (`signoff extract`, against 1.5 s for the match). Most of the decap's 24,000 contact cuts are its rings', so the rings were drawn with contacts on their left and right sides only. Magic then reported 187 places where n-diffusion lies more than 15 um from a tap contact (latch-up rule LU.2), because a row is 170 um long. The rings keep their contacts all round.
 
 ## Model (incaster_model and the model bench)
