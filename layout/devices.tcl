@@ -405,6 +405,7 @@ proc horizontal_resistor {w l x y net_a net_b} {
         stub $net $xc $yc m2
     }
     return [expr {$x2 + $head}]
+}
 
 # passive cells (incaster_match, incaster_decap)
 
