@@ -17,7 +17,7 @@ iprobe vss_die nbias dc 0 ac 0
 * loads, the mirror inputs of the vga and the core, and the bias line estimates
 xload_vga ib_vga ib_vga vss_die vss_die sky130_fd_pr__nfet_01v8 l=0.3 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_bal ib_bal ib_bal vss_die vss_die sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_out ib_out ib_out vss_die vss_die sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_out ib_out ib_out vss_die vss_die sky130_fd_pr__nfet_01v8 l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 cw_ib_vga ib_vga vss_die 20f
 cw_ib_bal ib_bal vss_die 20f
 cw_ib_out ib_out vss_die 20f
