@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/incaster_core.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
-DRAWN := incaster_core
+DRAWN := incaster_core incaster_vga
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CTRL_PORTS := CLK EN GAIN0 GAIN1 GAIN2 GAIN3 BIAS_EN VGA_EN PA_EN READY T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS
 

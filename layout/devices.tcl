@@ -272,3 +272,161 @@ proc pin {name index x y} {
     port make $index
     select clear
 }
+
+# unit arrays
+# identical single-finger transistors, copies of one generated cell, in rows inside a substrate ring
+# each row has its gate tracks above it and its source and drain tracks below it in m2, and every
+# track runs out to an m3 spine of its net at the side, which rises to the net's m4 track
+
+# via pads long along a horizontal track
+proc via12_along {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    sq via1 $x $y 0.26
+}
+
+# a generated unit with its gate contact on top, lower left corner at x y
+# the first call generates the cell and every later one copies it
+set unit_templates [dict create]
+proc unit_at {model w l x y} {
+    global unit_templates
+    set key [list $model $w $l]
+    if {![dict exists $unit_templates $key]} {
+        set name unit_[string map {. p} "${model}_${w}_${l}"]
+        box [u $x] [u $y] [u $x] [u $y]
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 guard 0 full_metal 1 topc 1 botc 0
+        dict set unit_templates $key $name
+        return
+    }
+    select cell [dict get $unit_templates $key]
+    copy to [u $x] [u $y]
+    select clear
+}
+
+# rows: a list of rows, top first, each a list of cells, each {gate source drain} or dummy
+# gate_spines and sd_spines: net -> x of its spine, outside the ring; tracks follow their order
+# a dummy's gate is tied to its source, and both its stripes go to VSS
+# returns the ring's extent {left bottom right top}
+proc unit_array {model w l x0 top rows gate_spines sd_spines} {
+    set pitch_track 0.46
+    set ring_gap 1.0
+
+    # the generator's unit: stripes at l/2 + 0.145 either side of the centre over the diffusion,
+    # which starts 0.13 above the cell's bottom, and the gate contact's metal 0.16 above the diffusion
+    set unit_w [expr {$l + 0.58}]
+    set pitch [expr {$unit_w + 0.27}]
+    set half [expr {$unit_w / 2.0}]
+    set stripe [expr {$l / 2.0 + 0.145}]
+    set stripe_low 0.13
+    set stripe_high [expr {0.13 + $w}]
+    set gate_low [expr {$stripe_high + 0.16}]
+    set gate_high [expr {$gate_low + 0.23}]
+    set columns [llength [lindex $rows 0]]
+    set right_edge [expr {$x0 + $columns * $pitch - 0.27}]
+
+    set y [expr {$top - $ring_gap - 0.5}]
+    set lowest [dict create]
+    foreach row $rows {
+        set gate_nets {}
+        set sd_nets {}
+        foreach cell $row {
+            if {$cell eq "dummy"} { lappend sd_nets VSS; continue }
+            lassign $cell gate source drain
+            lappend gate_nets $gate
+            lappend sd_nets $source $drain
+        }
+
+        # gate tracks, units, source and drain tracks
+        set gate_y [dict create]
+        foreach net [dict keys $gate_spines] {
+            if {[lsearch -exact $gate_nets $net] < 0} { continue }
+            dict set gate_y $net $y
+            set y [expr {$y - $pitch_track}]
+        }
+        set unit_y [expr {$y + $pitch_track - 0.43 - $gate_high}]
+        set y [expr {$unit_y + $stripe_low - 0.43}]
+        set sd_y [dict create]
+        foreach net [dict keys $sd_spines] {
+            if {[lsearch -exact $sd_nets $net] < 0} { continue }
+            dict set sd_y $net $y
+            set y [expr {$y - $pitch_track}]
+        }
+        set y [expr {$y + $pitch_track - 0.8}]
+
+        # a tap strip above the units, joined to the ring in li, keeps every unit near a substrate tie
+        set tap_y [expr {$unit_y + $gate_high + 0.55}]
+        rect psd [expr {$x0 - $ring_gap}] [expr {$tap_y - 0.225}] [expr {$right_edge + $ring_gap}] [expr {$tap_y + 0.225}]
+        hwire li [expr {$x0 - $ring_gap + 0.25}] [expr {$right_edge + $ring_gap - 0.25}] $tap_y 0.25
+        for {set xt [expr {$x0 - 0.3}]} {$xt < $right_edge + 0.3} {set xt [expr {$xt + 1.0}]} { sq psc $xt $tap_y 0.17 }
+
+        set x $x0
+        foreach cell $row {
+            unit_at $model $w $l $x $unit_y
+            set xc [expr {$x + $half}]
+            set xs [expr {$xc - $stripe}]
+            set xd [expr {$xc + $stripe}]
+            if {$cell eq "dummy"} {
+                rect m1 [expr {$xs - 0.115}] [expr {$unit_y + $stripe_low}] [expr {$xc - 0.29}] [expr {$unit_y + $gate_high}]
+                set cell {VSS VSS VSS}
+            } else {
+                set yg [dict get $gate_y [lindex $cell 0]]
+                vwire m1 $xc [expr {$unit_y + $gate_low + 0.1}] $yg 0.26
+                via12_along $xc $yg
+            }
+            foreach xt [list $xs $xd] net [lrange $cell 1 2] {
+                set yt [dict get $sd_y $net]
+                vwire m1 $xt $yt [expr {$unit_y + $stripe_high - 0.1}] 0.23
+                via12_along $xt $yt
+            }
+            set x [expr {$x + $pitch}]
+        }
+
+        # tracks out to the spines
+        foreach tracks_y [list $gate_y $sd_y] spines [list $gate_spines $sd_spines] {
+            foreach {net yt} $tracks_y {
+                set xs [dict get $spines $net]
+                hwire m2 [expr {min($xs, $x0)}] [expr {max($xs, $right_edge)}] $yt 0.14
+                via23 $xs $yt
+                dict lappend lowest [list $net $xs] $yt
+            }
+        }
+    }
+    set bottom [expr {$y - $ring_gap + 0.5}]
+
+    # spines, each rising from its lowest track to the net's m4 track
+    foreach {spine ys} $lowest {
+        lassign $spine net xs
+        vwire m3 $xs [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] $top 0.4
+        stub $net $xs $top m3
+    }
+
+    # substrate ring, tied to VSS at its top left corner
+    set left [expr {$x0 - $ring_gap}]
+    set right [expr {$right_edge + $ring_gap}]
+    rect psd $left $bottom $right [expr {$bottom + 0.5}]
+    rect psd $left [expr {$top - 0.5}] $right $top
+    rect psd $left $bottom [expr {$left + 0.5}] $top
+    rect psd [expr {$right - 0.5}] $bottom $right $top
+    set ring_l [expr {$left + 0.25}]
+    set ring_r [expr {$right - 0.25}]
+    set ring_b [expr {$bottom + 0.25}]
+    set ring_t [expr {$top - 0.25}]
+    foreach layer {li m1} width {0.33 0.29} {
+        hwire $layer $ring_l $ring_r $ring_b $width
+        hwire $layer $ring_l $ring_r $ring_t $width
+        vwire $layer $ring_l $ring_b $ring_t $width
+        vwire $layer $ring_r $ring_b $ring_t $width
+    }
+    for {set xt [expr {$ring_l + 0.4}]} {$xt < $ring_r - 0.3} {set xt [expr {$xt + 1.0}]} {
+        foreach yt [list $ring_b $ring_t] { sq psc $xt $yt 0.17; sq mcon $xt $yt 0.17 }
+    }
+    for {set yt [expr {$ring_b + 0.4}]} {$yt < $ring_t - 0.3} {set yt [expr {$yt + 1.0}]} {
+        foreach xt [list $ring_l $ring_r] { sq psc $xt $yt 0.17; sq mcon $xt $yt 0.17 }
+    }
+    via12 $ring_l $ring_t
+    stub VSS $ring_l $ring_t m2
+
+    global row_top
+    set row_top [expr {max($row_top, $top)}]
+    return [list $left $bottom $right $top]
+}

@@ -1,0 +1,184 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/incaster_vga.tcl
+# writes incaster_vga.mag and incaster_vga.gds into $LAYOUT_OUT
+
+source [file join [file dirname [info script]] devices.tcl]
+start incaster_vga
+
+set gap 4.2
+set x 0.0
+proc next {dev} { global gap; expr {[dict get $dev right] + $gap} }
+
+# gain-line inverters and cascode gate drivers, one column of six a group
+for {set k 1} {$k <= 8} {incr k} {
+    set d [fet tb${k}_p pfet_01v8 0.84 0.35 1 $x 0 T$k VDD t${k}_b VDD]; set x [next $d]
+    set d [fet tb${k}_n nfet_01v8 0.42 0.15 1 $x 0 T$k VSS t${k}_b VSS]; set x [next $d]
+    set d [fet own${k}_p pfet_01v8 0.84 0.15 1 $x 0 t${k}_b vcasc own_gate$k VDD]; set x [next $d]
+    set d [fet own${k}_n nfet_01v8 0.42 0.15 1 $x 0 t${k}_b VSS own_gate$k VSS]; set x [next $d]
+    set d [fet cross${k}_p pfet_01v8 0.84 0.15 1 $x 0 T$k vcasc cross_gate$k VDD]; set x [next $d]
+    set d [fet cross${k}_n nfet_01v8 0.42 0.15 1 $x 0 T$k VSS cross_gate$k VSS]; set x [next $d]
+}
+
+# enable and bias
+set d [fet en_p pfet_01v8 1 0.15 1 $x 0 EN VDD en_b VDD]; set x [next $d]
+set d [fet en_n nfet_01v8 0.5 0.15 1 $x 0 EN VSS en_b VSS]; set x [next $d]
+set d [fet ib_off nfet_01v8 1 0.15 1 $x 0 en_b VSS IB VSS]; set x [next $d]
+set d [fet ref nfet_01v8 8 0.3 1 $x 0 IB VSS pbias VSS]; set x [next $d]
+set d [fet pbias_diode pfet_01v8 4 0.5 1 $x 0 pbias VDD pbias VDD]; set x [next $d]
+set d [fet pbias_off pfet_01v8 1 0.15 1 $x 0 EN VDD pbias VDD]; set x [next $d]
+set d [fet pcasc pfet_01v8 4 0.5 1 $x 0 pbias VDD vcasc VDD]; set x [next $d]
+set d [fet pcm pfet_01v8 4 0.5 2 $x 0 pbias VDD vcm VDD]; set x [next $d]
+set d [fet casc_off nfet_01v8 0.42 0.15 1 $x 0 en_b VSS vcasc VSS]; set x [next $d]
+set d [fet cm_off nfet_01v8 0.42 0.15 1 $x 0 en_b VSS vcm VSS]; set x [next $d]
+
+# cascode and input bias replicas
+set x [expr {[resistor 0.5 58 6 $x 2.5 vdrain_rep VSS] + $gap}]
+set d [fet input_replica nfet_01v8_lvt 4 0.15 1 $x 0 vcm vtail_rep vcm VSS]; set x [next $d]
+set x [expr {[resistor 1 21.9 2 $x 2.5 vtail_rep VSS] + $gap}]
+set replica_x [expr {$x + 3.0}]
+set x [expr {$replica_x + 6 * 1.65 + 9.0}]
+
+# room for the two cascode arrays and the gate spines between them
+set units_per_row 31
+set rows 7
+set columns [expr {$units_per_row + 2}]
+set array_width [expr {$columns * 1.65 - 0.27}]
+set gate_nets {vcasc}
+for {set k 1} {$k <= 8} {incr k} { lappend gate_nets own_gate$k cross_gate$k }
+set p_x0 [expr {$x + 5.0}]
+set spine_x0 [expr {$p_x0 + $array_width + 2.0}]
+set n_x0 [expr {$spine_x0 + ([llength $gate_nets] - 1) * 0.8 + 2.0}]
+set x [expr {$n_x0 + $array_width + 5.0 + $gap}]
+
+# loads side by side
+set x [expr {[resistor 2 1.97 1 $x 2.5 VDD OUTP] + 1.5}]
+set x [expr {[resistor 2 1.97 1 $x 2.5 VDD OUTN] + $gap}]
+
+# input pair about its degeneration, with dummies
+set pair_x $x
+set d [fet pair_dummy_l nfet_01v8_lvt 7 0.15 2 $x 0 VSS VSS VSS VSS]; set x [next $d]
+set d [fet pair_p_a nfet_01v8_lvt 7 0.15 6 $x 0 gate_p source_p drain_p VSS]; set x [next $d]
+set d [fet pair_n_a nfet_01v8_lvt 7 0.15 6 $x 0 gate_n source_n drain_n VSS]; set x [next $d]
+set x [expr {[resistor 2 5.7 1 $x 2.5 source_n source_p] + $gap}]
+set d [fet pair_n_b nfet_01v8_lvt 7 0.15 6 $x 0 gate_n source_n drain_n VSS]; set x [next $d]
+set d [fet pair_p_b nfet_01v8_lvt 7 0.15 6 $x 0 gate_p source_p drain_p VSS]; set x [next $d]
+set d [fet pair_dummy_r nfet_01v8_lvt 7 0.15 2 $x 0 VSS VSS VSS VSS]; set x [next $d]
+
+# tails about their bias unit
+set d [fet tail_p nfet_01v8 8 0.3 39 $x 0 IB VSS source_p VSS]; set x [next $d]
+set d [fet ib_diode nfet_01v8 8 0.3 1 $x 0 IB VSS IB VSS]; set x [next $d]
+set d [fet tail_n nfet_01v8 8 0.3 39 $x 0 IB VSS source_n VSS]; set x [next $d]
+
+# input bias resistors
+set x [expr {[resistor 0.35 7.1 1 $x 2.5 vcm gate_p] + $gap}]
+set x [expr {[resistor 0.35 7.1 1 $x 2.5 vcm gate_n] + $gap}]
+
+# cascode units of one side: the base group's 87 fingers and, for each switched group of n units,
+# n own and n cross fingers, placed in pairs about the array's centre in an interleaved order
+set counts {3 4 5 6 8 10 13 16}
+set pairs [dict create fixed 43]
+set singles [dict create fixed {3 15}]
+set k 1
+foreach n $counts {
+    foreach kind {own cross} { dict set pairs $kind$k [expr {$n / 2}] }
+    if {$n % 2} {
+        set offset [expr {[dict size $singles] / 2 + 1}]
+        dict set singles own$k [list 3 [expr {15 - $offset}]]
+        dict set singles cross$k [list 3 [expr {15 + $offset}]]
+    }
+    incr k
+}
+set total 0
+foreach {group count} $pairs { incr total $count }
+set places {}
+for {set r 0} {$r < 3} {incr r} { for {set c 0} {$c < $units_per_row} {incr c} { lappend places [list $r $c] } }
+for {set c 0} {$c < 15 - [dict size $singles] / 2} {incr c} { lappend places [list 3 $c] }
+set given [dict create]
+foreach group [dict keys $pairs] { dict set given $group 0 }
+set step 0
+foreach place $places {
+    incr step
+    set best ""
+    foreach group [dict keys $pairs] {
+        set due [expr {[dict get $pairs $group] * double($step) / $total - [dict get $given $group]}]
+        if {$best eq "" || $due > $best_due + 1e-9} { set best $group; set best_due $due }
+    }
+    dict incr given $best
+    lassign $place r c
+    set plan($r,$c) $best
+    set plan([expr {$rows - 1 - $r}],[expr {$units_per_row - 1 - $c}]) $best
+}
+foreach {group place} $singles { set plan([lindex $place 0],[lindex $place 1]) $group }
+
+# one side's rows; the negative side mirrors the positive one
+proc side_rows {side} {
+    global plan rows units_per_row
+    set own [expr {$side eq "p" ? "OUTP" : "OUTN"}]
+    set other [expr {$side eq "p" ? "OUTN" : "OUTP"}]
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row [list dummy]
+        for {set i 0} {$i < $units_per_row} {incr i} {
+            set c [expr {$side eq "p" ? $i : $units_per_row - 1 - $i}]
+            set group $plan($r,$c)
+            switch -glob $group {
+                fixed { lappend row [list vcasc drain_$side $own] }
+                own* { lappend row [list own_gate[string range $group 3 end] drain_$side $own] }
+                cross* { lappend row [list cross_gate[string range $group 5 end] drain_$side $other] }
+            }
+        }
+        lappend row dummy
+        lappend result $row
+    }
+    return $result
+}
+
+set gate_spines [dict create]
+set i 0
+foreach net $gate_nets { dict set gate_spines $net [expr {$spine_x0 + $i * 0.8}]; incr i }
+set top [expr {$row_top + 0.0}]
+set p_sd [dict create]
+set n_sd [dict create]
+set i 0
+foreach net {OUTP VSS drain OUTN} {
+    set name [expr {$net eq "drain" ? "drain_p" : $net}]
+    dict set p_sd $name [expr {$p_x0 - 2.0 - $i * 0.8}]
+    set name [expr {$net eq "drain" ? "drain_n" : $net}]
+    dict set n_sd $name [expr {$n_x0 + $array_width + 2.0 + $i * 0.8}]
+    incr i
+}
+unit_array nfet_01v8_lvt 0.42 0.8 $p_x0 $top [side_rows p] $gate_spines $p_sd
+unit_array nfet_01v8_lvt 0.42 0.8 $n_x0 $top [side_rows n] $gate_spines $n_sd
+
+# cascode replica, four units at the arrays' density between dummies
+set replica_row [list [list dummy {vcasc vdrain_rep vcasc} {vcasc vdrain_rep vcasc} {vcasc vdrain_rep vcasc} {vcasc vdrain_rep vcasc} dummy]]
+unit_array nfet_01v8_lvt 0.42 0.8 $replica_x $top $replica_row \
+    [dict create vcasc [expr {$replica_x + 6 * 1.65 + 1.7}]] \
+    [dict create vcasc [expr {$replica_x - 2.0}] VSS [expr {$replica_x - 2.8}] vdrain_rep [expr {$replica_x + 6 * 1.65 + 2.5}]]
+
+# tracks above the row, coupling capacitors above the tracks over the pair
+set widths [dict create VSS 3.0 VDD 2.0 OUTP 1.0 OUTN 1.0 INP 1.8 INN 1.8 gate_p 1.8 gate_n 1.8]
+set cap_list [list [list cinp 12 12 gate_p INP $pair_x] [list cinn 12 12 gate_n INN [expr {$pair_x + 18}]]]
+set nets [dict keys $stubs]
+foreach cap $cap_list { lappend nets [lindex $cap 3] [lindex $cap 4] }
+set height 0.0
+foreach net [lsort -unique $nets] {
+    set height [expr {$height + ([dict exists $widths $net] ? [dict get $widths $net] : 0.6) + 0.5}]
+}
+set track_base [expr {$row_top + 3.0}]
+foreach cap $cap_list {
+    lassign $cap name w l top_net bottom_net cx
+    mim $name $w $l $cx [expr {$track_base + $height + 4.0}] $top_net $bottom_net
+}
+set track_y [tracks $track_base $widths]
+
+# ports on the tracks, in the schematic's order
+set index 1
+foreach net {VDD VSS EN IB INP INN OUTP OUTN T1 T2 T3 T4 T5 T6 T7 T8} {
+    set xs {}
+    foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
+    pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
+    incr index
+}
+
+finish incaster_vga
+quit -noprompt
