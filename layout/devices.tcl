@@ -304,33 +304,46 @@ proc unit_at {model w l x y} {
 }
 
 # rows: a list of rows, top first, each a list of cells, each {gate source drain} or dummy
+# the units between a row's end dummies share their stripes, source and drain in turn, so all of them
+# have one source net and one drain net; each row is centred on the widest
 # gate_spines and sd_spines: net -> x of its spine, outside the ring; tracks follow their order
-# a dummy's gate is tied to its source, and both its stripes go to VSS
+# a dummy's gate, source and drain are tied in m1 to the tap strip above its row
 # returns the ring's extent {left bottom right top}
 proc unit_array {model w l x0 top rows gate_spines sd_spines} {
     set pitch_track 0.46
+    set pitch_sd 1.4
+    set row_gap 1.4
     set ring_gap 1.0
 
     # the generator's unit: stripes at l/2 + 0.145 either side of the centre over the diffusion,
     # which starts 0.13 above the cell's bottom, and the gate contact's metal 0.16 above the diffusion
     set unit_w [expr {$l + 0.58}]
     set pitch [expr {$unit_w + 0.27}]
+    set shared [expr {$l + 0.29}]
     set half [expr {$unit_w / 2.0}]
     set stripe [expr {$l / 2.0 + 0.145}]
     set stripe_low 0.13
     set stripe_high [expr {0.13 + $w}]
     set gate_low [expr {$stripe_high + 0.16}]
     set gate_high [expr {$gate_low + 0.23}]
-    set columns [llength [lindex $rows 0]]
-    set right_edge [expr {$x0 + $columns * $pitch - 0.27}]
+
+    # each row's width, and the widest
+    set widths {}
+    foreach row $rows {
+        set dummies [llength [lsearch -all -exact $row dummy]]
+        set units [expr {[llength $row] - $dummies}]
+        lappend widths [expr {$dummies * $pitch + $units * $shared + 0.29}]
+    }
+    set widest [tcl::mathfunc::max {*}$widths]
+    set right_edge [expr {$x0 + $widest}]
 
     set y [expr {$top - $ring_gap - 0.5}]
     set lowest [dict create]
-    foreach row $rows {
+    foreach row $rows width $widths {
         set gate_nets {}
         set sd_nets {}
         foreach cell $row {
-            if {$cell eq "dummy"} { lappend sd_nets VSS; continue }
+            if {$cell eq "dummy"} { continue }
             lassign $cell gate source drain
             lappend gate_nets $gate
             lappend sd_nets $source $drain
@@ -349,9 +362,9 @@ proc unit_array {model w l x0 top rows gate_spines sd_spines} {
         foreach net [dict keys $sd_spines] {
             if {[lsearch -exact $sd_nets $net] < 0} { continue }
             dict set sd_y $net $y
-            set y [expr {$y - $pitch_track}]
+            set y [expr {$y - $pitch_sd}]
         }
-        set y [expr {$y + $pitch_track - 0.8}]
+        set y [expr {$y + $pitch_sd - $row_gap}]
 
         # a tap strip above the units, joined to the ring in li, keeps every unit near a substrate tie
         set tap_y [expr {$unit_y + $gate_high + 0.55}]
@@ -359,26 +372,41 @@ proc unit_array {model w l x0 top rows gate_spines sd_spines} {
         hwire li [expr {$x0 - $ring_gap + 0.25}] [expr {$right_edge + $ring_gap - 0.25}] $tap_y 0.25
         for {set xt [expr {$x0 - 0.3}]} {$xt < $right_edge + 0.3} {set xt [expr {$xt + 1.0}]} { sq psc $xt $tap_y 0.17 }
 
-        set x $x0
+        set x [expr {$x0 + round(($widest - $width) / 2.0 * 200.0) / 200.0}]
+        set stripe_index -1
+        set run_nets {}
         foreach cell $row {
-            unit_at $model $w $l $x $unit_y
-            set xc [expr {$x + $half}]
-            set xs [expr {$xc - $stripe}]
-            set xd [expr {$xc + $stripe}]
             if {$cell eq "dummy"} {
-                rect m1 [expr {$xs - 0.115}] [expr {$unit_y + $stripe_low}] [expr {$xc - 0.29}] [expr {$unit_y + $gate_high}]
-                set cell {VSS VSS VSS}
-            } else {
-                set yg [dict get $gate_y [lindex $cell 0]]
-                vwire m1 $xc [expr {$unit_y + $gate_low + 0.1}] $yg 0.26
-                via12_along $xc $yg
+                if {$stripe_index >= 0} { set x [expr {$x + 0.29 + 0.27}]; set stripe_index -1 }
+                unit_at $model $w $l $x $unit_y
+                set xl [expr {$x + $half - $stripe}]
+                rect m1 [expr {$xl - 0.115}] [expr {$unit_y + $stripe_low}] [expr {$x + $half - 0.29}] [expr {$tap_y + 0.15}]
+                rect m1 [expr {$xl - 0.115}] [expr {$unit_y + $stripe_low - 0.13}] [expr {$x + $half + $stripe + 0.115}] [expr {$unit_y + $stripe_low + 0.07}]
+                sq mcon [expr {($xl - 0.115 + $x + $half - 0.29) / 2.0}] $tap_y 0.17
+                set x [expr {$x + $pitch}]
+                continue
             }
-            foreach xt [list $xs $xd] net [lrange $cell 1 2] {
-                set yt [dict get $sd_y $net]
+
+            # a unit of the run: its left stripe is shared with the unit before it
+            lassign $cell gate source drain
+            if {$stripe_index < 0} {
+                set run_nets [list $source $drain]
+                set stripe_index 0
+            } elseif {[list $source $drain] ne $run_nets} {
+                error "unit_array: a run of units with more than one source or drain net"
+            }
+            unit_at $model $w $l $x $unit_y
+            set yg [dict get $gate_y $gate]
+            vwire m1 [expr {$x + $half}] [expr {$unit_y + $gate_low + 0.1}] $yg 0.26
+            via12_along [expr {$x + $half}] $yg
+            foreach j [list $stripe_index [expr {$stripe_index + 1}]] xt [list [expr {$x + $half - $stripe}] [expr {$x + $half + $stripe}]] {
+                if {$j == $stripe_index && $j > 0} { continue }
+                set yt [dict get $sd_y [lindex $run_nets [expr {$j % 2}]]]
                 vwire m1 $xt $yt [expr {$unit_y + $stripe_high - 0.1}] 0.23
                 via12_along $xt $yt
             }
-            set x [expr {$x + $pitch}]
+            incr stripe_index
+            set x [expr {$x + $shared}]
         }
 
         # tracks out to the spines
@@ -429,4 +457,36 @@ proc unit_array {model w l x0 top rows gate_spines sd_spines} {
     global row_top
     set row_top [expr {max($row_top, $top)}]
     return [list $left $bottom $right $top]
+}
+
+# tracks with room
+# as tracks, with the nets in apart given the extra clearance on both sides of their track, for
+# signal nets whose coupling to their neighbours costs bandwidth
+proc tracks_apart {base widths apart clearance} {
+    global stubs
+    set y $base
+    set ys [dict create]
+    foreach net [lsort [dict keys $stubs]] {
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.6}]
+        set extra [expr {[lsearch -exact $apart $net] >= 0 ? $clearance : 0.0}]
+        set y [expr {$y + $extra + $width / 2.0}]
+        dict set ys $net $y
+        set xs {}
+        foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
+        hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y $width
+
+        set xl [u [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]]
+        box $xl [u $y] $xl [u $y]
+        label $net c m4
+        foreach s [dict get $stubs $net] {
+            lassign $s x y0 layer
+            switch $layer {
+                m2 { vwire m2 $x $y0 $y 0.32; via23 $x $y; via34 $x $y }
+                m3 { vwire m3 $x $y0 $y 0.40; via34 $x $y }
+                m5 { vwire m5 $x $y0 $y 1.6; via45 $x $y }
+            }
+        }
+        set y [expr {$y + $width / 2.0 + 0.5 + $extra}]
+    }
+    return $ys
 }
