@@ -174,7 +174,7 @@ unit_array nfet_01v8_lvt 0.42 0.8 $replica_x $top $replica_row \
 
 # tracks above the row, coupling capacitors above the tracks over the pair
 # the two halves of every signal net keep room from their neighbours
-set apart {OUTP OUTN drain_p drain_n gate_p gate_n source_p source_n}
+set apart {OUTP OUTN drain_p drain_n gate_p gate_n}
 set widths [dict create VSS 3.0 VDD 2.0 INP 1.8 INN 1.8 gate_p 1.8 gate_n 1.8]
 set cap_list [list [list cinp 12 12 gate_p INP $pair_x] [list cinn 12 12 gate_n INN [expr {$pair_x + 18}]]]
 set nets [dict keys $stubs]
