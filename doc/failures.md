@@ -106,6 +106,29 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **No room under the input bias.** nfet_01v8 at L = 0.15 um has a threshold of about 0.7 V, which leaves the tails no headroom under a 1.0 V gate bias. The pair and the cascodes are nfet_01v8_lvt.
 
+**Latch-up distance in the first cascode arrays.** The first drawing tied the arrays' substrate only through a ring around each array, and Magic's full rules reported 256 places where an n-diffusion lay more than 15 um from a p-tap (LU.2). Every row of units now has a tap strip above it, joined to the ring in li.
+
+**Coupling capacitors' vias across their neighbours' tracks.** The input MIMs' via4 squares (1.6 um) sat on 0.6 um tracks and shorted INN to IB and gate_p to gate_n in the first extraction. The tracks of INP, INN, gate_p and gate_n are 1.8 um wide, as the core's capacitor tracks are.
+
+**Output pole of the first drawn arrays.** The first arrays drew every cascode finger as a separate unit with its own diffusion, in rows of 31 that mixed own and cross units, with the output, drain and dummy tracks of each row 0.46 um apart. The extraction put 224 fF of wiring on OUTP and 271 fF on OUTN against the schematic's 10 fF estimate, and the chain's gain at code 8 fell from 2.76 to -1.00 dB at tt (gain bench, VGA extracted, against the schematic with its estimates removed). The steps below each kept what the one before gained, with the chain's gain at code 8 (gain bench at tt, the VGA from its merged extraction) and the wiring on OUTP.
+
+| Change | OUTP wiring | Gain at code 8 |
+|---|---|---|
+| first drawing | 224 fF | -1.00 dB |
+| cross units in rows of their own, so that each output's tracks run along seven rows, not fourteen, and the dummies tied to the tap strips in place of a VSS track | 140 fF | 0.61 dB |
+| the two outputs' spines and m4 tracks kept apart, neighbouring units facing drain to drain | 108 fF | 1.21 dB |
+| the units of a row sharing their stripes, as one run of fingers with separate gates, which also halves the drain junctions | 83 fF | 1.78 dB |
+| source and drain tracks 1.4 um apart, rows 1.4 um apart, the m4 tracks of both halves of the drains, the inputs and the sources kept apart | 82 fF | 1.98 dB |
+| gate spines outside the arrays, output and drain spines between them with each drain spine between its array's two output spines | 80 fF | 2.04 dB |
+| input bias resistors beside the pair, which shortens the gate tracks | 80 fF | 2.19 dB |
+| the sources' m4 tracks back at the usual spacing, which shortens every stub that crosses the stack | 80 fF | 2.27 dB |
+
+These attempts were not kept: the output spines of both arrays side by side between them (1.96 dB, 8.9 fF from OUTP to OUTN), the gate tracks 0.57 um further from the units (2.04 dB, no change), the input nets' tracks on top of the stack under the capacitors (2.04 dB against 2.19 dB, because the pair's gate stubs then crossed the whole stack), only the outputs' m4 tracks kept apart (2.14 dB), only the outputs' and drains' (2.18 dB), and a clearance of 1.0 um in place of 1.5 um (2.26 dB). With the units sharing their stripes, taking the outputs' extracted capacitors out of a scratch copy of the merged netlist raised code 8 from 1.78 to 2.58 dB, and at 2.04 dB taking the gates' out raised it to 2.93 dB, so the output and input wiring remain the cost. The kept drawing gives 0.48 dB less than the schematic at code 8 (2.27 against 2.76 dB), and tx's output power falls from 1.45 to 1.04 dBm at tt and from 0.33 to -0.09 dBm at ss_hot, so pout_stretch misses 0 dBm at ss_hot (gain and tx, the VGA from its merged extraction against its schematic without the wire estimates).
+
+**VGA fault refused by the merged extraction.** The first planted fault drew group 8's cross units onto their own side's output track. With the VGA's own configuration simulating the merged extraction (its `extracted` key), signoff refused the faulted drawing at every corner with 'not an extraction of this cell: nets wired differently', and the fault counted as not caught. The VGA's own configuration now simulates signoff's own extraction of the drawing, under which that fault gave a range of 9.3 dB at every corner, while the models configuration keeps the merged extraction for its cost. Once the units of a row shared their stripes, a row could no longer hold units with two drain nets, so the kept fault joins group 8's cross units to the group's own gate line instead (9.5 to 9.7 dB at every corner).
+
+**Core current window in the VGA bench.** The VGA's bench first held the core load's own current to the core bench's window, and withheld its figures at ff_hot (2.41 mA against at most 2.15 mA) and ff_cold, because the VGA's outputs sit higher than the core bench's VDD less 0.4 V. The bench now holds the load's output device current and the VGA's own current to their windows.
+
 ## Core layout (layout/incaster_core.tcl)
 
 **Generated poly resistors were not extracted.** The kit's fixed-width high-resistance poly generators drew a body that this Magic release extracted as a plain node, with no device. The resistors are now drawn from xhrpoly bodies with 2.16 um xpc heads, which extract as res_high_po. The extractor adds 0.16 um to each body, so each body is drawn that much shorter.
