@@ -461,12 +461,16 @@ proc unit_array {model w l x0 top rows gate_spines sd_spines} {
 
 # tracks with room
 # as tracks, with the nets in apart given the extra clearance on both sides of their track, for
-# signal nets whose coupling to their neighbours costs bandwidth
-proc tracks_apart {base widths apart clearance} {
+# signal nets whose coupling to their neighbours costs bandwidth, and the nets in first at the
+# bottom in their order, nearest the devices, so that their stubs cross no other track
+proc tracks_apart {base widths apart clearance {first {}}} {
     global stubs
     set y $base
     set ys [dict create]
-    foreach net [lsort [dict keys $stubs]] {
+    set order {}
+    foreach net $first { if {[dict exists $stubs $net]} { lappend order $net } }
+    foreach net [lsort [dict keys $stubs]] { if {[lsearch -exact $first $net] < 0} { lappend order $net } }
+    foreach net $order {
         set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.6}]
         set extra [expr {[lsearch -exact $apart $net] >= 0 ? $clearance : 0.0}]
         set y [expr {$y + $extra + $width / 2.0}]

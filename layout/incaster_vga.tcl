@@ -173,7 +173,8 @@ unit_array nfet_01v8_lvt 0.42 0.8 $replica_x $top $replica_row \
     [dict create vcasc [expr {$replica_x - 2.0}] VSS [expr {$replica_x - 2.8}] vdrain_rep [expr {$replica_x + 6 * 1.65 + 2.5}]]
 
 # tracks above the row, coupling capacitors above the tracks over the pair
-# the two halves of every signal net keep room from their neighbours
+# the two halves of every signal net keep room from their neighbours, and the signal nets run
+# nearest the devices
 set apart {OUTP OUTN drain_p drain_n gate_p gate_n}
 set widths [dict create VSS 3.0 VDD 2.0 INP 1.8 INN 1.8 gate_p 1.8 gate_n 1.8]
 set cap_list [list [list cinp 12 12 gate_p INP $pair_x] [list cinn 12 12 gate_n INN [expr {$pair_x + 18}]]]
@@ -189,7 +190,7 @@ foreach cap $cap_list {
     lassign $cap name w l top_net bottom_net cx
     mim $name $w $l $cx [expr {$track_base + $height + 4.0}] $top_net $bottom_net
 }
-set track_y [tracks_apart $track_base $widths $apart 1.5]
+set track_y [tracks_apart $track_base $widths $apart 1.5 {gate_p gate_n OUTP OUTN drain_p drain_n}]
 
 # ports on the tracks, in the schematic's order
 set index 1
