@@ -462,7 +462,7 @@ proc unit_array {model w l x0 top rows gate_spines sd_spines} {
 # tracks with room
 # as tracks, with the nets in apart given the extra clearance on both sides of their track, for
 # signal nets whose coupling to their neighbours costs bandwidth, and the nets in first at the
-# bottom in their order, nearest the devices, so that their stubs cross no other track
+# bottom in their order, nearest the devices, so that the stubs rising to them cross no other track
 proc tracks_apart {base widths apart clearance {first {}}} {
     global stubs
     set y $base

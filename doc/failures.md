@@ -122,8 +122,9 @@ With the balun's offset added and the core simulated from its merged extraction,
 | gate spines outside the arrays, output and drain spines between them with each drain spine between its array's two output spines | 80 fF | 2.04 dB |
 | input bias resistors beside the pair, which shortens the gate tracks | 80 fF | 2.19 dB |
 | the sources' m4 tracks back at the usual spacing, which shortens every stub that crosses the stack | 80 fF | 2.27 dB |
+| the gate, output and drain tracks at the bottom of the track stack, nearest the devices | 79 fF | 2.45 dB |
 
-These attempts were not kept: the output spines of both arrays side by side between them (1.96 dB, 8.9 fF from OUTP to OUTN), the gate tracks 0.57 um further from the units (2.04 dB, no change), the input nets' tracks on top of the stack under the capacitors (2.04 dB against 2.19 dB, because the pair's gate stubs then crossed the whole stack), only the outputs' m4 tracks kept apart (2.14 dB), only the outputs' and drains' (2.18 dB), and a clearance of 1.0 um in place of 1.5 um (2.26 dB). With the units sharing their stripes, taking the outputs' extracted capacitors out of a scratch copy of the merged netlist raised code 8 from 1.78 to 2.58 dB, and at 2.04 dB taking the gates' out raised it to 2.93 dB, so the output and input wiring remain the cost. The kept drawing gives 0.48 dB less than the schematic at code 8 (2.27 against 2.76 dB), and tx's output power falls from 1.45 to 1.04 dBm at tt and from 0.33 to -0.09 dBm at ss_hot, so pout_stretch misses 0 dBm at ss_hot (gain and tx, the VGA from its merged extraction against its schematic without the wire estimates).
+These attempts were not kept: the output spines of both arrays side by side between them (1.96 dB, 8.9 fF from OUTP to OUTN), the gate tracks 0.57 um further from the units (2.04 dB, no change), the input nets' tracks on top of the stack under the capacitors (2.04 dB against 2.19 dB, because the pair's gate stubs then crossed the whole stack), only the outputs' m4 tracks kept apart (2.14 dB), only the outputs' and drains' (2.18 dB), and a clearance of 1.0 um in place of 1.5 um (2.26 dB). With the units sharing their stripes, taking the outputs' extracted capacitors out of a scratch copy of the merged netlist raised code 8 from 1.78 to 2.58 dB, and at 2.04 dB taking the gates' out raised it to 2.93 dB, so the output and input wiring were the cost, and the input wiring led to the last step. At 2.27 dB tx's output power was 1.04 dBm at tt and -0.09 dBm at ss_hot, so pout_stretch missed 0 dBm there. The kept drawing gives 0.31 dB less than the schematic at code 8 (2.45 against 2.76 dB), and tx's output power falls from 1.45 to 1.18 dBm at tt and from 0.33 to 0.06 dBm at ss_hot, where pout_stretch keeps 0.06 dB (gain and tx, the VGA from its merged extraction against its schematic without the wire estimates).
 
 **VGA fault refused by the merged extraction.** The first planted fault drew group 8's cross units onto their own side's output track. With the VGA's own configuration simulating the merged extraction (its `extracted` key), signoff refused the faulted drawing at every corner with 'not an extraction of this cell: nets wired differently', and the fault counted as not caught. The VGA's own configuration now simulates signoff's own extraction of the drawing, under which that fault gave a range of 9.3 dB at every corner, while the models configuration keeps the merged extraction for its cost. Once the units of a row shared their stripes, a row could no longer hold units with two drain nets, so the kept fault joins group 8's cross units to the group's own gate line instead (9.5 to 9.7 dB at every corner).
 
