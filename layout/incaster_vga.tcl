@@ -157,7 +157,7 @@ foreach net $gate_nets {
     dict set n_gate $net [expr {$n_x0 + $array_width + 2.0 + $i * 0.8}]
     incr i
 }
-set top [expr {$row_top + 0.0}]
+set top $row_top
 
 # every spine of the positive array lies left of every spine of the negative one, so that no two
 # tracks of one row cross, and each drain spine stands between its array's output spines
