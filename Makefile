@@ -7,7 +7,7 @@ CONFIG := signoff/incaster.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := incaster_iref incaster_vga incaster_core incaster_match incaster_decap
-DRAWN := incaster_core incaster_iref incaster_match incaster_decap
+DRAWN := incaster_core incaster_iref incaster_vga incaster_match incaster_decap
 # the models configuration, then each drawn cell's own
 CONFIGS = $(CONFIG) $(DRAWN:%=signoff/%.toml)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
