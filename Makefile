@@ -46,12 +46,13 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@! grep '^drc:' build/layout/$*/magic.log
 	cp build/layout/$*/$*.gds $@
 
-# each cell as simulated: its flattened copy extracted, with identical parallel devices merged and named as in the schematic
+# each cell as simulated: its flattened copy extracted, with identical parallel devices merged and named as in the
+# schematic, and couplings below 0.5 fF moved to ground at both ends
 build/layout/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract_merged.tcl scripts/merged_netlist.py
 	cd build/layout/$* && LAYOUT_OUT=. LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/extract_merged.tcl > extract.log 2>&1
 	$(PYTHON) scripts/merged_netlist.py build/layout/$*/$*.merged.spice $@ --cell $* --schematic build/netlist/$*.spice \
-	  --ports "$$(sed -n 's/^\*\*\.subckt [^ ]* //p' build/netlist/$*.spice)"
+	  --ground VSS --threshold 0.5e-15 --ports "$$(sed -n 's/^\*\*\.subckt [^ ]* //p' build/netlist/$*.spice)"
 
 # pictures of the drawn cells for doc/, committed, made again by this target
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

@@ -126,7 +126,41 @@ def merge(devices, names=None):
     return merged
 
 
-def convert(text, cell, ports, names=None):
+def capacitance(text, line):
+    try:
+        return number({"value": text}, "value", line)
+    except NetlistError:
+        raise NetlistError(f"no capacitance in '{line}'") from None
+
+
+def ground_small_couplings(capacitors, ground, threshold):
+    """Each net's capacitance to ground as one capacitor, with every coupling below threshold added to it at both ends.
+
+    A coupling of a few tenths of a femtofarad between two signal nets loads each of them the same whether its far
+    end moves or not, well within the loads that matter, while every capacitor is one more element at every time
+    point. Couplings at or above the threshold are kept as Magic wrote them.
+    """
+    to_ground = OrderedDict()
+    kept = []
+    for line in capacitors:
+        words = line.split()
+        if len(words) < 4:
+            raise NetlistError(f"too few fields in '{line}'")
+        first, second, value = words[1], words[2], capacitance(words[3], line)
+        if ground in (first, second):
+            net = second if first == ground else first
+            if net != ground:
+                to_ground[net] = to_ground.get(net, 0.0) + value
+        elif value < threshold:
+            for net in (first, second):
+                to_ground[net] = to_ground.get(net, 0.0) + value
+        else:
+            kept.append(line)
+    grounded = [f"Cground{index} {net} {ground} {value:.6g}" for index, (net, value) in enumerate(to_ground.items())]
+    return kept + grounded
+
+
+def convert(text, cell, ports, names=None, ground=None, threshold=0.0):
     lines = text.splitlines()
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
     if len(heads) != 1:
@@ -146,7 +180,17 @@ def convert(text, cell, ports, names=None):
     others = [line for line in body if line not in transistors]
     if not any(line.startswith(("X", "x")) for line in body):
         raise NetlistError("no devices")
-    merged = merge(transistors, names)
+
+    # a dummy with all four terminals on one net carries no current and loads no node
+    active = [line for line in transistors if len(set(line.split()[1:5])) > 1]
+    merged = merge(active, names)
+
+    if ground is not None:
+        if ground not in ports:
+            raise NetlistError(f"ground {ground} is no port")
+        capacitors = [line for line in others if line.startswith(("C", "c"))]
+        others = [line for line in others if line not in capacitors] + \
+            ground_small_couplings(capacitors, ground, threshold)
     netlist = [" ".join([".subckt", cell] + ports)] + merged + others + [".ends"]
     return "\n".join(netlist) + "\n", len(transistors), len(merged)
 
@@ -158,6 +202,8 @@ def main():
     parser.add_argument("--cell", required=True)
     parser.add_argument("--ports", required=True)
     parser.add_argument("--schematic", help="the cell's schematic netlist, whose device names the merged devices take")
+    parser.add_argument("--ground", help="the cell's ground port, to which small couplings are moved")
+    parser.add_argument("--threshold", type=float, default=0.0, help="couplings below this many farads go to ground")
     arguments = parser.parse_args()
     try:
         with open(arguments.source) as handle:
@@ -166,7 +212,8 @@ def main():
         if arguments.schematic:
             with open(arguments.schematic) as handle:
                 names = schematic_names(handle.read())
-        netlist, fingers, devices = convert(text, arguments.cell, arguments.ports.split(), names)
+        netlist, fingers, devices = convert(text, arguments.cell, arguments.ports.split(), names,
+                                            arguments.ground, arguments.threshold)
     except (OSError, NetlistError) as error:
         print(f"merged_netlist: {arguments.source}: {error}", file=sys.stderr)
         return 1

@@ -148,3 +148,61 @@ def test_missing_file_fails(tmp_path):
                              "--cell", "cell", "--ports", " ".join(PORTS)], capture_output=True, text=True)
     assert result.returncode == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+COUPLED = """.subckt coupled_flat VDD VSS IN OUT
+X0 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+C0 IN OUT 0.2f
+C1 VSS IN 1f
+C2 OUT VSS 3f
+C3 VDD OUT 2f
+C4 IN VDD 0.3f
+.ends
+"""
+
+
+def capacitors(netlist):
+    found = {}
+    for line in netlist.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            value = words[3]
+            found[(words[1], words[2])] = float(value[:-1]) * 1e-15 if value.endswith("f") else float(value)
+    return found
+
+
+def test_small_couplings_go_to_ground_at_both_ends_and_large_ones_stay():
+    netlist, _, _ = convert(COUPLED, "coupled", PORTS, ground="VSS", threshold=0.5e-15)
+    found = capacitors(netlist)
+    assert found[("IN", "VSS")] == pytest.approx(1.5e-15)
+    assert found[("OUT", "VSS")] == pytest.approx(3.2e-15)
+    assert found[("VDD", "VSS")] == pytest.approx(0.3e-15)
+    assert "C3 VDD OUT 2f" in netlist.splitlines()
+    assert sum(found.values()) == pytest.approx(7.0e-15)
+
+
+def test_without_a_ground_every_capacitor_stays():
+    netlist, _, _ = convert(COUPLED, "coupled", PORTS)
+    assert len(capacitors(netlist)) == 5
+
+
+def test_dummy_with_every_terminal_on_one_net_is_dropped():
+    netlist, fingers, merged = convert(COUPLED, "coupled", PORTS)
+    assert (fingers, merged) == (2, 1)
+    drain, gate, source, bulk, _ = devices(netlist)[0][0]
+    assert (gate, bulk, sorted([drain, source])) == ("IN", "VSS", ["OUT", "VSS"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("C0 IN OUT 0.2f", "C0 IN OUT tiny"), "capacitance"),
+    (lambda text: text.replace("C2 OUT VSS 3f", "C2 OUT VSS"), "too few"),
+])
+def test_garbled_capacitor_fails(change, message):
+    with pytest.raises(NetlistError, match=message):
+        convert(change(COUPLED), "coupled", PORTS, ground="VSS", threshold=0.5e-15)
+
+
+def test_ground_that_is_no_port_fails():
+    with pytest.raises(NetlistError, match="no port"):
+        convert(COUPLED, "coupled", PORTS, ground="GND", threshold=0.5e-15)
