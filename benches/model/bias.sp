@@ -33,7 +33,7 @@ save v(bias_en) v(vdd_die) v(vss_die)
 + @m.xdut.xiref.xmvga.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xiref.xmbal.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xiref.xmout.msky130_fd_pr__pfet_01v8[id]
-tran 100p 200n 0 500p
+tran 100p 300n 0 500p
 let enable = v(bias_en) - v(vss_die)
 let supply = v(vdd_die) - v(vss_die)
 let ib_vga = abs(@m.xdut.xiref.xmvga.msky130_fd_pr__pfet_01v8[id])
