@@ -6,8 +6,8 @@ again after the first circuit by reading its netlists and benches and running th
 table keeps each failing case they showed, its severity, the fix that was taken, and the run or test that
 covers it. The state column says whether that run has been made and what it gave.
 
-incaster_core is drawn (``layout/incaster_core.tcl``) and every bench simulates its own extraction
-(capacitance only), with each transistor's identical fingers merged into one device. The other cells are schematics with their wire estimates. A figure marked extracted
+Every analog cell is drawn (``layout/``) and every bench simulates its own extraction (capacitance only),
+with each transistor's identical fingers merged into one device. A figure marked extracted
 comes from the sign-off run of ``.ci/run`` on a clean clone of the submitted tree, unless a ``signoff sim``
 run is named (``make sim BENCH=... CORNER=...``, one bench at one corner). One marked schematic comes from
 a run before the core was drawn. A block run is a scratch deck of the block's designer on the block's
@@ -392,6 +392,30 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Closed. Every bench prints its figures at every corner and supply and temperature end; the design's
        runs lie within 0.90 to 1.02 times their expected output current (tx) and 0.85 to 1.15 times under
        drive (vswr).
+   * - W1
+     - Drawn as single fingers, the VGA's unit devices and the reference's dummies would take the analog
+       path from about 457 to about 1,000 extracted devices, about twice every bench's cost.
+     - CI time, breaks the check
+     - Every drawn cell is simulated from its flattened copy's extraction with identical fingers merged into
+       one device with m and mult (``scripts/merged_netlist.py``), given to signoff by the cell's
+       ``extracted`` key; dummies with every terminal on one net are left out and couplings below 0.5 fF
+       go to ground at both ends. KLU stays.
+     - tx and system at tt timed side by side with the tree in which only the core was drawn; the CI run.
+     - Open. The 1,353 drawn transistor fingers are simulated as 158 transistors, as many as the
+       schematics hold, and the check takes CHECK_CPU CPU minutes. tx and system at tt still cost
+       TX_RATIO and SYSTEM_RATIO times the tree with only the core drawn, because the drawn cells' 470
+       parasitic capacitors and the kit cells' extracted layouts add work at every time point, and signoff
+       extracts every drawn cell again for each ``signoff sim`` (doc/failures.md, benches).
+   * - W5
+     - A decoupling drawn as a few very wide devices puts tens of ohm of gate poly in series with a
+       decoupling designed for 2 ohm, which a capacitance-only extraction cannot see.
+     - degrades pout on silicon, breaks the check
+     - 200 fingers of 7/8 um with every gate strapped at both ends, and a damping resistor drawn as one wide
+       n+ poly body; the decap's own row adds the gate poly's resistance computed from the drawn finger
+       geometry (``benches/post/decap.py``).
+     - ``signoff/incaster_decap.toml``, rows decap_capacitance and decap_series_resistance at the five
+       corners.
+     - Closed. DECAP_W5
 
 Crossed corners
 ---------------
