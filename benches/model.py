@@ -256,7 +256,7 @@ def gain_names(prefix):
 
 
 def parameter_lines(corner, parameters):
-    lines = [f"# incaster_model parameters at {corner}, from the blocks on transistors with the extracted core"]
+    lines = [f"# incaster_model parameters at {corner}, from the blocks on transistors, every cell extracted"]
     for name, value in parameters.items():
         lines.append(f"{name} {value:.9g}")
     return "\n".join(lines) + "\n"

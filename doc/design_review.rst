@@ -33,7 +33,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        the mirror, so the balun output and gate tracks stay short.
      - tx on the extracted core at every corner, at least 1 dB above the -3 dBm row; core_transconductance
        on the core alone.
-     - Closed. tx, extracted: 1.38 dBm at tt, 0.23 dBm at ss_hot (worst), 3.2 dB above the row, and -0.43
+     - Closed. tx, extracted: 1.19 dBm at tt, 0.01 dBm at ss_hot (worst), 3.0 dB above the row, and -0.68
        dBm at ff, 1.62 V, 85 C over the supply and temperature ends (pout_range).
        core_transconductance, extracted: 28.2 mS at ss_hot (worst), 34.7 mS at tt, against 16 mS. The node
        pole itself (1.36 GHz at ss_hot) comes from a schematic block run and was not measured on the
@@ -46,8 +46,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        fingers in the layout; driven mean current budgeted with margin.
      - tx at tt: supply current with and without the carrier; the project's row output_current holds the
        quiescent output current to 5.5 mA within 5% at tt.
-     - Closed. tx, extracted, tt: 9.38 mA with the carrier, output current 5.51 mA (0.3% over design). The
-       planted layout fault (one 150 um finger) gives 6.33 mA and fails output_current.
+     - Closed. tx, extracted, tt: 9.34 mA with the carrier, output current 5.49 mA (0.2% under design). The
+       planted layout fault (one 150 um finger) gives 6.30 mA and fails output_current.
    * - R3
      - The bare drain reached 2.6 V at ff_cold, 2.2 V across a gate oxide.
      - reliability
@@ -60,22 +60,22 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - C1 and C2 solved again with both bond wires, the pads, the divider at the drain and the stage's
        own output admittance; termination about 1.05 kohm.
      - s22 on the extracted core at every corner, 902 to 928 MHz, at least 11 dB.
-     - Closed. s22, extracted: 23.2 dB at tt, 14.4 dB worst (ff_hot).
+     - Closed. s22, extracted: 23.0 dB at tt, 14.6 dB worst (ff_hot).
    * - R5
      - At the crest at ss_cold the balun's output-side device left saturation by about 0.13 V.
      - degrades pout, im3
      - pfet_01v8_lvt mirror; headroom taken at the crest with the corner's own currents.
      - tx prints the least VDS - VDSAT of the pair and mirror devices over a cycle; the model's AM-AM at
        ss_cold.
-     - Closed. tx, extracted: least pair margin 0.112 V (ss_cold, 1.62 V), least mirror margin 39 mV
-       (ff_hot, 1.98 V), see C2. The model bench's core sweep at ss_cold, extracted, compresses by 1.14 dB
-       at the stated drive, the most of any corner, and the model's IM3 there is -40.3 dBc.
+     - Closed. tx, extracted: least pair margin 0.156 V (ss_cold, 1.62 V), least mirror margin 52 mV
+       (ff, 1.62 V, 85 C), see C2. The model bench's core sweep at ss_cold, extracted, compresses by 1.12 dB
+       at the stated drive, the most of any corner, and the model's IM3 there is -39.9 dBc.
    * - R6
      - A poly reference resistor let the current fall to about 0.55 of typical at ss_cold.
      - degrades pout at ss_cold
      - n+ diffusion reference resistor.
      - startup prints the reference currents at every corner; tx prints the output current.
-     - Closed for the reference. startup: IB_VGA 17.0 uA at ss_cold to 22.7 uA at ff_hot. IB_OUT now
+     - Closed for the reference. iref, extracted: IB_VGA 16.7 uA at ss_cold to 22.9 uA at ff_hot. IB_OUT now
        carries the temperature-compensated output bias (11.7 uA at ff_cold to 24.5 uA at ss_hot), and tx,
        extracted, gives an output current of 4.12 mA (ff_cold) to 7.50 mA (ff_hot). The overdrive rule is
        C5.
@@ -155,8 +155,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        and the mirror's halves are equal again. Margins come from node voltages and kit probe devices in
        the bench, because the extracted core's devices cannot be read.
      - Project row balun_margin, at least 0 V, every corner at 1.62 and 1.98 V and -40 and 85 C.
-     - Closed for the row, open for the aim. tx, extracted: least 47.5 mV (mirror, ff, 1.62 V, 85 C),
-       short of the 50 mV aim; 0.112 V at ff_hot, and the pair keeps 0.158 V at ss_cold. At the skewed
+     - Closed. tx, extracted: least 52.1 mV (mirror, ff, 1.62 V, 85 C), above the 50 mV aim; 0.116 V at
+       ff_hot, and the pair keeps 0.156 V at ss_cold. At the skewed
        corners see H2.
    * - C3
      - The five system runs took 120 of the check's 145 CPU minutes, the sequencer on transistors 93% of
@@ -179,7 +179,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - tx runs a third transient with PA_EN low and withholds the supply current unless it drops by at
        least 0.95 times the output current.
      - tx with PA_EN low, every corner.
-     - Closed. tx, extracted, tt: 9.38 mA on, 3.44 mA with PA_EN low, a drop of 5.94 mA against 5.91 mA of
+     - Closed. tx, extracted, tt: 9.34 mA on, 3.44 mA with PA_EN low, a drop of 5.90 mA against 5.89 mA of
        output current. The output bias mirrors and the replica stay on with PA_EN low, because they follow
        EN_BAL.
    * - C5
@@ -190,8 +190,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Block run of tx with device reads on the schematic.
      - Closed by the im3 row, with the rule itself still missed. Ratio 1.73 at tt, 1.30 at ss_cold, 1.99
        at ss_hot, 2.40 at ff_hot, 1.63 at ff_cold (block run). Both output devices stay saturated at the
-       trough (0.098 V and 0.306 V at ss_cold). The model's IM3 with two tones of -9 dBm is -40.5 dBc at
-       ss_cold and -41.0 dBc at ff_cold, against -30 dBc, and -37.7 dBc at ss_hot, the worst corner
+       trough (0.098 V and 0.306 V at ss_cold). The model's IM3 with two tones of -9 dBm is -39.9 dBc at
+       ss_cold and -41.2 dBc at ff_cold, against -30 dBc, and -37.5 dBc at ss_hot, the worst corner
        (model bench, CI run).
    * - C6
      - Every bench held VSS and VDD ideal at the die, although the output device's RF current returns
@@ -202,8 +202,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        resonance near 580 MHz.
      - Every bench runs with them; kick at every corner.
      - Open in one part. tx at tt on the schematic lost 0.6 dB to the wires alone and 0.3 dB with the
-       damped decoupling. kick, extracted: ringing below the solver's floor (-215.8 dB or less) at every
-       corner, -211 dB or less at the crossings. At ff_cold and 1.98 V the die's own supply swings from
+       damped decoupling. kick, extracted: ringing below the solver's floor (-184.4 dB or less) at every
+       corner, -211 dB or less at the crossings (with only the core drawn). At ff_cold and 1.98 V the die's own supply swings from
        1.963 to 1.996 V with the carrier (a scratch copy of tx, extracted), so a device across the whole
        supply sees up to 16 mV over 1.98 V at the crest. tx does not print the die supply, and no fix was
        tried.
@@ -268,10 +268,12 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        and about 0.13 V at fs, 1.62 V, 85 C. The mirror's halves are equal again.
      - ``make skew``: tx at sf and fs, 1.62 V with high passives and 1.98 V with low passives, -40 and
        85 C.
-     - Closed. make skew, extracted: pair 53 mV least (sf, 1.62 V, -40 C), mirror 61 mV least (fs,
-       1.62 V, 85 C). Output power at the skewed corners -0.16 dBm at least (fs, 1.62 V, 85 C). tx, pdn
-       and system, extracted: 0.23 dBm at ss_hot, 9.38 mA at tt, 0.577 uA at ff_hot, wake-up 643 ns at
-       ss_cold.
+     - Closed at seven of the eight points. make skew, extracted: pair 68 mV least (sf, 1.62 V, -40 C),
+       mirror 67 mV least (fs, 1.62 V, 85 C). Output power at the skewed corners -0.46 dBm at least (fs,
+       1.62 V, 85 C). At sf, 1.98 V, -40 C tx withholds its figures, because the output device's current
+       (5.30 mA) lies above its window there since the reference was drawn; with only the core drawn it
+       gave a pair margin of 55 mV. tx, pdn and system, extracted: 0.01 dBm at ss_hot, 9.34 mA at tt,
+       0.792 uA at ff_hot, wake-up 650 ns at ss_cold.
    * - H3
      - No bench reported harmonics; the 3rd at ss_cold was -39.9 dBm, above the -41.2 dBm that restricted
        bands commonly allow without a board filter.
@@ -279,9 +281,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - tx prints the 2nd and 3rd harmonics at the antenna in dBc and dBm over the fundamental's cycles. At
        the 25 ps step the 3rd reads 0.2 dB low against a 5 ps run at ss_cold.
      - tx at every corner and at the supply and temperature ends.
-     - Closed for the report. tx, extracted: the 3rd is -40.9 dBm at ss_cold and -39.8 dBm at ff_cold, the
+     - Closed for the report. tx, extracted: the 3rd is -40.6 dBm at ss_cold and -39.9 dBm at ff_cold, the
        most over the five corners and their supply and temperature ends, so a board filter is still needed
-       for the restricted bands. The 2nd reaches -22.4 dBm (-23.7 dBc) at ss, 1.98 V, -40 C. No row.
+       for the restricted bands. The 2nd reaches -22.0 dBm (-23.1 dBc) at ss, 1.98 V, -40 C. No row.
    * - H4
      - The model's IM3 was 1.5 dB better than a two-tone transient of the whole chain on transistors at
        ss_hot (-38.49 against -37.02 dBc), because the model took the VGA as linear.
@@ -291,9 +293,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        code's gain. The fit is made on the gain of each level, so the small levels weigh as much as the
        large ones.
      - ``make im3-transistors CORNER=...`` at every corner, beside the model's im3 of the CI run.
-     - Closed. make im3-transistors, extracted, against the model's im3 of the CI run: -42.28 against
-       -42.35 dBc at tt, -40.36 against -40.51 at ss_cold, -38.72 against -37.67 at ss_hot, -43.45 against
-       -42.57 at ff_hot and -39.79 against -41.04 at ff_cold, so the model is within 1.3 dB and on the
+     - Closed. make im3-transistors, extracted, against the model's im3 of the CI run: -42.66 against
+       -42.11 dBc at tt, -39.59 against -39.93 at ss_cold, -38.30 against -37.50 at ss_hot, -44.23 against
+       -42.66 at ff_hot and -40.24 against -41.20 at ff_cold, so the model is within 1.6 dB and on the
        pessimistic side at ss_hot. model_agreement holds within 0.09 dB.
    * - H5
      - Under mismatch at tt the output device's quiescent current had a sigma of 0.42 mA (7.5%, 50 samples
@@ -307,9 +309,9 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        of it between dummies, with a cascode of two units.
      - The project's row supply_current_mismatch, tx.idd_ma at most 10 mA as mean plus three sigma over
        the ten samples at tt; 50 samples of seed 2 recorded beside it.
-     - Open. tx, extracted, 50 samples of seed 2: sigma 0.274 mA at a mean of 9.33 mA (10.15 mA), none
-       above 10 mA, against the 0.22 mA aim. Over the CI run's ten samples the row reads 10.55 mA (one
-       sample at 10.13 mA) and is in ``signoff/pending``. The two replica units carry most of the rest, and more units raise the
+     - Open. tx, extracted, 50 samples of seed 2: sigma 0.273 mA at a mean of 9.33 mA (10.15 mA), none
+       above 10 mA, against the 0.22 mA aim. Over the CI run's ten samples with every cell drawn the row
+       reads 10.10 mA (sigma 0.248 mA at a mean of 9.36 mA) and is in ``signoff/pending``. The two replica units carry most of the rest, and more units raise the
        mean by more than they take off three sigma (doc/failures.md, output stage).
    * - H6
      - At fs and 85 C the balun mirror's output device left saturation at the crest, and a fixed offset
@@ -340,7 +342,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Design aim of a supply current sigma of at most 0.22 mA over 50 samples of other seeds, recorded
        beside the row.
      - supply_current_mismatch on the CI run's samples; 50 samples of seed 2.
-     - Open with H5. The aim is missed (0.274 mA).
+     - Open with H5. The aim is missed (0.273 mA).
    * - X2
      - The offset's sink and each added replica unit raise the mean, which no budget line carried, and
        the core's 1:1 bias mirrors of 4 um2 were left out of the levers.
@@ -348,7 +350,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Budget lines for the replica units, the scaled reference and the offset in the datasheet's supply
        budget; the core's bias mirrors grown to 8/4 and 8/2 units.
      - supply_current and supply_current_mismatch together.
-     - Closed for the budget. tx, extracted: 9.38 mA at tt with 5% margin kept (9.5 mA). The mismatch row
+     - Closed for the budget. tx, extracted: 9.34 mA at tt with 5% margin kept (9.5 mA). The mismatch row
        is open (H5).
    * - X3
      - A straight tracking law would put 40 to 76 mV of offset at ss_hot, where the stretch row kept
@@ -357,8 +359,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Offset with a knee, near zero wherever the lvt diode's gate-source voltage is above about 0.6 V;
        mirror ratio back to 1; the offset's sink and bias sit beside the tails, away from the gate track.
      - pout_stretch at ss_hot; ``make skew``.
-     - Closed. tx, extracted: 0.23 dBm at ss_hot; the offset is 0 there and 4 mV at tt (block run,
-       schematic).
+     - Closed. tx, extracted: 0.01 dBm at ss_hot, after the drawn VGA's output wiring took 0.27 dB of gain
+       at code 8; the offset is 0 there and 4 mV at tt (block run, schematic).
    * - X4
      - MN1 and MN2 grown in width against MDONE bring back the start-up failure at ff, 1.98 V, -40 C with
        high passives; grown in length they move the threshold coefficient of the compensation.
@@ -368,8 +370,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - ``make skew`` runs startup and loop at ff with high passives and ss with low passives, at both
        supply and temperature ends.
      - Closed for the start-up, with one figure withheld. make skew, extracted: seven crossings settle in
-       43 to 62 ns with the loop at -6.59 to -7.28 dB. At ff, high passives, 1.98 V, -40 C both benches
-       withhold their figures, because IB_OUT (6.38 uA) lies below its window, which the separate process
+       52 to 78 ns with the loop at -6.58 to -7.32 dB. At ff, high passives, 1.98 V, -40 C both benches
+       withhold their figures, because IB_OUT (6.77 uA) lies below its window, which the separate process
        and passives factors do not place at that crossing; the released reference gives 6.57 uA there.
        The kick node sits at 16 mV and IB_VGA at its expected value, so the core has started.
    * - X5

@@ -31,26 +31,28 @@ a synthesised sequencer brings up the bias, then the VGA and balun, then the out
 
 Every figure below is from one run of `.ci/run` on a clean clone of the submitted tree (`make check`:
 the sign-off runs of `signoff/incaster.toml` and `signoff/incaster_core.toml`, whose figures land in
-`build/signoff/*/spec/values.csv`), unless a make target is named. incaster_core is drawn, and every bench
-simulates it from its own extraction with identical fingers merged (capacitance only, marked extracted
-below; section Layout). incaster_iref, incaster_vga, incaster_match, incaster_decap and the sequencer's
-buffers are schematics with their wire estimates. Each bench also runs alone with `make sim
+`build/signoff/*/spec/values.csv`), unless a make target is named. Every analog cell is drawn, and every
+bench simulates each from its own extraction with identical fingers merged (capacitance only, marked
+extracted below; section Layout). The kit's standard cells of the sequencer and of its pin buffers are
+simulated from the kit's own layout, extracted. Each bench also runs alone with `make sim
 BENCH=<bench> CORNER=<corner>`. Corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and
 85 C, resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85 and -40 C, low). Every bench
 carries the board pieces of `benches/board.sp`, among them two VDD and four VSS bond wires of 1 nH.
-signoff prints these rows as met on the schematic, because the other cells are still schematics.
+signoff prints no row as met on the schematic.
 
 | Corner | Output power (tx) | Output power after READY (system) | Return loss, worst in band (s22) | Wake-up (system) | Core transconductance (core) |
 |---|---|---|---|---|---|
-| tt | 1.38 dBm | 1.38 dBm | 23.2 dB | 579 ns | 34.7 mS |
-| ss_cold | 1.73 dBm | 1.72 dBm | 14.7 dB | 643 ns | 38.4 mS |
-| ss_hot | 0.23 dBm | 0.23 dBm | 14.8 dB | 591 ns | 28.2 mS |
-| ff_hot | 0.43 dBm | 0.43 dBm | 14.4 dB | 541 ns | 32.5 mS |
-| ff_cold | 0.88 dBm | 0.88 dBm | 14.8 dB | 625 ns | 45.0 mS |
+| tt | 1.19 dBm | 1.19 dBm | 23.0 dB | 581 ns | 34.7 mS |
+| ss_cold | 1.45 dBm | 1.44 dBm | 14.8 dB | 650 ns | 38.4 mS |
+| ss_hot | 0.01 dBm | 0.01 dBm | 15.0 dB | 593 ns | 28.2 mS |
+| ff_hot | 0.25 dBm | 0.26 dBm | 14.6 dB | 541 ns | 32.5 mS |
+| ff_cold | 0.86 dBm | 0.86 dBm | 15.0 dB | 619 ns | 45.0 mS |
 | limit | at least -3 dBm (0 dBm stretch) | at least -3 dBm | at least 10 dB | at most 1000 ns | at least 16 mS |
 
 All are extracted. READY rises 700.5 to 700.6 ns after the enable edge at every corner. The stretch row
-of 0 dBm is met at all five corners, by 0.23 dB at ss_hot. The output bias mirrors are enabled with the
+of 0 dBm is met at all five corners, by 0.01 dB at ss_hot. The drawn cells cost 0.19 dB at tt and
+0.22 dB at ss_hot against the tree with only the core drawn, most of it the VGA's output wiring, which
+lowers the chain's gain at code 8 by 0.31 dB (doc/failures.md, VGA). The output bias mirrors are enabled with the
 balun, two clock cycles before PA_EN, so only the replica's gate is released at PA_EN (doc/failures.md,
 output stage).
 
@@ -61,7 +63,7 @@ on the reference's nbias with a high-resistance poly resistor, and falls with th
 supply branch is taken out of its diode (`cells/incaster_iref.sch`). The reference's core runs at eight
 times its current, as eight copies of each of its devices, and the compensation and supply branches at
 four times, so that IB_OUT matches better with the same voltages on every node. At tt the output device
-runs at 4.71 mA at 1.62 V and -40 C, 5.51 mA at 1.8 V and 27 C and 7.17 mA at 1.62 V and 85 C (tx,
+runs at 4.70 mA at 1.62 V and -40 C, 5.49 mA at 1.8 V and 27 C and 7.15 mA at 1.62 V and 85 C (tx,
 extracted). The table gives tx's output power at each process corner at the ends of the supply and
 temperature range (the runs of device_stress, pout_range and pout_range_stretch, whose passives are those
 of the corner: typical at tt, high at ss and low at ff). The first release's figures come from `signoff
@@ -69,14 +71,14 @@ sim` runs of its tree on the same benches, extracted.
 
 | Process | Supply | -40 C | 85 C | Spread | First release: -40 C, 85 C |
 |---|---|---|---|---|---|
-| tt | 1.62 V | 1.60 dBm | 0.36 dBm | 1.23 dB | 1.31, -0.38 dBm |
-| tt | 1.98 V | 1.40 dBm | 1.16 dBm | 0.23 dB | 2.71, 1.09 dBm |
-| ss | 1.62 V | 1.73 dBm | 0.23 dBm | 1.50 dB | 1.48, -0.51 dBm |
-| ss | 1.98 V | 1.44 dBm | 1.12 dBm | 0.32 dB | 2.89, 1.16 dBm |
-| ff | 1.62 V | 0.90 dBm | -0.43 dBm | 1.33 dB | 0.57, -1.23 dBm |
-| ff | 1.98 V | 0.88 dBm | 0.43 dBm | 0.46 dB | 2.09, 0.21 dBm |
+| tt | 1.62 V | 1.40 dBm | 0.13 dBm | 1.27 dB | 1.31, -0.38 dBm |
+| tt | 1.98 V | 1.23 dBm | 0.97 dBm | 0.25 dB | 2.71, 1.09 dBm |
+| ss | 1.62 V | 1.45 dBm | 0.01 dBm | 1.44 dB | 1.48, -0.51 dBm |
+| ss | 1.98 V | 1.12 dBm | 0.88 dBm | 0.24 dB | 2.89, 1.16 dBm |
+| ff | 1.62 V | 0.78 dBm | -0.68 dBm | 1.46 dB | 0.57, -1.23 dBm |
+| ff | 1.98 V | 0.86 dBm | 0.25 dBm | 0.61 dB | 2.09, 0.21 dBm |
 
-All are extracted (tx). pout_range (at least -3 dBm) holds everywhere, with -0.43 dBm at ff, 1.62 V, 85 C
+All are extracted (tx). pout_range (at least -3 dBm) holds everywhere, with -0.68 dBm at ff, 1.62 V, 85 C
 the least. The stretch row pout_range_stretch misses 0 dBm there, and the spread over temperature exceeds
 the 1 dB aim at 1.62 V at every process corner. At 1.62 V and 85 C the drain's trough reaches the
 cascode's knee, so the output follows the bias current only weakly there (doc/failures.md, reference).
@@ -88,19 +90,19 @@ The supply current is the chip's and the coil's together, with the carrier on at
 
 | Condition | Supply current | Output device, quiescent | Bench |
 |---|---|---|---|
-| tt | 9.38 mA | 5.51 mA | tx, extracted |
+| tt | 9.34 mA | 5.49 mA | tx, extracted |
 | tt, PA_EN low | 3.44 mA | | tx, extracted |
-| tt, 1.62 V, -40 C and 85 C | 8.25 and 10.88 mA | 4.71 and 7.17 mA | tx, extracted |
-| tt, 1.98 V, -40 C and 85 C | 7.52 and 10.51 mA | 3.42 and 6.20 mA | tx, extracted |
-| ss, 1.62 V, -40 C and 85 C | 7.82 and 10.00 mA | 4.31 and 6.47 mA | tx, extracted |
-| ss, 1.98 V, -40 C and 85 C | 7.10 and 9.43 mA | 3.00 and 5.44 mA | tx, extracted |
-| ff, 1.62 V, -40 C and 85 C | 8.89 and 12.28 mA | 5.33 and 8.20 mA | tx, extracted |
-| ff, 1.98 V, -40 C and 85 C | 8.34 and 12.00 mA | 4.03 and 7.32 mA | tx, extracted |
-| sf, 1.98 V, 85 C, low passives (largest) | 12.65 mA | 8.26 mA | make skew, extracted |
+| tt, 1.62 V, -40 C and 85 C | 8.21 and 10.86 mA | 4.70 and 7.15 mA | tx, extracted |
+| tt, 1.98 V, -40 C and 85 C | 7.47 and 10.48 mA | 3.39 and 6.17 mA | tx, extracted |
+| ss, 1.62 V, -40 C and 85 C | 7.60 and 9.81 mA | 4.17 and 6.33 mA | tx, extracted |
+| ss, 1.98 V, -40 C and 85 C | 6.87 and 9.22 mA | 2.84 and 5.29 mA | tx, extracted |
+| ff, 1.62 V, -40 C and 85 C | 9.07 and 12.46 mA | 5.48 and 8.33 mA | tx, extracted |
+| ff, 1.98 V, -40 C and 85 C | 8.53 and 12.19 mA | 4.18 and 7.46 mA | tx, extracted |
+| sf, 1.98 V, 85 C, low passives (largest) | 12.99 mA | 8.51 mA | make skew, extracted |
 
 The specification's 10 mA holds at 1.8 V and 27 C (row supply_current). The current rises with
-temperature, because the output device's bias does, and reaches 12.28 mA at ff, 1.62 V, 85 C and
-12.65 mA at the skewed corner sf, 1.98 V, 85 C. With PA_EN low the output bias mirrors and the
+temperature, because the output device's bias does, and reaches 12.46 mA at ff, 1.62 V, 85 C and
+12.99 mA at the skewed corner sf, 1.98 V, 85 C. With PA_EN low the output bias mirrors and the
 replica's 220 uA stay on, so the supply current falls by about the output device's current alone.
 
 Under mismatch at tt the supply current spreads as follows (tx, extracted, `signoff sim` at tt with
@@ -108,40 +110,40 @@ Under mismatch at tt the supply current spreads as follows (tx, extracted, `sign
 
 | Samples | Mean | Sigma | Mean plus three sigma | Largest | Output device sigma |
 |---|---|---|---|---|---|
-| CI run's ten (row supply_current_mismatch) | 9.53 mA | 0.340 mA | 10.55 mA | 10.13 mA | 0.376 mA |
-| 50 of seed 2 | 9.33 mA | 0.274 mA | 10.15 mA | 9.86 mA | 0.304 mA (5.6%) |
+| CI run's ten (row supply_current_mismatch) | 9.36 mA | 0.248 mA | 10.10 mA | 9.75 mA | 0.250 mA |
+| 50 of seed 2 | 9.33 mA | 0.273 mA | 10.15 mA | 9.91 mA | 0.277 mA (5.1%) |
 | 50 of three seeds, first release | 9.03 mA | 0.44 mA | 10.36 mA | | 0.42 mA (7.5%) |
 
 The design aims at a sigma of 0.22 mA over 50 samples of other seeds, because a sigma from ten samples
-reads up to 1.37 times the true one. The row supply_current_mismatch misses 10 mA with 10.55 mA and stands
+reads up to 1.37 times the true one. The row supply_current_mismatch misses 10 mA with 10.10 mA and stands
 in `signoff/pending`. In scratch operating points on the schematic IB_OUT now spreads by about 2.6% and
 the core's bias mirrors by about 1%, and the two replica units carry most of what remains. A third and fourth unit cost 110 uA each at tt, which
 raises the mean by more than it takes off three sigma (doc/failures.md, output stage).
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Output power over ten mismatch samples | at least -3 dBm | 1.03 dBm least | tt | tx, extracted |
-| Supply current, chip and coil, with the carrier | at most 10 mA | 9.38 mA | tt | tx, extracted |
-| Quiescent output current (row output_current) | 5.5 mA within 5% | 5.51 mA | tt | tx, extracted |
-| Gain range, code 8 less code 0 | at least 16 dB | 16.94 dB least | ss_hot | gain, extracted |
-| Largest step error from 2 dB | at most 0.5 dB | 0.187 dB; 0.227 dB over mismatch | every corner; tt sample 9 | gain, extracted |
-| Power-down current, clock and carrier running | at most 5 uA | 0.577 uA | ff_hot | pdn, extracted |
-| Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.768 V | ff, 1.98 V, -40 C | tx, extracted |
-| The balun output against VSS and VDD (the offset sink's and the mirror's drain-source voltages), in the same row | at most 1.98 V | 1.449 V and 0.986 V | ss, 1.98 V, 85 C and -40 C | tx, extracted |
-| The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.770 V | tt, 1.98 V, -40 C | vswr, extracted |
-| The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.772 V | ss, 1.98 V, -40 C | vswr, extracted |
-| Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 47.5 mV (mirror); pair 0.158 V at ss, 1.62 V, -40 C | ff, 1.62 V, 85 C | tx, extracted |
-| Reference start-up, enable edge to every output within 5% | at most 250 ns | 68.8 ns; 51.5 ns over mismatch | ss_cold; tt | startup, extracted |
-| Return ratio of the reference loop, 1 kHz to 10 GHz, both supply ends | at most -3 dB | -6.82 dB, largest at 1 kHz | ff_hot, 1.62 V | loop, schematic reference |
-| Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -202.6 dB | ss_cold | kick, extracted |
-| Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.335 mS | ss_hot | s22, extracted |
+| Output power over ten mismatch samples | at least -3 dBm | 0.82 dBm least | tt | tx, extracted |
+| Supply current, chip and coil, with the carrier | at most 10 mA | 9.34 mA | tt | tx, extracted |
+| Quiescent output current (row output_current) | 5.5 mA within 5% | 5.49 mA | tt | tx, extracted |
+| Gain range, code 8 less code 0 | at least 16 dB | 17.08 dB least | ff_cold | gain, extracted |
+| Largest step error from 2 dB | at most 0.5 dB | 0.209 dB; 0.232 dB over mismatch | ss_hot; tt sample 5 | gain, extracted |
+| Power-down current, clock and carrier running | at most 5 uA | 0.792 uA | ff_hot | pdn, extracted |
+| Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.767 V | ff, 1.98 V, -40 C | tx, extracted |
+| The balun output against VSS and VDD (the offset sink's and the mirror's drain-source voltages), in the same row | at most 1.98 V | 1.445 V and 0.981 V | ss, 1.98 V, 85 C and -40 C | tx, extracted |
+| The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.769 V | ff, 1.98 V, -40 C | vswr, extracted |
+| The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.770 V | tt, 1.98 V, -40 C | vswr, extracted |
+| Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 52.1 mV (mirror); pair 0.156 V at ss, 1.62 V, -40 C | ff, 1.62 V, 85 C | tx, extracted |
+| Reference start-up, enable edge to every output within 5% | at most 250 ns | 83.3 ns; 64.2 ns over mismatch | ss_cold; tt | startup, extracted |
+| Return ratio of the reference loop, 1 kHz to 10 GHz, both supply ends | at most -3 dB | -6.85 dB, largest at 1 kHz | tt, 1.62 V | loop, extracted |
+| Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -184.4 dB | ss_hot | kick, extracted |
+| Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.331 mS | ss_hot | s22, extracted |
 
 The kick figure lies at the solver's floor: the ringing falls about 14 dB a nanosecond and is gone in about
 3 ns, so the figure is a bound. The gains of the nine codes at tt step by 2.0 to 2.2 dB (gain). The rows
 device_stress, vswr_stress, vswr3_stress, balun_margin, pout_range, pout_range_stretch, output_current,
 shared_pin_load, bias_loop_supply and supply_current_mismatch are the project's own, in
 `signoff/incaster.toml`; core_transconductance is the drawn core's own row, in
-`signoff/incaster_core.toml`. The vswr bench runs its twelve antennas in one transient, each swapped in
+`signoff/incaster_core.toml`, and each other drawn cell's row is in its own configuration (section Layout). The vswr bench runs its twelve antennas in one transient, each swapped in
 by `alter` at a pause.
 
 ### Harmonics
@@ -152,14 +154,14 @@ the tx deck at ss_cold on the first release's circuit, extracted), and the 2nd w
 
 | Corner | 2nd | 3rd |
 |---|---|---|
-| tt | -32.2 dBc, -30.8 dBm | -43.8 dBc, -42.5 dBm |
-| ss_cold | -28.2 dBc, -26.5 dBm | -42.0 dBc, -40.2 dBm |
-| ss_hot | -40.5 dBc, -40.3 dBm | -46.1 dBc, -45.9 dBm |
-| ff_hot | -37.5 dBc, -37.0 dBm | -45.1 dBc, -44.7 dBm |
-| ff_cold | -25.8 dBc, -24.9 dBm | -40.6 dBc, -39.7 dBm |
+| tt | -32.5 dBc, -31.3 dBm | -44.0 dBc, -42.8 dBm |
+| ss_cold | -28.1 dBc, -26.6 dBm | -42.1 dBc, -40.6 dBm |
+| ss_hot | -40.5 dBc, -40.4 dBm | -46.2 dBc, -46.2 dBm |
+| ff_hot | -38.5 dBc, -38.2 dBm | -45.7 dBc, -45.4 dBm |
+| ff_cold | -26.5 dBc, -25.7 dBm | -40.7 dBc, -39.9 dBm |
 
-All are extracted (tx). Over the supply and temperature ends the 2nd reaches -21.96 dBm (-23.4 dBc) at ss,
-1.98 V, -40 C and the 3rd -39.7 dBm at ff, 1.98 V, -40 C. The 3rd lies above the -41.2 dBm that
+All are extracted (tx). Over the supply and temperature ends the 2nd reaches -21.99 dBm (-23.1 dBc) at ss,
+1.98 V, -40 C and the 3rd -39.9 dBm at ff, 1.98 V, -40 C. The 3rd lies above the -41.2 dBm that
 restricted bands commonly allow without a board filter at the cold corners, so the board needs a low-pass
 filter there.
 
@@ -171,37 +173,42 @@ and temperature ends, from `benches/incaster_skew.toml`, outside CI.
 
 | Corner | Output power | Pair margin | Mirror margin | Largest device voltage | Supply current |
 |---|---|---|---|---|---|
-| sf, 1.62 V, -40 C | 1.06 dBm | 53 mV | 0.469 V | 1.449 V | 7.39 mA |
-| sf, 1.62 V, 85 C | 0.26 dBm | 0.197 V | 0.232 V | 1.447 V | 9.73 mA |
-| fs, 1.62 V, -40 C | 0.86 dBm | 0.223 V | 0.262 V | 1.447 V | 7.46 mA |
-| fs, 1.62 V, 85 C | -0.16 dBm | 0.325 V | 61 mV | 1.446 V | 9.66 mA |
-| sf, 1.98 V, -40 C | 1.96 dBm | 55 mV | 0.472 V | 1.771 V | 9.16 mA |
-| sf, 1.98 V, 85 C | 1.45 dBm | 0.179 V | 0.238 V | 1.770 V | 12.65 mA |
-| fs, 1.98 V, -40 C | 1.36 dBm | 0.200 V | 0.287 V | 1.769 V | 8.97 mA |
-| fs, 1.98 V, 85 C | 1.13 dBm | 0.277 V | 85 mV | 1.768 V | 12.41 mA |
+| sf, 1.62 V, -40 C | 1.21 dBm | 68 mV | 0.470 V | 1.449 V | 7.65 mA |
+| sf, 1.62 V, 85 C | 0.23 dBm | 0.214 V | 0.235 V | 1.447 V | 9.97 mA |
+| fs, 1.62 V, -40 C | 0.43 dBm | 0.215 V | 0.270 V | 1.446 V | 7.16 mA |
+| fs, 1.62 V, 85 C | -0.46 dBm | 0.317 V | 67 mV | 1.445 V | 9.39 mA |
+| sf, 1.98 V, -40 C | withheld | | | | |
+| sf, 1.98 V, 85 C | 1.29 dBm | 0.201 V | 0.244 V | 1.768 V | 12.99 mA |
+| fs, 1.98 V, -40 C | 0.71 dBm | 0.194 V | 0.299 V | 1.767 V | 8.50 mA |
+| fs, 1.98 V, 85 C | 0.68 dBm | 0.274 V | 95 mV | 1.766 V | 12.01 mA |
 
 All are extracted (make skew on the submitted tree). Both balun devices keep at least 30 mV at the crest
-at all eight points. The balun output carries an offset below the mirror's diode node that follows the
+at the seven points that print. At sf, 1.98 V, -40 C tx withholds its figures, because the output
+device's quiescent current, 5.30 mA, lies above its window of 3.12 to 5.20 mA there. With the reference
+drawn, the extracted mirrors simulate each finger at its own width, and IB_OUT moves by up to 4.5% at the
+cold fast corners against the schematic (doc/failures.md, reference), which the window's separate
+process and passives factors do not follow at this crossing. With only the core drawn the same point gave
+1.96 dBm, a pair margin of 55 mV and 9.16 mA. The balun output carries an offset below the mirror's diode node that follows the
 lvt diode's gate-source voltage: an lvt sense finger, with its gate at VDD less an lvt NMOS's
 gate-source voltage, feeds a knee of four tail units, and only the current above the knee reaches a sink
 on the balun output through the load resistor. The offset is near zero at tt, ss_hot and sf, -40 C and
 about 0.13 V at fs, 1.62 V, 85 C (a block run on the schematic), and it costs 0.14 mA at tt (tx's supply
 current at tt before and after it was added, `signoff sim`, extracted). The skewed
-corners also give the largest supply current, 12.65 mA at sf, 1.98 V, 85 C.
+corners also give the largest supply current, 12.99 mA at sf, 1.98 V, 85 C.
 
 | Crossing | Start-up (startup) | Return ratio (loop) |
 |---|---|---|
-| ff, high passives, 1.62 V, -40 C | 58.9 ns | -7.14 dB |
+| ff, high passives, 1.62 V, -40 C | 66.2 ns | -7.20 dB |
 | ff, high passives, 1.98 V, -40 C | withheld | withheld |
-| ff, high passives, 1.62 V, 85 C | 52.9 ns | -7.21 dB |
-| ff, high passives, 1.98 V, 85 C | 43.2 ns | -7.28 dB |
-| ss, low passives, 1.62 V, -40 C | 62.4 ns | -6.67 dB |
-| ss, low passives, 1.98 V, -40 C | 49.4 ns | -6.75 dB |
-| ss, low passives, 1.62 V, 85 C | 61.4 ns | -6.59 dB |
-| ss, low passives, 1.98 V, 85 C | 45.7 ns | -6.62 dB |
+| ff, high passives, 1.62 V, 85 C | 65.3 ns | -7.26 dB |
+| ff, high passives, 1.98 V, 85 C | 51.7 ns | -7.32 dB |
+| ss, low passives, 1.62 V, -40 C | 77.5 ns | -6.65 dB |
+| ss, low passives, 1.98 V, -40 C | 58.6 ns | -6.73 dB |
+| ss, low passives, 1.62 V, 85 C | 77.2 ns | -6.58 dB |
+| ss, low passives, 1.98 V, 85 C | 55.8 ns | -6.61 dB |
 
 At ff with high passives, 1.98 V and -40 C both benches withhold their figures, because IB_OUT settles at
-6.38 uA, below its window of 7.01 to 11.68 uA, so `make skew` ends with an error. The window's separate
+6.77 uA, below its window of 7.01 to 11.68 uA, so `make skew` ends with an error. The window's separate
 process and passives factors do not reach that crossing, where the supply branch takes most of the
 compensation branch's current. The reference has started there (the kick node sits at 16 mV and IB_VGA at
 its expected value, in a scratch operating point), and the released reference gives 6.57 uA at the same
@@ -224,19 +231,20 @@ VGA's measured output impedance, the one ideal element of the model's decks.
 
 | Corner | IM3, model | IM3, transistors | Output power, model | Output power, transistors | Difference | Compression at the stated input, core and match | The same, VGA |
 |---|---|---|---|---|---|---|---|
-| tt | -42.35 dBc | -42.28 dBc | 1.330 dBm | 1.380 dBm | 0.050 dB | -0.80 dB | -0.03 dB |
-| ss_cold | -40.51 dBc | -40.36 dBc | 1.718 dBm | 1.744 dBm | 0.026 dB | -1.17 dB | -0.03 dB |
-| ss_hot | -37.67 dBc | -38.72 dBc | 0.158 dBm | 0.228 dBm | 0.071 dB | -0.86 dB | -0.25 dB |
-| ff_hot | -42.57 dBc | -43.45 dBc | 0.344 dBm | 0.426 dBm | 0.081 dB | -0.57 dB | -0.03 dB |
-| ff_cold | -41.04 dBc | -39.79 dBc | 0.855 dBm | 0.893 dBm | 0.037 dB | -0.83 dB | -0.03 dB |
+| tt | -42.11 dBc | -42.66 dBc | 1.144 dBm | 1.199 dBm | 0.055 dB | -0.76 dB | -0.05 dB |
+| ss_cold | -39.93 dBc | -39.59 dBc | 1.451 dBm | 1.467 dBm | 0.016 dB | -1.12 dB | -0.09 dB |
+| ss_hot | -37.50 dBc | -38.30 dBc | -0.039 dBm | 0.013 dBm | 0.052 dB | -0.82 dB | -0.26 dB |
+| ff_hot | -42.66 dBc | -44.23 dBc | 0.176 dBm | 0.270 dBm | 0.093 dB | -0.53 dB | -0.03 dB |
+| ff_cold | -41.20 dBc | -40.24 dBc | 0.833 dBm | 0.872 dBm | 0.039 dB | -0.80 dB | -0.04 dB |
 | limit | at most -30 dBc | | | at least -3 dBm | at most 0.5 dB | | |
 
 IM3 and the model's output power come from the model, the chain's output power and the compressions from
-the extracted core, all in the model bench of the CI run. IM3 on transistors is a two-tone transient of
-the whole chain at each corner (`make im3-transistors CORNER=<corner>`, extracted, about one CPU minute
-each with the merged core, run once outside CI on the submitted tree), with its tones set from the model
-to -9 dBm (-8.93 to -9.03 dBm reached). The model and the transistors agree within 1.3 dB, the model
-being pessimistic at ss_hot and ff_hot and optimistic at ff_cold by 1.25 dB. In the first release the
+the extracted cells, all in the model bench of the CI run. IM3 on transistors is a two-tone transient of
+the whole chain at each corner (`make im3-transistors CORNER=<corner>`, extracted, about 1.5 CPU minutes
+each, run once outside CI on the submitted tree after `make model-params`), with its tones set from the
+model to -9 dBm (-8.92 to -9.01 dBm reached). The model and the transistors agree within 1.6 dB, the
+model being pessimistic at tt, ss_hot and ff_hot and optimistic at ss_cold by 0.34 dB and at ff_cold by
+0.97 dB. In the first release the
 model took the VGA as linear and was 1.5 dB optimistic at ss_hot (-38.49 against -37.02 dBc).
 
 ### Sequencer
@@ -274,29 +282,60 @@ co-simulation's unit gate delay and bridges.
 
 ## Layout
 
-![incaster_core](doc/incaster_core_layout.png)
+Every analog cell is drawn by a short Magic Tcl script of its own in `layout/`, from Magic's own sky130
+device generators, each device in its guard ring. The scripts share the drawing procedures in
+`layout/devices.tcl` (a device with its gate, source and drain buses, resistors and MIM units, one metal 4
+track a net with the net's name on it, substrate taps and the ports). Every port is labelled on its
+track, and every cell has one ground. `make layout` draws the five cells into `build/layout/`, and
+`make layout-png` makes the pictures below (`scripts/layout_png.py`).
 
-`layout/incaster_core.tcl` draws incaster_core with Magic's own sky130 device generators in one row, each
-device in its guard ring: the output bias mirrors, the balun's tails with the offset's bias, knee and
-sink beside them, the balun pair as A B B A with dummies at both ends, the mirror's 20 diode and 20 output
-fingers interleaved in pairs with the offset's sense finger beside them, one replica unit on each side of
-the output device, each between dummies, the output device's sources strapped to its substrate ring, and
-one ground. Poly resistors are drawn from their layers with their contact heads. Each net has one metal 4
-track above the row, labelled with its name, the MIM capacitors sit above the tracks over the stages they
-serve, and every port is labelled on its track. The core is 64,061 um2, and it passes the kit's KLayout
-DRC, Magic's full rules and LVS (in the CI run of `signoff/incaster_core.toml`). `make layout` writes it
-into `build/layout/`, and `make layout-png` makes the picture above (`scripts/layout_png.py`).
+| Cell | Matching and placement | Area |
+|---|---|---|
+| incaster_core | the balun's tails with the offset's bias, knee and sink beside them, the balun pair as A B B A with dummies at both ends, the mirror's 20 diode and 20 output fingers interleaved in pairs with the offset's sense finger beside them, one replica unit on each side of the output device, each between dummies, the output device's sources strapped to its substrate ring, the MIM capacitors above the tracks over the stages they serve | 64,061 um2 |
+| incaster_iref | MP1, MP2, MVGA and MBAL as one 20-finger row with dummies at its ends, MOUT between the two halves of MPW in the same row; MN2 in two halves of 32 fingers about MN1's eight, with MW's halves outside them; R1 as eight strings of two n+ diffusion segments side by side between substrate taps; RS as four poly bodies along the row; start-up, enable and supply devices beside the array | 36,871 um2 |
+| incaster_vga | the input pair as A B R B A about its degeneration resistor, with dummies; each side's cascode units in an array of seven rows, own and cross units in rows of their own, every group placed in point-symmetric pairs about the array's centre and the N array mirroring the P array, a dummy at each row end and a substrate tap strip above every row; the two loads side by side; bias, replica and the thermometer lines' inverters beside | 110,249 um2 |
+| incaster_match | C1 and C2 as two MIM units each, C1's bottom plate on RFOUT, where C2 absorbs its substrate capacitance, and C2's on VSS; RFD and RFOUT on 4 um metal 4 tracks | 4,832 um2 |
+| incaster_decap | 200 MOS capacitor fingers of 7/8 um in ten rows of 20, every gate strapped at both ends; the damping resistor as one 180 by 7.5 um n+ poly body across the top | 43,031 um2 |
 
-Every bench of `signoff/incaster.toml` simulates the core from its own extraction, given to signoff by the
-cell's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance.
-`layout/extract_merged.tcl` extracts a flattened copy of the drawn core (capacitance only), and
-`scripts/merged_netlist.py` merges each transistor's identical fingers into one device with m and mult
-and their summed junction areas and perimeters. The kit scales a device's mismatch by 1/sqrt(l w mult),
-so the merged devices draw their mismatch as the schematic's multiplied ones do. The core is simulated as
-38 transistors, 23 resistors and capacitors and 250 parasitic capacitors, in place of 330 transistor
-fingers. On tx at tt and its supply and temperature ends the two netlists agree within 0.0004 dB and
-0.1 mV (`signoff sim` runs, extracted). The core's own configuration still checks DRC and LVS on the
-drawing and simulates signoff's own extraction.
+| ![incaster_core](doc/incaster_core_layout.png) | ![incaster_vga](doc/incaster_vga_layout.png) |
+|---|---|
+| ![incaster_iref](doc/incaster_iref_layout.png) | ![incaster_decap](doc/incaster_decap_layout.png) |
+| ![incaster_match](doc/incaster_match_layout.png) | |
+
+Every cell passes the kit's KLayout DRC, Magic's full rules and LVS in its own configuration
+(`signoff/CELL.toml`, kind analog), which also holds the cell's own row at the five corners on signoff's
+own extraction:
+
+| Cell | Row | Limit | Worst of the five corners |
+|---|---|---|---|
+| incaster_core | core_transconductance | at least 16 mS | CORE_GM |
+| incaster_iref | iref_vga_current, iref_balun_current | 15.5 to 24.5 uA | IREF_CUR |
+| incaster_iref | iref_output_current, IB_OUT over its compensated value | 0.875 to 1.10 | IREF_RATIO |
+| incaster_vga | vga_gain_range, code 8 less code 0 into the core's input | 16 to 20 dB | VGA_RANGE |
+| incaster_match | match_resistance, match_reactance at RFD with 50 ohm at RFOUT, 915 MHz | 32.4 to 39.6 and -114.3 to -89.9 ohm | MATCH_Z |
+| incaster_decap | decap_capacitance, decap_series_resistance at the supply loop's resonance, with the gate poly from the drawn fingers | 84 to 96 pF and 1.5 to 2.8 ohm | DECAP |
+
+Every bench of `signoff/incaster.toml` simulates each cell from its own extraction, given to signoff by
+the cell's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance.
+`layout/extract_merged.tcl` extracts a flattened copy (capacitance only), and `scripts/merged_netlist.py`
+merges each transistor's identical fingers into one device with m and mult and their summed junction
+areas and perimeters, and names it as its schematic device where exactly one matches, so that benches
+probe it by that name. The kit scales a device's mismatch by 1/sqrt(l w mult), so the merged devices draw
+their mismatch as the schematic's multiplied ones do. A dummy with all four terminals on one net is left
+out, because it carries no current and loads no node, and every coupling below 0.5 fF is moved to ground
+at both of its ends, which keeps each net's capacitance and removes about half of the capacitors.
+
+| Cell | Transistor fingers drawn | Simulated as |
+|---|---|---|
+| incaster_core | 330 | 36 transistors, 19 resistors, 4 MIM capacitors, 121 parasitic capacitors |
+| incaster_iref | 188 | 22 transistors, 26 resistor segments, 62 parasitic capacitors |
+| incaster_vga | 635 | 99 transistors, 13 resistor segments, 2 MIM capacitors, 284 parasitic capacitors |
+| incaster_match | none | 4 MIM capacitors, 3 parasitic capacitors |
+| incaster_decap | 200 | 1 transistor, 1 resistor, 3 parasitic capacitors |
+
+The analog path is drawn as 1,353 transistor fingers and simulated as 158 transistors, as many as the
+schematics' transistor instances. The kit's standard cells of the sequencer and of the pin buffers
+are simulated from the kit's own layout, extracted by signoff (`parasitics = "c"`).
 
 ## Set-up and use
 
@@ -310,14 +349,14 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 | Command | What it does |
 |---|---|
-| `make check` | builds everything, runs `signoff run` on both configurations, prints `signoff/pending` and runs the project's tests |
+| `make check` | builds everything, runs `signoff run` on the models configuration and on each drawn cell's own, prints `signoff/pending` and runs the project's tests |
 | `make sim BENCH=<bench> CORNER=<corner>` | one bench at one corner (tx, gain, s22, vswr, kick, startup, loop, system, pdn, model), with its rows' supply and temperature ends |
 | `make logic`, `make flow` | the sequencer's logic bench and its flow, which have no corners |
 | `make model-params` | the model bench at the five corners, copying each corner's parameter file into `model/params/` |
 | `make im3-transistors CORNER=<corner>` | the two-tone transient of the whole chain on transistors at one corner (tt by default), in its own run folder |
 | `make skew` | tx at the skewed process corners sf and fs, and startup and loop at ff with high passives and ss with low passives, at both supply and temperature ends, outside CI |
 | `make datasheet-plots` | the datasheet's curves in `doc/plots/`, from the folders of the last sign-off run |
-| `make layout` | draws the core into `build/layout/` and writes its merged netlist for simulation |
+| `make layout` | draws every analog cell into `build/layout/` and writes each one's merged netlist for simulation |
 | `make system-transistors` | the tt system run with the sequencer on transistors, timed |
 | `make time-system` | CPU time of the system run at ss_cold (`TIME_CORNER=tt` for the typical corner) |
 | `make test` | the project's own tests |
@@ -327,88 +366,100 @@ machine image, and calls `make check`.
 
 ## Sign-off state
 
-`signoff run signoff/incaster.toml` ends SIGNOFF OPEN and `signoff run signoff/incaster_core.toml` SIGNOFF
-PASS. Only a run whose last line is SIGNOFF PASS is signed off. Of the 31 gating rows of
-`signoff/incaster.toml`, 30 pass at every corner, and supply_current_mismatch misses with 10.55 mA
-against 10 mA, listed in `signoff/pending`. Of the two stretch rows pout_stretch is met at all five
-corners, and pout_range_stretch is printed as missed at ff, 1.62 V, 85 C (-0.43 dBm). Stretch rows gate
-nothing. `signoff/pending` holds:
+`signoff run signoff/incaster.toml` ends SIGNOFF OPEN, and the five drawn cells' own configurations
+(`signoff/incaster_core.toml`, `incaster_iref.toml`, `incaster_vga.toml`, `incaster_match.toml` and
+`incaster_decap.toml`) each end SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. Of
+the 31 gating rows of `signoff/incaster.toml`, 30 pass at every corner, and supply_current_mismatch misses
+with 10.10 mA against 10 mA, listed in `signoff/pending`. Of the two stretch rows pout_stretch is met at
+all five corners, by 0.01 dB at ss_hot, and pout_range_stretch is printed as missed at ff, 1.62 V, 85 C
+(-0.68 dBm). Stretch rows gate nothing. `signoff/pending` holds:
 
 | Row | State |
 |---|---|
-| incaster:spec:supply_current_mismatch | 10.55 mA over the CI run's ten samples against 10 mA; sigma 0.274 mA at a mean of 9.33 mA over 50 samples of seed 2, against the aim of 0.22 mA |
-| pout_range_stretch | -0.43 dBm at ff, 1.62 V, 85 C against 0 dBm; the compensated bias raised it from -1.23 dBm, and the rest of the loss is the drain's headroom at 1.62 V |
-| pout_temperature_spread | 1.23, 1.50 and 1.33 dB from -40 to 85 C at 1.62 V at tt, ss and ff, against the aim of about 1 dB; 0.23 to 0.46 dB at 1.98 V |
+| incaster:spec:supply_current_mismatch | 10.10 mA over the CI run's ten samples against 10 mA (sigma 0.248 mA at a mean of 9.36 mA); sigma 0.273 mA at a mean of 9.33 mA over 50 samples of seed 2, against the aim of 0.22 mA |
+| pout_range_stretch | -0.68 dBm at ff, 1.62 V, 85 C against 0 dBm; the compensated bias raised it from -1.23 dBm, the rest of the loss is the drain's headroom at 1.62 V, and the drawn cells took 0.25 dB of it |
+| pout_temperature_spread | 1.27, 1.44 and 1.46 dB from -40 to 85 C at 1.62 V at tt, ss and ff, against the aim of about 1 dB; 0.24 to 0.61 dB at 1.98 V |
+| cpu_time_against_core_only | tx and system at tt cost 1.24 and 1.15 times the CPU of the tree with only the core drawn, against the aim of no more (section CI time) |
 
-The last two are rows of the project's own, which signoff does not judge. The four planted faults are
+The last three are rows of the project's own, which signoff does not judge. The five planted faults are
 caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| start-up device with its drain on the wrong net | `tests/faults/startup_drain_on_nbias.patch` | bias_startup |
+| start-up device with its drain on the wrong net, in the schematic and the drawing | `tests/faults/startup_drain_on_nbias.patch` | bias_startup |
 | output device drawn as one 150 um finger (DRC and LVS pass) | `tests/faults/output_device_one_finger.patch` | output_current |
 | output cascode sized and drawn with 5 fingers instead of 50 | `tests/faults/cascode_five_fingers.patch` | im3 |
 | registered enables compared with the cycle itself, one cycle late | `tests/faults/ctrl_enables_one_cycle_late.patch` | logic_bench |
+| the VGA's group 8 cross units joined to the group's own gate line (LVS fails) | `tests/faults/vga_cross_units_on_own_gate.patch` | vga_gain_range, in `signoff/incaster_vga.toml` |
 
-With the cascode fault the model's IM3 rises to -22.7 dBc at tt, -24.1 dBc at ff_hot and -31.5 dBc at
-ff_cold. At ss_cold the model can no longer reach two tones of -9 dBm (-9.03 dBm at most), and at ss_hot
-the starved output device's current falls below its window (4.31 mA), so the bench prints no im3 there
-and the row fails as unmeasured (fault runs of the CI run). The cascode fault is made in the schematic as
-well as in the drawing, because the core is simulated from its own extraction, which signoff takes only
-where it matches the schematic. The start-up fault leaves every reference output near zero, the
-one-finger output device runs at 6.33 mA, and the late enables fail 146 checks of the logic bench.
+With the cascode fault the model's IM3 rises to -22.4 dBc at tt, -23.7 dBc at ff_hot and -31.6 dBc at
+ff_cold. At ss_cold and ss_hot the starved output device's current falls below its window (3.29 and
+4.28 mA), so the bench prints no im3 there and the row fails as unmeasured (fault runs of the CI run). The
+cascode and start-up faults are made in the schematic as well as in the drawing, because each cell is
+simulated from its own extraction, which signoff takes only where it matches the schematic. For the same
+reason the VGA's fault lives in the VGA's own configuration, which simulates signoff's own extraction of
+the drawing: its gain range falls to 9.47 to 9.70 dB at the five corners, because group 8's cross units
+now conduct with its own units. The start-up fault leaves every reference output near zero, the
+one-finger output device runs at 6.30 mA, and the late enables fail 146 checks of the logic bench.
 
 ## CI time
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 25.6 min (1,467 s user, 66 s system) | 4.8 min |
-| `signoff run signoff/incaster.toml` | 24.5 min | 4.0 min |
-| `signoff run signoff/incaster_core.toml` | 0.4 min | 0.1 min |
+| whole `.ci/run` | 39.5 min (2,266 s user, 103 s system) | 8.6 min |
+| `signoff run signoff/incaster.toml` | 34.1 min | 5.7 min |
+| `signoff run signoff/incaster_vga.toml`, with its planted fault | 2.7 min | 1.0 min |
+| `signoff run` of the core, the reference, the match and the decap, together | 1.5 min | 0.7 min |
 
 The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. Every simulation uses the
-KLU solver (`[spice] options`), and the core is simulated as 38 merged transistors in place of 330
-fingers (section Layout). The elapsed time of the runs in that check, summed by bench from the run
-folders' file times, eight runs at once, is:
+KLU solver (`[spice] options`), and every drawn cell is simulated from its merged extraction (section
+Layout). The elapsed time of the runs of `signoff/incaster.toml`, summed by bench from the run folders'
+file times, eight runs at once, is:
 
 | Bench | Runs | Minutes each | Minutes |
 |---|---|---|---|
-| system | 5 | 2.6 | 12.8 |
-| tx | 27 | 0.16 | 4.3 |
-| vswr | 6 | 0.30 | 1.8 |
-| model | 5 | 0.33 | 1.6 |
-| startup, gain, kick, s22, loop | 55 | | 2.4 |
-| pdn | 1 | 1.4 | 1.4 |
-| flow, logic | 2 | | 1.5 |
-| four faults, whole | | | 1.0 elapsed |
+| system | 5 | 2.8 | 13.8 |
+| tx | 27 | 0.19 | 5.1 |
+| pdn | 1 | 2.3 | 2.3 |
+| vswr | 6 | 0.38 | 2.3 |
+| model | 5 | 0.38 | 1.9 |
+| flow, logic | 2 | | 1.8 |
+| startup, gain, kick, s22, loop | 55 | | 2.9 |
+| four faults of this configuration, whole | | | 1.5 elapsed |
 
 The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim ...
---corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side on
-the machine of this CI run, four at once beside a `make skew` of two runs at a time, in this tree and in
-the tree before the balun offset and the matched output bias, which is the compensated release.
+--corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side, four
+at once, in this tree and in the tree before the reference, the VGA, the match and the decoupling were
+drawn, in which only the core was drawn.
 
-| Bench at tt | Compensated release | This tree | Ratio |
+| Bench at tt | Only the core drawn | Every cell drawn | Ratio |
 |---|---|---|---|
-| tx, five runs | 114.0 s | 48.9 s | 0.43 |
-| system | 236.3 s | 113.7 s | 0.48 |
+| tx, five runs | 58.2 s | 71.9 s | 1.24 |
+| system | 146.3 s | 168.2 s | 1.15 |
 
-Drawn finger by finger, this tree took 164.0 s and 312.2 s (1.15 and 1.14 times the compensated
-release, in a side-by-side run of the same four), so the merged extraction is what brings both below
-it. On the machine of the previous CI run the compensated release took 222.6 s and 467.6 s and the first
-release 267.6 s and 617.5 s.
+Two earlier side-by-side pairs gave 1.33 and 1.31 before the small couplings were moved to ground and
+1.37 and 1.27 after, so the pairs scatter by about 0.1. The new tree costs more, not the same, which
+stands in `signoff/pending`. About 14 s of each `signoff sim` is signoff extracting the four new cells
+again (18 s for all five drawn cells against 4 s for the core alone), the rest is simulation: in
+scratch copies of the system run's netlist, timed in ngspice alone, the new cells' parasitic capacitors
+took about 7% and the kit buffers from their extracted layouts about 7% (doc/failures.md, benches).
+The tree with only the core drawn ran at 0.43 and 0.48 times the compensated release in a side-by-side run
+of the previous CI run's machine, so chained, this tree costs about 0.53 and 0.55 times the compensated
+release and less than the first release, which took 267.6 s and 617.5 s against the compensated
+release's 222.6 s and 467.6 s there.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | leaf schematics (xschem): incaster_iref, incaster_vga, incaster_core, incaster_match, incaster_decap |
-| `layout/` | the Magic Tcl script that draws incaster_core, and the one that extracts its flattened copy for simulation |
+| `layout/` | the Magic Tcl script of each analog cell, the drawing procedures they share, and the script that extracts a cell's flattened copy for simulation |
 | `spice/` | hand-written levels: incaster_path (analog path), incaster (top, sequencer on transistors) and incaster_cosim (top, sequencer co-simulated) |
 | `rtl/` | incaster_ctrl, the sequencer, and its co-simulation wrapper |
 | `model/` | incaster_model, the real-number model, and its parameter files for the five corners (generated) |
 | `flow/` | the stock flow's settings and constraints for the sequencer |
-| `scripts/` | synthesis of the sequencer, its conversion to a SPICE subcircuit of kit cells, the merged netlist of the drawn core, the layout picture and the datasheet's curves |
+| `scripts/` | synthesis of the sequencer, its conversion to a SPICE subcircuit of kit cells, the merged netlists of the drawn cells, the layout pictures and the datasheet's curves |
 | `benches/` | ngspice decks, the board pieces, the command benches (loop, model, logic, flow, im3_transistors), the testbenches of the model and the sequencer, the post scripts that make each figure, and the configuration of the skewed corners for `make skew` |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the models configuration with the locked limits, each drawn cell's own configuration, and the pending list |
 | `tests/` | tests of the measurements and the conversion, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet with its curves, design review table, design failures and the layout picture |
+| `doc/` | datasheet with its curves, design review table, design failures and the layout pictures |

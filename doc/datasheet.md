@@ -66,57 +66,57 @@ load for a receiver that shares the antenna pin.
 Figures are from the sign-off run of `signoff/incaster.toml` in CI on a clean clone (`.ci/run`), at the
 five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 85 C,
 resistors and capacitors high), ff_hot and ff_cold (ff, 1.98 V, 85 and -40 C, low). Min and max are over
-those corners unless the conditions name one. Source says which bench made the figure and from what: the
-extracted core with the other cells as schematics (extracted), or the real-number model (model). Unless
+those corners unless the conditions name one. Source says which bench made the figure and from what: every
+analog cell from its extracted layout (extracted), or the real-number model (model). Unless
 stated, the input is 300 mV peak differential behind 100 ohm at 915 MHz, the gain code is 8 and the load
 is the 50 ohm antenna with the board's coil, pads and bond wires.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Output power | | 0.23 (ss_hot) | 1.38 | 1.73 (ss_cold) | dBm | tx, extracted |
-| Output power over supply and temperature | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | -0.43 (ff, 1.62 V, 85 C) | | 1.73 (ss, 1.62 V, -40 C) | dBm | tx, extracted |
-| Output power change from -40 to 85 C | at each process corner, 1.62 V | -1.50 (ss) | -1.23 | -1.23 (tt) | dB | tx, extracted |
-| Output power change from -40 to 85 C | at each process corner, 1.98 V | -0.46 (ff) | -0.23 | -0.23 (tt) | dB | tx, extracted |
-| Output power at the skewed corners | sf and fs, 1.62 and 1.98 V, -40 and 85 C | -0.16 (fs, 1.62 V, 85 C) | | 1.96 (sf, 1.98 V, -40 C) | dBm | make skew, extracted |
-| Output power after READY | whole circuit from the EN edge | 0.23 (ss_hot) | 1.38 | 1.72 (ss_cold) | dBm | system, extracted |
-| Output power over mismatch | ten fixed-seed samples, tt | 1.03 | | | dBm | tx, extracted |
-| Compression at the stated input | core and match, against their small-signal gain | -1.17 (ss_cold) | -0.80 | | dB | model bench, extracted |
-| Compression at the stated input | VGA alone at code 8 | -0.25 (ss_hot) | -0.03 | | dB | model bench, extracted |
-| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.4 | -37.7 (ss_hot) | dBc | model bench, model |
-| 2nd harmonic at the antenna | | | -32.2 | -25.8 (ff_cold) | dBc | tx, extracted |
-| 3rd harmonic at the antenna | | | -42.5 | -39.7 (ff_cold) | dBm | tx, extracted |
-| Gain range | code 8 less code 0, small signal | 16.94 (ss_hot) | 16.95 | | dB | gain, extracted |
-| Gain step | each of the eight steps, small signal, tt | 2.02 | | 2.18 | dB | gain, extracted |
-| Gain step error | largest distance of a step from 2 dB | | | 0.187 | dB | gain, extracted |
-| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.227 | dB | gain, extracted |
-| Output return loss | 902 to 928 MHz, transmitting | 14.4 (ff_hot) | 23.2 | | dB | s22, extracted |
-| Wake-up | EN edge to output within 1 dB of final | 541 (ff_hot) | 579 | 643 (ss_cold) | ns | system, extracted |
+| Output power | | 0.01 (ss_hot) | 1.19 | 1.45 (ss_cold) | dBm | tx, extracted |
+| Output power over supply and temperature | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | -0.68 (ff, 1.62 V, 85 C) | | 1.45 (ss, 1.62 V, -40 C) | dBm | tx, extracted |
+| Output power change from -40 to 85 C | at each process corner, 1.62 V | -1.46 (ff) | -1.27 | -1.27 (tt) | dB | tx, extracted |
+| Output power change from -40 to 85 C | at each process corner, 1.98 V | -0.61 (ff) | -0.25 | -0.24 (ss) | dB | tx, extracted |
+| Output power at the skewed corners | sf and fs, 1.62 and 1.98 V, -40 and 85 C | -0.46 (fs, 1.62 V, 85 C) | | 1.29 (sf, 1.98 V, 85 C) | dBm | make skew, extracted, seven of eight points |
+| Output power after READY | whole circuit from the EN edge | 0.01 (ss_hot) | 1.19 | 1.44 (ss_cold) | dBm | system, extracted |
+| Output power over mismatch | ten fixed-seed samples, tt | 0.82 | | | dBm | tx, extracted |
+| Compression at the stated input | core and match, against their small-signal gain | -1.12 (ss_cold) | -0.76 | | dB | model bench, extracted |
+| Compression at the stated input | VGA alone at code 8 | -0.26 (ss_hot) | -0.05 | | dB | model bench, extracted |
+| Third-order intermodulation | two tones of -9 dBm each at the output, 1 MHz apart | | -42.1 | -37.5 (ss_hot) | dBc | model bench, model |
+| 2nd harmonic at the antenna | | | -32.5 | -26.5 (ff_cold) | dBc | tx, extracted |
+| 3rd harmonic at the antenna | | | -42.8 | -39.9 (ff_cold) | dBm | tx, extracted |
+| Gain range | code 8 less code 0, small signal | 17.08 (ff_cold) | 17.11 | | dB | gain, extracted |
+| Gain step | each of the eight steps, small signal, tt | 2.04 | | 2.20 | dB | gain, extracted |
+| Gain step error | largest distance of a step from 2 dB | | | 0.209 (ss_hot) | dB | gain, extracted |
+| Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.232 | dB | gain, extracted |
+| Output return loss | 902 to 928 MHz, transmitting | 14.6 (ff_hot) | 23.0 | | dB | s22, extracted |
+| Wake-up | EN edge to output within 1 dB of final | 541 (ff_hot) | 581 | 650 (ss_cold) | ns | system, extracted |
 | READY | after the EN edge | | 700.5 | 700.6 | ns | system, extracted |
-| Supply current, chip and coil | tt, carrier on | | 9.38 | | mA | tx, extracted |
-| Supply current, chip and coil | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 7.10 (ss, 1.98 V, -40 C) | | 12.28 (ff, 1.62 V, 85 C) | mA | tx, extracted |
-| Supply current, chip and coil | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 7.39 (sf, 1.62 V, -40 C) | | 12.65 (sf, 1.98 V, 85 C) | mA | make skew, extracted |
-| Supply current over mismatch | 50 samples of seed 2, tt: mean, sigma | | 9.33 | 0.274 | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
-| Supply current over mismatch | ten fixed-seed samples, tt: mean plus three sigma | | | 10.55 | mA | tx, extracted |
+| Supply current, chip and coil | tt, carrier on | | 9.34 | | mA | tx, extracted |
+| Supply current, chip and coil | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 6.87 (ss, 1.98 V, -40 C) | | 12.46 (ff, 1.62 V, 85 C) | mA | tx, extracted |
+| Supply current, chip and coil | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 7.16 (fs, 1.62 V, -40 C) | | 12.99 (sf, 1.98 V, 85 C) | mA | make skew, extracted, seven of eight points |
+| Supply current over mismatch | 50 samples of seed 2, tt: mean, sigma | | 9.33 | 0.273 | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
+| Supply current over mismatch | ten fixed-seed samples, tt: mean plus three sigma | | | 10.10 | mA | tx, extracted |
 | Supply current with PA_EN low | tt, carrier on | | 3.44 | | mA | tx, extracted |
-| Output device current, quiescent | tt | | 5.51 | | mA | tx, extracted |
-| Output device current, quiescent | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 3.00 (ss, 1.98 V, -40 C) | | 8.20 (ff, 1.62 V, 85 C) | mA | tx, extracted |
-| Output device current over mismatch | 50 samples of seed 2, tt: sigma | | 0.304 | | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
-| Balun saturation margin at the crest | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 47.5 (ff, 1.62 V, 85 C) | | | mV | tx, extracted |
-| Balun saturation margin at the crest | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 53 (sf, 1.62 V, -40 C) | | | mV | make skew, extracted |
-| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.577 | uA | pdn, extracted |
-| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.32 | 0.335 (ss_hot) | mS | s22, extracted |
-| Reference start-up | BIAS_EN edge to every output within 5% | | | 68.8 (ss_cold) | ns | startup, extracted |
-| Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.768 | V | tx, extracted |
-| Balun output to VSS and to VDD | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.449 and 0.986 | V | tx, extracted |
-| The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V, -40 and 85 C | | | 1.770 | V | vswr, extracted |
-| The same into VSWR 3 | reflection 0.5 at 0 to 315 degrees in steps of 45, 1.98 V, -40 and 85 C | | | 1.772 | V | vswr, extracted |
+| Output device current, quiescent | tt | | 5.49 | | mA | tx, extracted |
+| Output device current, quiescent | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 2.84 (ss, 1.98 V, -40 C) | | 8.33 (ff, 1.62 V, 85 C) | mA | tx, extracted |
+| Output device current over mismatch | 50 samples of seed 2, tt: sigma | | 0.277 | | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
+| Balun saturation margin at the crest | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 52.1 (ff, 1.62 V, 85 C) | | | mV | tx, extracted |
+| Balun saturation margin at the crest | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 67 (fs, 1.62 V, 85 C) | | | mV | make skew, extracted, seven of eight points |
+| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.792 | uA | pdn, extracted |
+| Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.32 | 0.331 (ss_hot) | mS | s22, extracted |
+| Reference start-up | BIAS_EN edge to every output within 5% | | | 83.3 (ss_cold) | ns | startup, extracted |
+| Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.767 | V | tx, extracted |
+| Balun output to VSS and to VDD | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.445 and 0.981 | V | tx, extracted |
+| The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V, -40 and 85 C | | | 1.769 | V | vswr, extracted |
+| The same into VSWR 3 | reflection 0.5 at 0 to 315 degrees in steps of 45, 1.98 V, -40 and 85 C | | | 1.770 | V | vswr, extracted |
 
 The model's output power agrees with the transistors' within 0.09 dB at every corner (see the section on
 the real-number model). The output device's bias rises with temperature and falls with the supply, so
 that the output power changes little over temperature at 1.98 V. At 1.62 V and 85 C the drain's trough
 reaches the cascode's knee and the output follows the bias only weakly. The supply current follows the
 output device's bias, so it is largest hot. It stays within the specification's 10 mA at 1.8 V and
-27 C, but its mean plus three sigma over the ten fixed-seed samples does not (10.55 mA). The 3rd harmonic
+27 C, but its mean plus three sigma over the ten fixed-seed samples does not (10.10 mA). The 3rd harmonic
 at the cold corners lies above the -41.2 dBm that restricted bands commonly allow, so the board needs a
 low-pass filter there.
 
@@ -133,10 +133,10 @@ are design values. The measured lines come from tx at tt (extracted).
 | replica of the output device, two units of 110 uA | 0.22 mA (design) |
 | balun offset: reference, knee and sink at tt | 0.14 mA (measured as the rise of tx's supply current when it was added) |
 | chip without the output device, measured | 3.47 mA |
-| output device, quiescent, measured | 5.51 mA |
+| output device, quiescent, measured | 5.49 mA |
 | output device, rise of the mean under the stated drive, measured | 0.40 mA |
 | incaster_ctrl, clocked | 0.02 mA (design, not in tx) |
-| total, measured | 9.38 mA, against 10 mA |
+| total, measured | 9.34 mA, against 10 mA |
 
 ## Gain codes
 
@@ -145,15 +145,15 @@ differential voltage to the antenna pin at 915 MHz (gain bench in the CI run, ex
 
 | Code | Thermometer lines high | Gain at tt (dB) |
 |---|---|---|
-| 0 | none | -14.46 |
-| 1 | T1 | -12.36 |
-| 2 | T1, T2 | -10.18 |
-| 3 | T1 to T3 | -8.04 |
-| 4 | T1 to T4 | -6.02 |
-| 5 | T1 to T5 | -3.89 |
-| 6 | T1 to T6 | -1.79 |
-| 7 | T1 to T7 | 0.38 |
-| 8 to 15 | T1 to T8 | 2.49 |
+| 0 | none | -14.65 |
+| 1 | T1 | -12.54 |
+| 2 | T1, T2 | -10.34 |
+| 3 | T1 to T3 | -8.18 |
+| 4 | T1 to T4 | -6.14 |
+| 5 | T1 to T5 | -3.99 |
+| 6 | T1 to T6 | -1.87 |
+| 7 | T1 to T7 | 0.31 |
+| 8 to 15 | T1 to T8 | 2.46 |
 
 ## Sequencer timing
 
@@ -172,7 +172,7 @@ stops every flip-flop while EN is low, so only the gate's own input sees the run
 during the wake-up, the sequence holds where it is with READY low, and goes on when the clock returns.
 
 In the whole-circuit runs READY rises 700.5 to 700.6 ns after the EN edge at every corner, and the output is within
-1 dB of its final level 541 to 643 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
+1 dB of its final level 541 to 650 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
 setup slack and 0.101 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5% derate, and no routing violation (flow bench in the CI run, the kit's stock OpenROAD flow).
 
@@ -220,7 +220,7 @@ while BIAS_EN is high, so a supply that ramps from 0 V with EN low gives no warn
 within the same time step, so a testbench that lowers EN and moves VDD at the same instant can still get a
 warning. A value within 0.01% of a range end counts as inside, because the ends are measured amplitudes. The
 warnings use `$warning` and do not stop the simulation. In the files in `model/params/` the input range ends
-at 0.600 V and the drive range at 0.375 V (ff_hot) to 0.469 V (ss_cold), twice the stated input and drive at
+at 0.600 V and the drive range at 0.369 V (ff_hot) to 0.472 V (ss_cold), twice the stated input and drive at
 the corner's own supply.
 
 | Quantity | Range | Warning |
@@ -238,15 +238,15 @@ in the CI run named above.
 
 | Corner | IM3, model (dBc) | IM3, whole chain on transistors, extracted (dBc) | Output power, model (dBm) | Output power, whole chain on transistors, extracted (dBm) | Difference (dB) |
 |---|---|---|---|---|---|
-| tt | -42.35 | -42.28 | 1.330 | 1.380 | 0.050 |
-| ss_cold | -40.51 | -40.36 | 1.718 | 1.744 | 0.026 |
-| ss_hot | -37.67 | -38.72 | 0.158 | 0.228 | 0.071 |
-| ff_hot | -42.57 | -43.45 | 0.344 | 0.426 | 0.081 |
-| ff_cold | -41.04 | -39.79 | 0.855 | 0.893 | 0.037 |
+| tt | -42.11 | -42.66 | 1.144 | 1.199 | 0.055 |
+| ss_cold | -39.93 | -39.59 | 1.451 | 1.467 | 0.016 |
+| ss_hot | -37.50 | -38.30 | -0.039 | 0.013 | 0.052 |
+| ff_hot | -42.66 | -44.23 | 0.176 | 0.270 | 0.093 |
+| ff_cold | -41.20 | -40.24 | 0.833 | 0.872 | 0.039 |
 
 The transistor IM3 comes from a two-tone transient of the whole chain at each corner (`make
-im3-transistors CORNER=<corner>`, run once outside CI, extracted), with tones of -8.93 to -9.03 dBm set
-from the model. The model and the transistors agree within 1.3 dB.
+im3-transistors CORNER=<corner>`, run once outside CI, extracted), with tones of -8.92 to -9.01 dBm set
+from the model. The model and the transistors agree within 1.6 dB.
 
 ## Curves
 
@@ -273,9 +273,23 @@ Wake-up at tt: the enables and READY, and the amplitude of the output at the ant
 
 ## Layout
 
+Every analog cell is drawn in Magic from the kit's device generators, and every figure marked extracted
+comes from the cells' own extractions, with each transistor's identical fingers merged into one device.
+
+| Cell | Area | Simulated as |
+|---|---|---|
+| incaster_core, balun with its offset, output device and their bias | 64,061 um2 | 36 transistors, 23 resistors and MIM capacitors, 121 parasitic capacitors |
+| incaster_vga | 110,249 um2 | 99 transistors, 15 resistor segments and MIM capacitors, 284 parasitic capacitors |
+| incaster_iref | 36,871 um2 | 22 transistors, 26 resistor segments, 62 parasitic capacitors |
+| incaster_decap | 43,031 um2 | 1 transistor of 200 fingers, 1 resistor, 3 parasitic capacitors |
+| incaster_match | 4,832 um2 | 4 MIM capacitors, 3 parasitic capacitors |
+
 ![incaster_core layout](incaster_core_layout.png)
 
-incaster_core, the balun with its offset, the output device and their bias, is drawn in Magic and is
-64,061 um2. Its figures come from its own extraction with each transistor's identical fingers merged
-into one device (38 transistors and 250 parasitic capacitors). The VGA, the reference, the match and the
-decoupling are schematics in this release.
+![incaster_vga layout](incaster_vga_layout.png)
+
+![incaster_iref layout](incaster_iref_layout.png)
+
+![incaster_decap layout](incaster_decap_layout.png)
+
+![incaster_match layout](incaster_match_layout.png)

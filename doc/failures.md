@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix that was kept. All were found on the schematic.
+Each entry gives what failed, its cause and the fix that was kept. Those under the blocks were found on the
+schematic, and those under the layouts and the benches name the netlists they were found on.
 
 ## Output stage (incaster_core, incaster_match)
 
@@ -60,7 +61,7 @@ Each entry gives what failed, its cause and the fix that was kept. All were foun
 
 Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.27 mA at a mean of 9.26 mA (mean plus three sigma 10.08 mA, largest sample 10.03 mA), and over the CI run's ten samples 0.32 mA at 9.31 mA, so supply_current_mismatch reads 10.27 mA and fails (tx, extracted core). The same circuit with the output bias mirrors still between the balun and the output device, whose extraction orders the devices differently and so draws other samples, gave 0.30 mA at 9.24 mA over seed 2 and 0.15 mA at 9.32 mA (9.79 mA) over the CI run's ten. At a true sigma near 0.27 mA a ten-sample mean plus three sigma falls between about 9.8 and 10.4 mA in 95% of draws, so the row is not held by this design. With the replica's mismatch removed the same bench's supply current sigma fell from 0.35 to 0.22 mA (seed 2), so the rest of the spread is the replica's, and each further unit raises the mean by more than it takes off three sigma. The chip's own current without the output device spreads by about 0.09 mA (the VGA and the balun), which sets a floor under the supply current's sigma.
 
-With the balun's offset added and the core simulated from its merged extraction, over 50 samples of seed 2 the supply current has a sigma of 0.274 mA at a mean of 9.33 mA (mean plus three sigma 10.15 mA, largest sample 9.86 mA, none above 10 mA), and over the CI run's ten samples 0.340 mA at 9.53 mA, which reads 10.55 mA, with one sample at 10.13 mA (tx, extracted core, `signoff sim` at tt). The merged extraction draws one mismatch sample for each merged device, so these samples differ from the finger-by-finger ones (0.251 mA at 9.36 mA over seed 2, 10.34 mA over the CI run's ten), at the same spread within the scatter of 50 samples. The offset sink adds little to the spread, because it is near zero at tt. The row supply_current_mismatch is therefore unmet after the attempts in the table above (more replica units, larger core bias mirrors, a scaled reference, and their combinations), and stands in `signoff/pending` with this figure.
+With the balun's offset added and the core simulated from its merged extraction, over 50 samples of seed 2 the supply current has a sigma of 0.274 mA at a mean of 9.33 mA (mean plus three sigma 10.15 mA, largest sample 9.86 mA, none above 10 mA), and over the CI run's ten samples 0.340 mA at 9.53 mA, which reads 10.55 mA, with one sample at 10.13 mA (tx, extracted core, `signoff sim` at tt). The merged extraction draws one mismatch sample for each merged device, so these samples differ from the finger-by-finger ones (0.251 mA at 9.36 mA over seed 2, 10.34 mA over the CI run's ten), at the same spread within the scatter of 50 samples. The offset sink adds little to the spread, because it is near zero at tt. The row supply_current_mismatch is therefore unmet after the attempts in the table above (more replica units, larger core bias mirrors, a scaled reference, and their combinations), and stands in `signoff/pending` with this figure. With every cell drawn and simulated from its extraction, 50 samples of seed 2 give 0.273 mA at 9.33 mA (10.15 mA, largest sample 9.91 mA), and the CI run's ten 0.248 mA at 9.36 mA, which reads 10.10 mA.
 
 **Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rose, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core). At ss_cold the output then came within 1 dB about 28 ns after READY, and the model bench's settling runs at ss_cold and ff_cold ended before the output had settled. The pull-down of IB_OUT and the pull-up of PBIAS now follow EN_BAL, so both nodes settle with the balun two cycles before PA_EN, and only the replica's gate, held at VSS by its pull-down until PA_EN, is released at PA_EN. That pull-down is now 4 um wide, because it sinks the replica source's 220 uA in that interval and must keep the output device's gate within about 40 mV of VSS. The wake-up at ss_cold is 642.6 ns and the model bench's core settling 148.6 ns there (system and model by `signoff sim`, extracted core).
 
@@ -225,6 +226,8 @@ These attempts were not kept: the output spines of both arrays side by side betw
 **Core configuration signed on schematics.** The first bench of signoff/incaster_core.toml drove the core from the schematic reference and loaded it with the schematic match and decoupling, so its row could only be met on the schematic and the configuration failed. The bench now holds the core alone, fed by 20 uA sources where the reference's outputs connect and with its drain held at VDD, and its figure is the core's transconductance.
 
 **Check over its CPU budget with the drawn core.** The extracted core has 340 devices and 175 capacitors where the schematic had 38 instances with multipliers, so every bench that holds the core ran three to four times slower (tx 38 s a run, system 8 minutes), and the whole check took 106 CPU minutes. The termination switch is now drawn as twelve 20 um fingers, the system run ends at 1.0 us (READY rises at 700 ns, and the output power is taken over the last 100 ns), the start-up run at 300 ns with a 200 ps step limit, and the kick run uses a 20 ps step, at which its ringing envelope was the same as at 10 ps.
+
+**CPU time with every cell drawn.** With the reference, the VGA, the match and the decoupling drawn and simulated from their merged extractions, tx and system at tt cost 1.33 and 1.31 times the CPU of the tree with only the core drawn, run side by side with `signoff sim ... --corner tt --samples 0 -j 1`. The merged netlists hold as many transistors as the schematics (158), so the devices are not the cost. Scratch copies of the system run's netlist, timed in ngspice alone four at a time, showed where it goes: the parasitic capacitors of the four new cells about 7% (all of them removed), the kit buffers of the co-simulated sequencer from their extracted layouts about 7% (put back to the kit's schematics), and the VGA's extraction about 11% in all (put back to its schematic). signoff also extracts every drawn cell again for each `signoff sim`, about 18 s of CPU against 4 s with the core alone. Two changes were made and kept: couplings below 0.5 fF are moved to ground at both ends, which keeps each net's capacitance, changed tx's output power by 0.009 dB at tt and takes the five cells' parasitic capacitors from 983 to 473; and dummies with all four terminals on one net are left out, which cannot move a figure, because such a device carries no current and loads no node. With both, the side-by-side runs gave 1.37 and 1.27, then 1.24 and 1.15 on a quieter machine, so the runs' spread is as large as the gain. The excess stays listed in `signoff/pending`. The whole check takes about 31 CPU minutes on eight cores, within its budget of 100.
 
 **Kick run end.** The last time point of the kick run carried a step artifact of 1.2e-8 V against a floor of 1e-13 V. The run goes to 112 ns and the measurement ends at 110 ns.
 
