@@ -404,8 +404,8 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        go to ground at both ends. KLU stays.
      - tx and system at tt timed side by side with the tree in which only the core was drawn; the CI run.
      - Open. The 1,353 drawn transistor fingers are simulated as 158 transistors, as many as the
-       schematics hold, and the check takes CHECK_CPU CPU minutes. tx and system at tt still cost
-       TX_RATIO and SYSTEM_RATIO times the tree with only the core drawn, because the drawn cells' 470
+       schematics hold, and the check takes 39.5 CPU minutes. tx and system at tt still cost
+       1.24 and 1.15 times the tree with only the core drawn, because the drawn cells' 470
        parasitic capacitors and the kit cells' extracted layouts add work at every time point, and signoff
        extracts every drawn cell again for each ``signoff sim`` (doc/failures.md, benches).
    * - W5
@@ -417,7 +417,10 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        geometry (``benches/post/decap.py``).
      - ``signoff/incaster_decap.toml``, rows decap_capacitance and decap_series_resistance at the five
        corners.
-     - Closed. DECAP_W5
+     - Closed. decap, extracted: 89.3 to 91.1 pF and 1.69 to 2.48 ohm at the loop's resonance (611 MHz at
+       tt), of which the gate poly adds about 0.02 ohm; the damping resistor is drawn 180 by 7.5 um, because
+       at 12 by 0.5 um its contact heads would have added 2.5 to 5 ohm that no extraction sees
+       (doc/failures.md, decap layout).
 
 Crossed corners
 ---------------

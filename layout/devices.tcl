@@ -190,25 +190,10 @@ proc resistor {w l segments x y net_a net_b} {
     global row_top
     set row_top [expr {max($row_top, $y + $body + $head)}]
 
-    # serpentine joints in m1
-    for {set s 1} {$s < $segments} {incr s} {
-        set p [expr {$s - 1}]
-        if {$s % 2} { set a $hi($p); set b $hi($s) } else { set a $lo($p); set b $lo($s) }
-        hwire m1 [lindex $a 0] [lindex $b 0] [lindex $a 1] 0.29
-    }
-    # ends: the first segment's foot and the last segment's free head
-    set last [expr {$segments - 1}]
-    set end_a $lo(0)
-    set end_b [expr {$segments % 2 ? $hi($last) : $lo($last)}]
-    foreach end [list $end_a $end_b] net [list $net_a $net_b] side {-1 1} {
-        set xe [lindex $end 0]
-        set ye [lindex $end 1]
-        via12 $xe $ye
-        set xs [expr {$side < 0 ? $x - 0.9 : $x + $last * $pitch + $w + 0.9}]
-        hwire m2 $xe $xs $ye 0.32
-        stub $net $xs $ye m2
-    }
-    return [expr {$x + $last * $pitch + $w + 1.5}]
+    set feet {}
+    set heads {}
+    for {set s 0} {$s < $segments} {incr s} { lappend feet $lo($s); lappend heads $hi($s) }
+    return [join_segments $feet $heads $x $pitch $w $net_a $net_b]
 }
 
 # MIM units above the tracks: both plates come down to their tracks in m5
@@ -271,6 +256,46 @@ proc pin {name index x y} {
     select area labels
     port make $index
     select clear
+}
+
+# serpentine joints in m1 between the segments' foot and head contacts, and both ends as m2 stubs
+proc join_segments {feet heads x pitch w net_a net_b} {
+    set segments [llength $feet]
+    for {set s 1} {$s < $segments} {incr s} {
+        set p [expr {$s - 1}]
+        if {$s % 2} {
+            set a [lindex $heads $p]; set b [lindex $heads $s]
+        } else {
+            set a [lindex $feet $p]; set b [lindex $feet $s]
+        }
+        hwire m1 [lindex $a 0] [lindex $b 0] [lindex $a 1] 0.29
+    }
+
+    # ends: the first segment's foot and the last segment's free head
+    set last [expr {$segments - 1}]
+    set end_a [lindex $feet 0]
+    if {$segments % 2} { set end_b [lindex $heads $last] } else { set end_b [lindex $feet $last] }
+    foreach end [list $end_a $end_b] net [list $net_a $net_b] side {-1 1} {
+        set xe [lindex $end 0]
+        set ye [lindex $end 1]
+        via12 $xe $ye
+        set xs [expr {$side < 0 ? $x - 0.9 : $x + $last * $pitch + $w + 0.9}]
+        hwire m2 $xe $xs $ye 0.32
+        stub $net $xs $ye m2
+    }
+    return [expr {$x + $last * $pitch + $w + 1.5}]
+}
+
+# ports on their tracks, in the schematic's order
+proc ports {nets track_y} {
+    global stubs
+    set index 1
+    foreach net $nets {
+        set xs {}
+        foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
+        pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
+        incr index
+    }
 }
 
 # reference cell: devices whose drain stripes serve several nets, n+ diffusion resistors, substrate taps
@@ -355,24 +380,10 @@ proc diffusion_resistor {w l segments x y net_a net_b} {
     global row_top
     set row_top [expr {max($row_top, $y + $body + $head)}]
 
-    # serpentine joints in m1
-    for {set s 1} {$s < $segments} {incr s} {
-        set p [expr {$s - 1}]
-        if {$s % 2} { set a $hi($p); set b $hi($s) } else { set a $lo($p); set b $lo($s) }
-        hwire m1 [lindex $a 0] [lindex $b 0] [lindex $a 1] 0.29
-    }
-    set last [expr {$segments - 1}]
-    set end_a $lo(0)
-    set end_b [expr {$segments % 2 ? $hi($last) : $lo($last)}]
-    foreach end [list $end_a $end_b] net [list $net_a $net_b] side {-1 1} {
-        set xe [lindex $end 0]
-        set ye [lindex $end 1]
-        via12 $xe $ye
-        set xs [expr {$side < 0 ? $x - 0.9 : $x + $last * $pitch + $w + 0.9}]
-        hwire m2 $xe $xs $ye 0.32
-        stub $net $xs $ye m2
-    }
-    return [expr {$x + $last * $pitch + $w + 1.5}]
+    set feet {}
+    set heads {}
+    for {set s 0} {$s < $segments} {incr s} { lappend feet $lo($s); lappend heads $hi($s) }
+    return [join_segments $feet $heads $x $pitch $w $net_a $net_b]
 }
 
 # p+ substrate tap along a row of resistors, tied to its net at the left end

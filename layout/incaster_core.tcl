@@ -114,13 +114,7 @@ foreach cap $cap_list {
 set track_y [tracks $track_base $widths]
 
 # ports on the tracks, in the schematic's order
-set index 1
-foreach net {VDD VSS EN_BAL EN_OUT IB_BAL IB_OUT INP INN RFD} {
-    set xs {}
-    foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
-    pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
-    incr index
-}
+ports {VDD VSS EN_BAL EN_OUT IB_BAL IB_OUT INP INN RFD} $track_y
 
 finish incaster_core
 quit -noprompt

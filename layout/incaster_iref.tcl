@@ -89,13 +89,7 @@ for {set copy 0} {$copy < 4} {incr copy} {
 set track_y [tracks $track_base $widths]
 
 # ports on the tracks, in the schematic's order
-set index 1
-foreach net {VDD VSS EN IB_VGA IB_BAL IB_OUT} {
-    set xs {}
-    foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
-    pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
-    incr index
-}
+ports {VDD VSS EN IB_VGA IB_BAL IB_OUT} $track_y
 
 finish incaster_iref
 quit -noprompt

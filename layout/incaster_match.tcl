@@ -20,13 +20,7 @@ tap 1.0 -2.0 VSS
 set track_y [tracks 0.0 $widths]
 
 # ports on the tracks, in the schematic's order
-set index 1
-foreach net {RFD RFOUT VSS} {
-    set xs {}
-    foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
-    pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
-    incr index
-}
+ports {RFD RFOUT VSS} $track_y
 
 finish incaster_match
 quit -noprompt

@@ -193,13 +193,7 @@ foreach cap $cap_list {
 set track_y [tracks_apart $track_base $widths $apart 1.5 {gate_p gate_n OUTP OUTN drain_p drain_n}]
 
 # ports on the tracks, in the schematic's order
-set index 1
-foreach net {VDD VSS EN IB INP INN OUTP OUTN T1 T2 T3 T4 T5 T6 T7 T8} {
-    set xs {}
-    foreach s [dict get $stubs $net] { lappend xs [lindex $s 0] }
-    pin $net $index [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [dict get $track_y $net]
-    incr index
-}
+ports {VDD VSS EN IB INP INN OUTP OUTN T1 T2 T3 T4 T5 T6 T7 T8} $track_y
 
 finish incaster_vga
 quit -noprompt

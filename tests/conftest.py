@@ -34,7 +34,7 @@ TYPICAL_RUN = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "
                "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": ""}
 
 
-def run_post(script, folder, environment=None):
+def run_post(script, folder, environment=None, arguments=()):
     """Run a post script on a run folder; its figures, without the withheld lines.
 
     environment changes the typical run's variables, and a value of None removes one."""
@@ -44,7 +44,7 @@ def run_post(script, folder, environment=None):
             variables.pop(name, None)
         else:
             variables[name] = value
-    done = subprocess.run([sys.executable, script], env=variables, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, script, *arguments], env=variables, capture_output=True, text=True)
     values = {}
     for line in done.stdout.splitlines():
         if " = " in line and not line.startswith("withheld"):

@@ -1,11 +1,9 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT, TYPICAL_RUN
+from conftest import CASES, ROOT, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "decap.py")
 GATE = os.path.join(CASES, "decap_gate.txt")
@@ -23,19 +21,7 @@ def make_run(folder, log=None, geometry=None):
 
 
 def run(folder, gate, environment=None):
-    variables = dict(os.environ, SIGNOFF_DIR=str(folder), **TYPICAL_RUN)
-    for name, value in (environment or {}).items():
-        if value is None:
-            variables.pop(name, None)
-        else:
-            variables[name] = value
-    done = subprocess.run([sys.executable, SCRIPT, gate], env=variables, capture_output=True, text=True)
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, number = line.split(" = ")
-            values[name] = float(number)
-    return done, values
+    return run_post(SCRIPT, folder, environment, (gate,))
 
 
 def test_gate_of_two_hundred_fingers_fed_at_both_ends(tmp_path):

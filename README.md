@@ -306,14 +306,14 @@ Every cell passes the kit's KLayout DRC, Magic's full rules and LVS in its own c
 (`signoff/CELL.toml`, kind analog), which also holds the cell's own row at the five corners on signoff's
 own extraction:
 
-| Cell | Row | Limit | Worst of the five corners |
+| Cell | Row | Limit | Over the five corners (CI run) |
 |---|---|---|---|
-| incaster_core | core_transconductance | at least 16 mS | CORE_GM |
-| incaster_iref | iref_vga_current, iref_balun_current | 15.5 to 24.5 uA | IREF_CUR |
-| incaster_iref | iref_output_current, IB_OUT over its compensated value | 0.875 to 1.10 | IREF_RATIO |
-| incaster_vga | vga_gain_range, code 8 less code 0 into the core's input | 16 to 20 dB | VGA_RANGE |
-| incaster_match | match_resistance, match_reactance at RFD with 50 ohm at RFOUT, 915 MHz | 32.4 to 39.6 and -114.3 to -89.9 ohm | MATCH_Z |
-| incaster_decap | decap_capacitance, decap_series_resistance at the supply loop's resonance, with the gate poly from the drawn fingers | 84 to 96 pF and 1.5 to 2.8 ohm | DECAP |
+| incaster_core | core_transconductance | at least 16 mS | 28.2 (ss_hot) to 45.0 mS |
+| incaster_iref | iref_vga_current, iref_balun_current | 15.5 to 24.5 uA | 16.7 (ss_cold) to 22.9 uA (ff_hot) |
+| incaster_iref | iref_output_current, IB_OUT over its compensated value | 0.875 to 1.10 | 0.906 (ss_cold) to 0.981 |
+| incaster_vga | vga_gain_range, code 8 less code 0 into the core's input | 16 to 20 dB | 17.06 (ff_hot) to 17.13 dB |
+| incaster_match | match_resistance, match_reactance at RFD with 50 ohm at RFOUT, 915 MHz | 32.4 to 39.6 and -114.3 to -89.9 ohm | 33.8 to 38.1 and -110.9 to -94.7 ohm |
+| incaster_decap | decap_capacitance, decap_series_resistance at the supply loop's resonance, with the gate poly from the drawn fingers | 84 to 96 pF and 1.5 to 2.8 ohm | 89.3 to 91.1 pF and 1.69 to 2.48 ohm |
 
 Every bench of `signoff/incaster.toml` simulates each cell from its own extraction, given to signoff by
 the cell's `extracted` key, which must match the schematic and hold at least half of Magic's capacitance.
