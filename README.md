@@ -30,8 +30,8 @@ a synthesised sequencer brings up the bias, then the VGA and balun, then the out
 ## Results
 
 Every figure below is from one run of `.ci/run` on a clean clone of the submitted tree (`make check`:
-the sign-off runs of `signoff/incaster.toml` and `signoff/incaster_core.toml`, whose figures land in
-`build/signoff/*/spec/values.csv`), unless a make target is named. Every analog cell is drawn, and every
+the sign-off runs of `signoff/incaster.toml` and of each drawn cell's own configuration, whose figures
+land in `build/signoff/*/spec/values.csv`), unless a make target is named. Every analog cell is drawn, and every
 bench simulates each from its own extraction with identical fingers merged (capacitance only, marked
 extracted below; section Layout). The kit's standard cells of the sequencer and of its pin buffers are
 simulated from the kit's own layout, extracted. Each bench also runs alone with `make sim
