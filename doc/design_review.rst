@@ -404,7 +404,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        go to ground at both ends. KLU stays.
      - tx and system at tt timed side by side with the tree in which only the core was drawn; the CI run.
      - Open. The 1,353 drawn transistor fingers are simulated as 158 transistors, as many as the
-       schematics hold, and the check takes 39.5 CPU minutes. tx and system at tt still cost
+       schematics hold, and the check takes 41.8 CPU minutes. tx and system at tt still cost
        1.24 and 1.15 times the tree with only the core drawn, because the drawn cells' 470
        parasitic capacitors and the kit cells' extracted layouts add work at every time point, and signoff
        extracts every drawn cell again for each ``signoff sim`` (doc/failures.md, benches).

@@ -406,10 +406,10 @@ one-finger output device runs at 6.30 mA, and the late enables fail 146 checks o
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 39.5 min (2,266 s user, 103 s system) | 8.6 min |
-| `signoff run signoff/incaster.toml` | 34.1 min | 5.7 min |
-| `signoff run signoff/incaster_vga.toml`, with its planted fault | 2.7 min | 1.0 min |
-| `signoff run` of the core, the reference, the match and the decap, together | 1.5 min | 0.7 min |
+| whole `.ci/run` | 41.8 min (2,398 s user, 111 s system) | 9.3 min |
+| `signoff run signoff/incaster.toml` | 36.1 min | 6.3 min |
+| `signoff run signoff/incaster_vga.toml`, with its planted fault | 2.9 min | 1.1 min |
+| `signoff run` of the core, the reference, the match and the decap, together | 1.6 min | 0.7 min |
 
 The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. Every simulation uses the
 KLU solver (`[spice] options`), and every drawn cell is simulated from its merged extraction (section
@@ -418,14 +418,14 @@ file times, eight runs at once, is:
 
 | Bench | Runs | Minutes each | Minutes |
 |---|---|---|---|
-| system | 5 | 2.8 | 13.8 |
-| tx | 27 | 0.19 | 5.1 |
-| pdn | 1 | 2.3 | 2.3 |
-| vswr | 6 | 0.38 | 2.3 |
-| model | 5 | 0.38 | 1.9 |
-| flow, logic | 2 | | 1.8 |
+| system | 5 | 3.0 | 14.8 |
+| tx | 27 | 0.21 | 5.8 |
+| vswr | 6 | 0.47 | 2.8 |
+| pdn | 1 | 2.2 | 2.2 |
+| model | 5 | 0.39 | 2.0 |
+| flow, logic | 2 | | 2.1 |
 | startup, gain, kick, s22, loop | 55 | | 2.9 |
-| four faults of this configuration, whole | | | 1.5 elapsed |
+| four faults of this configuration, whole | | | 1.8 elapsed |
 
 The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim ...
 --corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side, four

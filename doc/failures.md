@@ -227,7 +227,7 @@ These attempts were not kept: the output spines of both arrays side by side betw
 
 **Check over its CPU budget with the drawn core.** The extracted core has 340 devices and 175 capacitors where the schematic had 38 instances with multipliers, so every bench that holds the core ran three to four times slower (tx 38 s a run, system 8 minutes), and the whole check took 106 CPU minutes. The termination switch is now drawn as twelve 20 um fingers, the system run ends at 1.0 us (READY rises at 700 ns, and the output power is taken over the last 100 ns), the start-up run at 300 ns with a 200 ps step limit, and the kick run uses a 20 ps step, at which its ringing envelope was the same as at 10 ps.
 
-**CPU time with every cell drawn.** With the reference, the VGA, the match and the decoupling drawn and simulated from their merged extractions, tx and system at tt cost 1.33 and 1.31 times the CPU of the tree with only the core drawn, run side by side with `signoff sim ... --corner tt --samples 0 -j 1`. The merged netlists hold as many transistors as the schematics (158), so the devices are not the cost. Scratch copies of the system run's netlist, timed in ngspice alone four at a time, showed where it goes: the parasitic capacitors of the four new cells about 7% (all of them removed), the kit buffers of the co-simulated sequencer from their extracted layouts about 7% (put back to the kit's schematics), and the VGA's extraction about 11% in all (put back to its schematic). signoff also extracts every drawn cell again for each `signoff sim`, about 18 s of CPU against 4 s with the core alone. Two changes were made and kept: couplings below 0.5 fF are moved to ground at both ends, which keeps each net's capacitance, changed tx's output power by 0.009 dB at tt and takes the five cells' parasitic capacitors from 983 to 473; and dummies with all four terminals on one net are left out, which cannot move a figure, because such a device carries no current and loads no node. With both, the side-by-side runs gave 1.37 and 1.27, then 1.24 and 1.15 on a quieter machine, so the runs' spread is as large as the gain. The excess stays listed in `signoff/pending`. The whole check takes about 31 CPU minutes on eight cores, within its budget of 100.
+**CPU time with every cell drawn.** With the reference, the VGA, the match and the decoupling drawn and simulated from their merged extractions, tx and system at tt cost 1.33 and 1.31 times the CPU of the tree with only the core drawn, run side by side with `signoff sim ... --corner tt --samples 0 -j 1`. The merged netlists hold as many transistors as the schematics (158), so the devices are not the cost. Scratch copies of the system run's netlist, timed in ngspice alone four at a time, showed where it goes: the parasitic capacitors of the four new cells about 7% (all of them removed), the kit buffers of the co-simulated sequencer from their extracted layouts about 7% (put back to the kit's schematics), and the VGA's extraction about 11% in all (put back to its schematic). signoff also extracts every drawn cell again for each `signoff sim`, about 18 s of CPU against 4 s with the core alone. Two changes were made and kept: couplings below 0.5 fF are moved to ground at both ends, which keeps each net's capacitance, changed tx's output power by 0.009 dB at tt and takes the five cells' parasitic capacitors from 983 to 473; and dummies with all four terminals on one net are left out, which cannot move a figure, because such a device carries no current and loads no node. With both, the side-by-side runs gave 1.37 and 1.27, then 1.24 and 1.15 on a quieter machine, so the runs' spread is as large as the gain. The excess stays listed in `signoff/pending`. The whole check takes 41.8 CPU minutes on eight cores, within its budget of 100.
 
 **Kick run end.** The last time point of the kick run carried a step artifact of 1.2e-8 V against a floor of 1e-13 V. The run goes to 112 ns and the measurement ends at 110 ns.
 
