@@ -47,7 +47,9 @@ let margin_mirror = v(vdd_die) - v(xdut.xcore.balun_out) - abs(@m.xprobe_mirror.
 * the balun output to each rail, the offset sink's and the mirror's drain-source voltages
 let vds_offset = v(xdut.xcore.balun_out) - v(vss_die)
 let vsd_mirror = v(vdd_die) - v(xdut.xcore.balun_out)
-wrdata tx_carrier.txt v(ant) i(vdd) i(vcoil) vgd_out vds_out vgd_cas vds_cas vgs_cas vgd_term vgs_term margin_pair margin_mirror vds_offset vsd_mirror
+* the die supply, across every device between the rails, the decoupling among them
+let vsupply = v(vdd_die) - v(vss_die)
+wrdata tx_carrier.txt v(ant) i(vdd) i(vcoil) vgd_out vds_out vgd_cas vds_cas vgs_cas vgd_term vgs_term margin_pair margin_mirror vds_offset vsd_mirror vsupply
 
 * output disabled, carrier on
 alter vpa_en dc = enable_low

@@ -198,24 +198,27 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        through the ground bond wires.
      - degrades pout, rf_stability (unproven)
      - board_supply: two VDD and four VSS bond wires, 1 nH and 0.1 ohm each; on-chip decoupling
-       incaster_decap, about 93 pF of MOS capacitance behind 2 ohm, which damps the supply loop's
-       resonance near 580 MHz.
-     - Every bench runs with them; kick at every corner.
+       incaster_decap, about 90 pF of MOS capacitance behind 2 ohm, which damps the supply loop's
+       resonance near 610 MHz.
+     - Every bench runs with them; kick at every corner; the decap's own row; supply_stress in tx at the
+       supply and temperature ends.
      - Open in one part. tx at tt on the schematic lost 0.6 dB to the wires alone and 0.3 dB with the
        damped decoupling. kick, extracted: ringing below the solver's floor (-184.4 dB or less) at every
-       corner, -211 dB or less at the crossings (with only the core drawn). At ff_cold and 1.98 V the die's own supply swings from
-       1.963 to 1.996 V with the carrier (a scratch copy of tx, extracted), so a device across the whole
-       supply sees up to 16 mV over 1.98 V at the crest. tx does not print the die supply, and no fix was
-       tried.
+       corner, -211 dB or less at the crossings (with only the core drawn). tx now prints the die's own
+       supply, and the project's row supply_stress holds it to 1.98 V: with every cell extracted it reaches 1.9935 V at 1.98 V (tt,
+       -40 C), about 17 mV of 915 MHz ripple on the bond wires, so a device across the whole supply sees
+       up to 14 mV over 1.98 V at the crest. Doubling the decoupling (1.990 V) and halving its damping
+       resistor (1.996 V) did not hold it (scratch tx runs on the schematic); the row is in
+       ``signoff/pending``.
    * - V1
      - At 1.98 V a termination switch gate at VSS sees 1.98 V gate to drain at DC.
      - reliability
      - The gate sits at a 0.2 V tap; tx prints its gate-drain and gate-source voltages.
      - device_stress at every corner and supply end.
-     - Closed. tx, extracted: 1.768 V at 1.98 V and -40 C, the largest device voltage of the design outside
+     - Closed. tx, extracted: 1.767 V at 1.98 V and -40 C, the largest device voltage of the design outside
        VSWR 2 and 3. tx prints the devices on nodes that swing past the supply (output device, cascode,
        termination switch and its pull-up). The balun, bias and enable devices stay between the die's
-       rails, so they are bounded by the die supply, which tx does not print (C6).
+       rails, so they are bounded by the die supply, which tx now prints (C6, supply_stress).
    * - V2
      - The mirror's margin is about abs(Vtp) - vo - vd, so the VGA's common mode is no lever.
      - breaks the new row
@@ -359,7 +362,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Offset with a knee, near zero wherever the lvt diode's gate-source voltage is above about 0.6 V;
        mirror ratio back to 1; the offset's sink and bias sit beside the tails, away from the gate track.
      - pout_stretch at ss_hot; ``make skew``.
-     - Closed. tx, extracted: 0.01 dBm at ss_hot, after the drawn VGA's output wiring took 0.27 dB of gain
+     - Closed. tx, extracted: 0.01 dBm at ss_hot, after the drawn VGA's output wiring took 0.31 dB of gain
        at code 8; the offset is 0 there and 4 mV at tt (block run, schematic).
    * - X4
      - MN1 and MN2 grown in width against MDONE bring back the start-up failure at ff, 1.98 V, -40 C with

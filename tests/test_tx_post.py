@@ -7,23 +7,25 @@ from conftest import ROOT, sine_rows, write_table, run_post
 
 SCRIPT = os.path.join(ROOT, "benches", "post", "tx.py")
 CARRIER = ["time", "v(ant)", "i(vdd)", "i(vcoil)", "vgd_out", "vds_out", "vgd_cas", "vds_cas", "vgs_cas", "vgd_term",
-           "vgs_term", "margin_pair", "margin_mirror", "vds_offset", "vsd_mirror"]
+           "vgs_term", "margin_pair", "margin_mirror", "vds_offset", "vsd_mirror", "vsupply"]
 PEAKS = (1.0, 1.2, 1.3, 1.6, 1.1, 1.5, 1.4)
 BALUN = (1.25, 0.9)
 OMEGA = 2 * math.pi * 915e6
 
 
-def stress(peaks, margins, balun):
+def stress(peaks, margins, balun, supply):
     def extra(moment):
         swing = math.sin(OMEGA * moment)
         return [-3.0e-3, -6.1e-3 - 1e-3 * swing] + [peak * (0.5 + 0.5 * swing) for peak in peaks] + \
-               [margin + 0.1 * (1 - swing) for margin in margins] + [peak * (0.7 + 0.3 * swing) for peak in balun]
+               [margin + 0.1 * (1 - swing) for margin in margins] + [peak * (0.7 + 0.3 * swing) for peak in balun] + \
+               [supply + 0.02 * math.sin(OMEGA * moment + 0.7)]
     return extra
 
 
 def make_run(folder, amplitude=0.316228, peaks=PEAKS, margins=(0.1, 0.2), log="No. of Data Rows : 1\n",
-             disabled_coil=0.0, harmonics=(0.0, 0.0), carrier=CARRIER, quiet_coil=-5.5e-3, balun=BALUN):
-    rows = sine_rows(lambda moment: amplitude, 80e-9, extra=stress(peaks, margins, balun))
+             disabled_coil=0.0, harmonics=(0.0, 0.0), carrier=CARRIER, quiet_coil=-5.5e-3, balun=BALUN,
+             supply=1.8):
+    rows = sine_rows(lambda moment: amplitude, 80e-9, extra=stress(peaks, margins, balun, supply))
     for row in rows:
         row[1] += sum(level * math.sin(order * OMEGA * row[0] + phase)
                       for order, level, phase in zip((2, 3), harmonics, (0.4, 1.1)))
@@ -85,6 +87,28 @@ def test_balun_output_overstress_withholds_power(tmp_path):
     done, values = run(tmp_path)
     assert "pout_dbm" not in values
     assert "vsd_mirror" in done.stdout
+
+
+@pytest.mark.parametrize("supply", [1.8, 1.98])
+def test_die_supply_crest(tmp_path, supply):
+    make_run(tmp_path, supply=supply)
+    done, values = run(tmp_path)
+    assert values["vsupply_max_v"] == pytest.approx(supply + 0.02, abs=1e-3)
+
+
+def test_die_supply_above_the_limit_withholds_nothing(tmp_path):
+    make_run(tmp_path, supply=1.98)
+    done, values = run(tmp_path)
+    assert values["vsupply_max_v"] > 1.98
+    assert "pout_dbm" in values
+    assert values["stress_max_v"] == pytest.approx(1.6, abs=1e-3)
+
+
+def test_missing_supply_column_fails(tmp_path):
+    make_run(tmp_path, carrier=[name for name in CARRIER if name != "vsupply"])
+    done, values = run(tmp_path)
+    assert done.returncode != 0
+    assert values == {}
 
 
 def test_missing_balun_column_fails(tmp_path):

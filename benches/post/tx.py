@@ -60,6 +60,8 @@ def figures(carrier, quiet, disabled):
     for name in STRESS + BALUN_STRESS:
         result[f"{name}_max_v"] = max(in_span(time, column(carrier, name), start, stop))
     result["stress_max_v"] = max(result[f"{name}_max_v"] for name in STRESS + BALUN_STRESS)
+    # the die supply has a row of its own and withholds nothing, because at 1.98 V any ripple passes 1.98 V
+    result["vsupply_max_v"] = max(in_span(time, column(carrier, "vsupply"), start, stop))
     for name in MARGINS:
         result[f"{name}_min_v"] = min(in_span(time, column(carrier, name), start, stop))
     result["balun_margin_v"] = min(result[f"{name}_min_v"] for name in MARGINS)

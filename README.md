@@ -51,7 +51,7 @@ signoff prints no row as met on the schematic.
 
 All are extracted. READY rises 700.5 to 700.6 ns after the enable edge at every corner. The stretch row
 of 0 dBm is met at all five corners, by 0.01 dB at ss_hot. The drawn cells cost 0.19 dB at tt and
-0.22 dB at ss_hot against the tree with only the core drawn, most of it the VGA's output wiring, which
+0.22 dB at ss_hot against the tree with only the core drawn (this CI run against the previous one, tx), most of it the VGA's output wiring, which
 lowers the chain's gain at code 8 by 0.31 dB (doc/failures.md, VGA). The output bias mirrors are enabled with the
 balun, two clock cycles before PA_EN, so only the replica's gate is released at PA_EN (doc/failures.md,
 output stage).
@@ -129,6 +129,7 @@ raises the mean by more than it takes off three sigma (doc/failures.md, output s
 | Largest step error from 2 dB | at most 0.5 dB | 0.209 dB; 0.232 dB over mismatch | ss_hot; tt sample 5 | gain, extracted |
 | Power-down current, clock and carrier running | at most 5 uA | 0.792 uA | ff_hot | pdn, extracted |
 | Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.767 V | ff, 1.98 V, -40 C | tx, extracted |
+| The die supply, VDD to VSS at the crest, across every device between the rails (row supply_stress) | at most 1.98 V | 1.9935 V, missed | tt, 1.98 V, -40 C | tx, extracted |
 | The balun output against VSS and VDD (the offset sink's and the mirror's drain-source voltages), in the same row | at most 1.98 V | 1.445 V and 0.981 V | ss, 1.98 V, 85 C and -40 C | tx, extracted |
 | The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.769 V | ff, 1.98 V, -40 C | vswr, extracted |
 | The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.770 V | tt, 1.98 V, -40 C | vswr, extracted |
@@ -140,7 +141,7 @@ raises the mean by more than it takes off three sigma (doc/failures.md, output s
 
 The kick figure lies at the solver's floor: the ringing falls about 14 dB a nanosecond and is gone in about
 3 ns, so the figure is a bound. The gains of the nine codes at tt step by 2.0 to 2.2 dB (gain). The rows
-device_stress, vswr_stress, vswr3_stress, balun_margin, pout_range, pout_range_stretch, output_current,
+device_stress, supply_stress, vswr_stress, vswr3_stress, balun_margin, pout_range, pout_range_stretch, output_current,
 shared_pin_load, bias_loop_supply and supply_current_mismatch are the project's own, in
 `signoff/incaster.toml`; core_transconductance is the drawn core's own row, in
 `signoff/incaster_core.toml`, and each other drawn cell's row is in its own configuration (section Layout). The vswr bench runs its twelve antennas in one transient, each swapped in
@@ -369,14 +370,16 @@ machine image, and calls `make check`.
 `signoff run signoff/incaster.toml` ends SIGNOFF OPEN, and the five drawn cells' own configurations
 (`signoff/incaster_core.toml`, `incaster_iref.toml`, `incaster_vga.toml`, `incaster_match.toml` and
 `incaster_decap.toml`) each end SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. Of
-the 31 gating rows of `signoff/incaster.toml`, 30 pass at every corner, and supply_current_mismatch misses
-with 10.10 mA against 10 mA, listed in `signoff/pending`. Of the two stretch rows pout_stretch is met at
+the 32 gating rows of `signoff/incaster.toml`, 30 pass at every corner. supply_current_mismatch misses
+with 10.10 mA against 10 mA and supply_stress with 1.9935 V against 1.98 V, both listed in
+`signoff/pending`. Of the two stretch rows pout_stretch is met at
 all five corners, by 0.01 dB at ss_hot, and pout_range_stretch is printed as missed at ff, 1.62 V, 85 C
 (-0.68 dBm). Stretch rows gate nothing. `signoff/pending` holds:
 
 | Row | State |
 |---|---|
 | incaster:spec:supply_current_mismatch | 10.10 mA over the CI run's ten samples against 10 mA (sigma 0.248 mA at a mean of 9.36 mA); sigma 0.273 mA at a mean of 9.33 mA over 50 samples of seed 2, against the aim of 0.22 mA |
+| incaster:spec:supply_stress | the die supply reaches 1.9935 V at 1.98 V (tt, -40 C) against 1.98 V, with about 17 mV of 915 MHz ripple from the output's RF current on the bond wires; doubling the decoupling (1.990 V) and halving its damping (1.996 V) did not hold it |
 | pout_range_stretch | -0.68 dBm at ff, 1.62 V, 85 C against 0 dBm; the compensated bias raised it from -1.23 dBm, the rest of the loss is the drain's headroom at 1.62 V, and the drawn cells took 0.25 dB of it |
 | pout_temperature_spread | 1.27, 1.44 and 1.46 dB from -40 to 85 C at 1.62 V at tt, ss and ff, against the aim of about 1 dB; 0.24 to 0.61 dB at 1.98 V |
 | cpu_time_against_core_only | tx and system at tt cost 1.24 and 1.15 times the CPU of the tree with only the core drawn, against the aim of no more (section CI time) |

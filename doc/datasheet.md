@@ -107,6 +107,7 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.32 | 0.331 (ss_hot) | mS | s22, extracted |
 | Reference start-up | BIAS_EN edge to every output within 5% | | | 83.3 (ss_cold) | ns | startup, extracted |
 | Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.767 | V | tx, extracted |
+| Die supply, VDD to VSS, at the crest | board supply 1.98 V, -40 and 85 C at tt, ss and ff | | | 1.9935 | V | tx, extracted |
 | Balun output to VSS and to VDD | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.445 and 0.981 | V | tx, extracted |
 | The same into VSWR 2 | 25, 100, 40 + j30 and 40 - j30 ohm, 1.98 V, -40 and 85 C | | | 1.769 | V | vswr, extracted |
 | The same into VSWR 3 | reflection 0.5 at 0 to 315 degrees in steps of 45, 1.98 V, -40 and 85 C | | | 1.770 | V | vswr, extracted |
@@ -116,7 +117,8 @@ the real-number model). The output device's bias rises with temperature and fall
 that the output power changes little over temperature at 1.98 V. At 1.62 V and 85 C the drain's trough
 reaches the cascode's knee and the output follows the bias only weakly. The supply current follows the
 output device's bias, so it is largest hot. It stays within the specification's 10 mA at 1.8 V and
-27 C, but its mean plus three sigma over the ten fixed-seed samples does not (10.10 mA). The 3rd harmonic
+27 C, but its mean plus three sigma over the ten fixed-seed samples does not (10.10 mA). With the carrier on, the die supply carries
+about 17 mV of ripple, so at a board supply of 1.98 V its crest reaches 1.9935 V. The 3rd harmonic
 at the cold corners lies above the -41.2 dBm that restricted bands commonly allow, so the board needs a
 low-pass filter there.
 

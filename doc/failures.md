@@ -99,6 +99,8 @@ With the balun's offset added and the core simulated from its merged extraction,
 
 **Extracted outputs move at the process corners.** The merged extraction simulates each drawn finger at its own width with m, while the schematic's multi-finger devices (MN2 W = 32 with nf = 8, MW W = 64 with nf = 16, MVGA and MBAL W = 20 and MOUT W = 37.3 with nf = 2) take the model bin of their total width. A W = 32, nf = 8 nfet and eight 4 um fingers at the same bias agree at tt and differ by 1.6% at ss_cold and 1.4% at ff_cold, while the diffusion and poly resistors agree exactly. Against the schematic, IB_VGA moves by -0.2% at tt, -1.7% at ss_cold, -1.3% at ss_hot, +0.9% at ff_hot and +1.2% at ff_cold, and IB_OUT by -0.5, -3.4, -2.3, +2.2 and +4.5% (iref bench). The extracted netlist with the five devices written back in the schematic's shapes gives the schematic's currents within 1.0%. On tx at ss_hot the output power falls from 0.226 to 0.157 dBm at 1.62 V and 85 C and from 1.729 to 1.560 dBm at -40 C. The figures are those of the drawn fingers, as for the core, and the schematic keeps its sizes.
 
+**Output current above its window at a skewed corner.** With the reference drawn, `make skew` withholds tx at sf, 1.98 V, -40 C, because the output device's quiescent current, 5.30 mA, lies above its window of 3.12 to 5.20 mA. The extracted mirrors simulate each finger at its own width, which moves IB_OUT by up to 4.5% at the cold fast corners against the schematic, and the window's separate process and passives factors do not follow that at this crossing. With only the core drawn the same point gave 1.96 dBm. The window is kept, and the point stays withheld in the README's table of the skewed corners.
+
 ## VGA (incaster_vga)
 
 **Poly resistors sized for the wrong sheet resistance.** res_high_po is about 325 ohm/sq of body plus about 300 ohm of heads in this kit, not 2 kohm/sq. The first cut put the pair drains at 0.19 V with the pair in triode, and code 8 at -16.7 dB. The resistors were resized.
@@ -226,6 +228,12 @@ These attempts were not kept: the output spines of both arrays side by side betw
 **Core configuration signed on schematics.** The first bench of signoff/incaster_core.toml drove the core from the schematic reference and loaded it with the schematic match and decoupling, so its row could only be met on the schematic and the configuration failed. The bench now holds the core alone, fed by 20 uA sources where the reference's outputs connect and with its drain held at VDD, and its figure is the core's transconductance.
 
 **Check over its CPU budget with the drawn core.** The extracted core has 340 devices and 175 capacitors where the schematic had 38 instances with multipliers, so every bench that holds the core ran three to four times slower (tx 38 s a run, system 8 minutes), and the whole check took 106 CPU minutes. The termination switch is now drawn as twelve 20 um fingers, the system run ends at 1.0 us (READY rises at 700 ns, and the output power is taken over the last 100 ns), the start-up run at 300 ns with a 200 ps step limit, and the kick run uses a 20 ps step, at which its ringing envelope was the same as at 10 ps.
+
+**Reference settling run too short in the model bench.** The model bench's bias run lasted 200 ns, and with the reference drawn its outputs start up to 83 ns after BIAS_EN at ss (the extracted bias lines, under the reference above), so IB_OUT still moved by 2.6 uA over the run's last 100 ns and the bench withheld im3 and model_agreement at ss_cold and ss_hot in the first CI run with every cell drawn. The planted cascode fault then counted as not caught, because im3 failed without it too. The run now lasts 300 ns.
+
+**Two-tone run on old model parameters.** The first `make im3-transistors` after the cells were drawn set its tones from the committed parameter files, which still came from the tree with only the core drawn, so the tones landed at -9.12 to -9.29 dBm. `make model-params` was run first, and the tones then came to -8.92 to -9.01 dBm.
+
+**Die supply above 1.98 V.** tx held every device on an RF node to 1.98 V but never printed the die's own supply, across which every device between the rails sits, the decoupling's gate oxide among them. With the carrier on, the output's RF current leaves about 17 mV of 915 MHz ripple between VDD and VSS on the bond wires, so at a board supply of 1.98 V the die supply reaches 1.9935 V (tx, every cell extracted, tt, -40 C). tx now prints it and the project's row supply_stress holds it to 1.98 V. Two changes were tried in scratch tx runs on the schematic at tt, 1.98 V, -40 C, where the drawn values give 1.9963 V: the decoupling doubled to 180 pF (1.9901 V) and its damping resistor halved to 1 ohm (1.9960 V). A supply at its 1.98 V maximum leaves no room for any ripple, so the row stands in `signoff/pending`.
 
 **CPU time with every cell drawn.** With the reference, the VGA, the match and the decoupling drawn and simulated from their merged extractions, tx and system at tt cost 1.33 and 1.31 times the CPU of the tree with only the core drawn, run side by side with `signoff sim ... --corner tt --samples 0 -j 1`. The merged netlists hold as many transistors as the schematics (158), so the devices are not the cost. Scratch copies of the system run's netlist, timed in ngspice alone four at a time, showed where it goes: the parasitic capacitors of the four new cells about 7% (all of them removed), the kit buffers of the co-simulated sequencer from their extracted layouts about 7% (put back to the kit's schematics), and the VGA's extraction about 11% in all (put back to its schematic). signoff also extracts every drawn cell again for each `signoff sim`, about 18 s of CPU against 4 s with the core alone. Two changes were made and kept: couplings below 0.5 fF are moved to ground at both ends, which keeps each net's capacitance, changed tx's output power by 0.009 dB at tt and takes the five cells' parasitic capacitors from 983 to 473; and dummies with all four terminals on one net are left out, which cannot move a figure, because such a device carries no current and loads no node. With both, the side-by-side runs gave 1.37 and 1.27, then 1.24 and 1.15 on a quieter machine, so the runs' spread is as large as the gain. The excess stays listed in `signoff/pending`. The whole check takes 41.8 CPU minutes on eight cores, within its budget of 100.
 
