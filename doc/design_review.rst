@@ -206,7 +206,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        damped decoupling. kick, extracted: ringing below the solver's floor (-184.4 dB or less) at every
        corner, -211 dB or less at the crossings (with only the core drawn). tx now prints the die's own
        supply, and the project's row supply_stress holds it to 1.98 V: with every cell extracted it reaches 1.9935 V at 1.98 V (tt,
-       -40 C), about 17 mV of 915 MHz ripple on the bond wires, so a device across the whole supply sees
+       85 C), about 17 mV of 915 MHz ripple on the bond wires, so a device across the whole supply sees
        up to 14 mV over 1.98 V at the crest. Doubling the decoupling (1.990 V) and halving its damping
        resistor (1.996 V) did not hold it (scratch tx runs on the schematic); the row is in
        ``signoff/pending``.
@@ -407,7 +407,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        go to ground at both ends. KLU stays.
      - tx and system at tt timed side by side with the tree in which only the core was drawn; the CI run.
      - Open. The 1,353 drawn transistor fingers are simulated as 158 transistors, as many as the
-       schematics hold, and the check takes 41.8 CPU minutes. tx and system at tt still cost
+       schematics hold, and the check takes 37.5 CPU minutes. tx and system at tt still cost
        1.24 and 1.15 times the tree with only the core drawn, because the drawn cells' 470
        parasitic capacitors and the kit cells' extracted layouts add work at every time point, and signoff
        extracts every drawn cell again for each ``signoff sim`` (doc/failures.md, benches).

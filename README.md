@@ -129,7 +129,7 @@ raises the mean by more than it takes off three sigma (doc/failures.md, output s
 | Largest step error from 2 dB | at most 0.5 dB | 0.209 dB; 0.232 dB over mismatch | ss_hot; tt sample 5 | gain, extracted |
 | Power-down current, clock and carrier running | at most 5 uA | 0.792 uA | ff_hot | pdn, extracted |
 | Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.767 V | ff, 1.98 V, -40 C | tx, extracted |
-| The die supply, VDD to VSS at the crest, across every device between the rails (row supply_stress) | at most 1.98 V | 1.9935 V, missed | tt, 1.98 V, -40 C | tx, extracted |
+| The die supply, VDD to VSS at the crest, across every device between the rails (row supply_stress) | at most 1.98 V | 1.9935 V, missed | tt, 1.98 V, 85 C | tx, extracted |
 | The balun output against VSS and VDD (the offset sink's and the mirror's drain-source voltages), in the same row | at most 1.98 V | 1.445 V and 0.981 V | ss, 1.98 V, 85 C and -40 C | tx, extracted |
 | The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.769 V | ff, 1.98 V, -40 C | vswr, extracted |
 | The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.770 V | tt, 1.98 V, -40 C | vswr, extracted |
@@ -379,7 +379,7 @@ all five corners, by 0.01 dB at ss_hot, and pout_range_stretch is printed as mis
 | Row | State |
 |---|---|
 | incaster:spec:supply_current_mismatch | 10.10 mA over the CI run's ten samples against 10 mA (sigma 0.248 mA at a mean of 9.36 mA); sigma 0.273 mA at a mean of 9.33 mA over 50 samples of seed 2, against the aim of 0.22 mA |
-| incaster:spec:supply_stress | the die supply reaches 1.9935 V at 1.98 V (tt, -40 C) against 1.98 V, with about 17 mV of 915 MHz ripple from the output's RF current on the bond wires; doubling the decoupling (1.990 V) and halving its damping (1.996 V) did not hold it |
+| incaster:spec:supply_stress | the die supply reaches 1.9935 V at 1.98 V (tt, 85 C) against 1.98 V, with about 17 mV of 915 MHz ripple from the output's RF current on the bond wires; doubling the decoupling (1.990 V) and halving its damping (1.996 V) did not hold it |
 | pout_range_stretch | -0.68 dBm at ff, 1.62 V, 85 C against 0 dBm; the compensated bias raised it from -1.23 dBm, the rest of the loss is the drain's headroom at 1.62 V, and the drawn cells took 0.25 dB of it |
 | pout_temperature_spread | 1.27, 1.44 and 1.46 dB from -40 to 85 C at 1.62 V at tt, ss and ff, against the aim of about 1 dB; 0.24 to 0.61 dB at 1.98 V |
 | cpu_time_against_core_only | tx and system at tt cost 1.24 and 1.15 times the CPU of the tree with only the core drawn, against the aim of no more (section CI time) |
@@ -409,10 +409,10 @@ one-finger output device runs at 6.30 mA, and the late enables fail 146 checks o
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 41.8 min (2,398 s user, 111 s system) | 9.3 min |
-| `signoff run signoff/incaster.toml` | 36.1 min | 6.3 min |
-| `signoff run signoff/incaster_vga.toml`, with its planted fault | 2.9 min | 1.1 min |
-| `signoff run` of the core, the reference, the match and the decap, together | 1.6 min | 0.7 min |
+| whole `.ci/run` | 37.5 min (2,150 s user, 102 s system) | 8.2 min |
+| `signoff run signoff/incaster.toml` | 32.5 min | 5.5 min |
+| `signoff run signoff/incaster_vga.toml`, with its planted fault | 2.4 min | 0.8 min |
+| `signoff run` of the core, the reference, the match and the decap, together | 1.5 min | 0.7 min |
 
 The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. Every simulation uses the
 KLU solver (`[spice] options`), and every drawn cell is simulated from its merged extraction (section
@@ -421,14 +421,14 @@ file times, eight runs at once, is:
 
 | Bench | Runs | Minutes each | Minutes |
 |---|---|---|---|
-| system | 5 | 3.0 | 14.8 |
-| tx | 27 | 0.21 | 5.8 |
-| vswr | 6 | 0.47 | 2.8 |
-| pdn | 1 | 2.2 | 2.2 |
+| system | 5 | 2.5 | 12.6 |
+| tx | 27 | 0.18 | 4.9 |
+| vswr | 6 | 0.36 | 2.2 |
+| pdn | 1 | 2.1 | 2.1 |
 | model | 5 | 0.39 | 2.0 |
-| flow, logic | 2 | | 2.1 |
-| startup, gain, kick, s22, loop | 55 | | 2.9 |
-| four faults of this configuration, whole | | | 1.8 elapsed |
+| flow, logic | 2 | | 1.7 |
+| startup, gain, kick, s22, loop | 55 | | 2.8 |
+| four faults of this configuration, whole | | | 1.5 elapsed |
 
 The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim ...
 --corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side, four
@@ -440,7 +440,7 @@ drawn, in which only the core was drawn.
 | tx, five runs | 58.2 s | 71.9 s | 1.24 |
 | system | 146.3 s | 168.2 s | 1.15 |
 
-Two earlier side-by-side pairs gave 1.33 and 1.31 before the small couplings were moved to ground and
+The pair was run before tx saved the die supply's one more vector. Two earlier side-by-side pairs gave 1.33 and 1.31 before the small couplings were moved to ground and
 1.37 and 1.27 after, so the pairs scatter by about 0.1. The new tree costs more, not the same, which
 stands in `signoff/pending`. About 14 s of each `signoff sim` is signoff extracting the four new cells
 again (18 s for all five drawn cells against 4 s for the core alone), the rest is simulation: in

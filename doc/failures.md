@@ -233,9 +233,9 @@ These attempts were not kept: the output spines of both arrays side by side betw
 
 **Two-tone run on old model parameters.** The first `make im3-transistors` after the cells were drawn set its tones from the committed parameter files, which still came from the tree with only the core drawn, so the tones landed at -9.12 to -9.29 dBm. `make model-params` was run first, and the tones then came to -8.92 to -9.01 dBm.
 
-**Die supply above 1.98 V.** tx held every device on an RF node to 1.98 V but never printed the die's own supply, across which every device between the rails sits, the decoupling's gate oxide among them. With the carrier on, the output's RF current leaves about 17 mV of 915 MHz ripple between VDD and VSS on the bond wires, so at a board supply of 1.98 V the die supply reaches 1.9935 V (tx, every cell extracted, tt, -40 C). tx now prints it and the project's row supply_stress holds it to 1.98 V. Two changes were tried in scratch tx runs on the schematic at tt, 1.98 V, -40 C, where the drawn values give 1.9963 V: the decoupling doubled to 180 pF (1.9901 V) and its damping resistor halved to 1 ohm (1.9960 V). A supply at its 1.98 V maximum leaves no room for any ripple, so the row stands in `signoff/pending`.
+**Die supply above 1.98 V.** tx held every device on an RF node to 1.98 V but never printed the die's own supply, across which every device between the rails sits, the decoupling's gate oxide among them. With the carrier on, the output's RF current leaves about 17 mV of 915 MHz ripple between VDD and VSS on the bond wires, so at a board supply of 1.98 V the die supply reaches 1.9935 V (tx, every cell extracted, tt, 85 C; 1.9934 V at -40 C). tx now prints it and the project's row supply_stress holds it to 1.98 V. Two changes were tried in scratch tx runs on the schematic at tt, 1.98 V, -40 C, where the drawn values give 1.9963 V: the decoupling doubled to 180 pF (1.9901 V) and its damping resistor halved to 1 ohm (1.9960 V). A supply at its 1.98 V maximum leaves no room for any ripple, so the row stands in `signoff/pending`.
 
-**CPU time with every cell drawn.** With the reference, the VGA, the match and the decoupling drawn and simulated from their merged extractions, tx and system at tt cost 1.33 and 1.31 times the CPU of the tree with only the core drawn, run side by side with `signoff sim ... --corner tt --samples 0 -j 1`. The merged netlists hold as many transistors as the schematics (158), so the devices are not the cost. Scratch copies of the system run's netlist, timed in ngspice alone four at a time, showed where it goes: the parasitic capacitors of the four new cells about 7% (all of them removed), the kit buffers of the co-simulated sequencer from their extracted layouts about 7% (put back to the kit's schematics), and the VGA's extraction about 11% in all (put back to its schematic). signoff also extracts every drawn cell again for each `signoff sim`, about 18 s of CPU against 4 s with the core alone. Two changes were made and kept: couplings below 0.5 fF are moved to ground at both ends, which keeps each net's capacitance, changed tx's output power by 0.009 dB at tt and takes the five cells' parasitic capacitors from 983 to 473; and dummies with all four terminals on one net are left out, which cannot move a figure, because such a device carries no current and loads no node. With both, the side-by-side runs gave 1.37 and 1.27, then 1.24 and 1.15 on a quieter machine, so the runs' spread is as large as the gain. The excess stays listed in `signoff/pending`. The whole check takes 41.8 CPU minutes on eight cores, within its budget of 100.
+**CPU time with every cell drawn.** With the reference, the VGA, the match and the decoupling drawn and simulated from their merged extractions, tx and system at tt cost 1.33 and 1.31 times the CPU of the tree with only the core drawn, run side by side with `signoff sim ... --corner tt --samples 0 -j 1`. The merged netlists hold as many transistors as the schematics (158), so the devices are not the cost. Scratch copies of the system run's netlist, timed in ngspice alone four at a time, showed where it goes: the parasitic capacitors of the four new cells about 7% (all of them removed), the kit buffers of the co-simulated sequencer from their extracted layouts about 7% (put back to the kit's schematics), and the VGA's extraction about 11% in all (put back to its schematic). signoff also extracts every drawn cell again for each `signoff sim`, about 18 s of CPU against 4 s with the core alone. Two changes were made and kept: couplings below 0.5 fF are moved to ground at both ends, which keeps each net's capacitance, changed tx's output power by 0.009 dB at tt and takes the five cells' parasitic capacitors from 983 to 473; and dummies with all four terminals on one net are left out, which cannot move a figure, because such a device carries no current and loads no node. With both, the side-by-side runs gave 1.37 and 1.27, then 1.24 and 1.15 on a quieter machine, so the runs' spread is as large as the gain. The excess stays listed in `signoff/pending`. The whole check takes 37.5 CPU minutes on eight cores, within its budget of 100.
 
 **Kick run end.** The last time point of the kick run carried a step artifact of 1.2e-8 V against a floor of 1e-13 V. The run goes to 112 ns and the measurement ends at 110 ns.
 
