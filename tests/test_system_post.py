@@ -37,6 +37,30 @@ def test_wake_and_power_of_a_ramp(tmp_path):
     assert values["ready_ns"] == pytest.approx(650.0, abs=0.1)
 
 
+def test_ready_after_the_output_has_settled(tmp_path):
+    make_run(tmp_path)
+    values = run(tmp_path)[1]
+    # READY at 700 ns, the output within 1 dB from 456.5 ns and held from 500 ns
+    assert values["ready_margin_ns"] == pytest.approx(243.5, abs=1.5)
+    assert values["ready_level_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ready_before_the_output_has_settled(tmp_path):
+    make_run(tmp_path, ready_at=400e-9)
+    values = run(tmp_path)[1]
+    assert values["ready_margin_ns"] == pytest.approx(-56.5, abs=1.5)
+    # two cycles ending at 400 ns centre on 398.9 ns of the ramp, 0.747 of its end
+    assert values["ready_level_db"] == pytest.approx(-2.53, abs=0.05)
+
+
+def test_no_output_at_ready_withholds_its_level(tmp_path):
+    make_run(tmp_path, amplitude=lambda moment: 0.3 if moment > 720e-9 else 0.0)
+    done, values = run(tmp_path)
+    assert "no output when READY rises" in done.stdout
+    assert "ready_level_db" not in values
+    assert values["ready_margin_ns"] < 0
+
+
 def test_overshoot_counts_as_unsettled(tmp_path):
     def overshoot(moment):
         return 0.45 if 200e-9 < moment < 600e-9 else (0.3 if moment >= 600e-9 else 0.0)

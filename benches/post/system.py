@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""Wake-up time and output power of the whole-circuit run."""
+"""Wake-up time and output power of the whole-circuit run, and the output's level when READY rises."""
+import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from operating import report, run_folder  # noqa: E402
-from waves import (MeasurementError, column, cycle_amplitudes, dbm, first_crossing,  # noqa: E402
+from waves import (CARRIER_HZ, MeasurementError, column, cycle_amplitudes, dbm, first_crossing,  # noqa: E402
                    fundamental, operating_point_fell_back, read_table)
 
 POWER_CYCLES = 91
 FINAL_CYCLES = 46
 SETTLED_DB = 1.0
+READY_CYCLES = 2
 
 
 def figures(table):
@@ -48,6 +50,15 @@ def figures(table):
             problems.append("the output is still moving at the end of the run")
         else:
             result["wake_ns"] = (settled - edge) * 1e9
+            if ready_at is not None:
+                # positive where the output is within 1 dB and stays there before READY rises
+                result["ready_margin_ns"] = (ready_at - settled) * 1e9
+        if ready_at is not None and ready_at - READY_CYCLES / CARRIER_HZ >= edge:
+            level = fundamental(time, output, ready_at, READY_CYCLES) / final
+            if level > 0:
+                result["ready_level_db"] = 20 * math.log10(level)
+            else:
+                problems.append("no output when READY rises")
     if ready_at is None:
         result = {}
     return result, problems
