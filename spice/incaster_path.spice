@@ -3,7 +3,9 @@
 
 xiref VDD VSS BIAS_EN IB_VGA IB_BAL IB_OUT incaster_iref
 xvga VDD VSS VGA_EN IB_VGA INP INN VGA_OUTP VGA_OUTN T1 T2 T3 T4 T5 T6 T7 T8 incaster_vga
-xcore VDD VSS VGA_EN PA_EN IB_BAL IB_OUT VGA_OUTP VGA_OUTN RFD incaster_core
+* balun and output bias come up with the reference, because PBIAS slews from VDD on IB_OUT alone, which is
+* least at 1.98 V and -40 C, and the balun's turn-on step must have left the output device's gate before PA_EN
+xcore VDD VSS BIAS_EN PA_EN IB_BAL IB_OUT VGA_OUTP VGA_OUTN RFD incaster_core
 xmatch RFD RFOUT VSS incaster_match
 xdecap VDD VSS incaster_decap
 

@@ -63,7 +63,31 @@ Over 50 samples of seed 2 the kept design gives tx a supply current sigma of 0.2
 
 With the balun's offset added and the core simulated from its merged extraction, over 50 samples of seed 2 the supply current has a sigma of 0.274 mA at a mean of 9.33 mA (mean plus three sigma 10.15 mA, largest sample 9.86 mA, none above 10 mA), and over the CI run's ten samples 0.340 mA at 9.53 mA, which reads 10.55 mA, with one sample at 10.13 mA (tx, extracted core, `signoff sim` at tt). The merged extraction draws one mismatch sample for each merged device, so these samples differ from the finger-by-finger ones (0.251 mA at 9.36 mA over seed 2, 10.34 mA over the CI run's ten), at the same spread within the scatter of 50 samples. The offset sink adds little to the spread, because it is near zero at tt. The row supply_current_mismatch is therefore unmet after the attempts in the table above (more replica units, larger core bias mirrors, a scaled reference, and their combinations), and stands in `signoff/pending` with this figure. With every cell drawn and simulated from its extraction, 50 samples of seed 2 give 0.273 mA at 9.33 mA (10.15 mA, largest sample 9.91 mA), and the CI run's ten 0.248 mA at 9.36 mA, which reads 10.10 mA.
 
-**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rose, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core). At ss_cold the output then came within 1 dB about 28 ns after READY, and the model bench's settling runs at ss_cold and ff_cold ended before the output had settled. The pull-down of IB_OUT and the pull-up of PBIAS now follow EN_BAL, so both nodes settle with the balun two cycles before PA_EN, and only the replica's gate, held at VSS by its pull-down until PA_EN, is released at PA_EN. That pull-down is now 4 um wide, because it sinks the replica source's 220 uA in that interval and must keep the output device's gate within about 40 mV of VSS. The wake-up at ss_cold is 642.6 ns and the model bench's core settling 148.6 ns there (system and model by `signoff sim`, extracted core).
+**Wake-up slower with the larger mirrors.** The grown output bias mirrors put about seven times the old gate area on PBIAS (2 and 22 units of 8/2 against 2 and 11 of 4/1) and sixteen times on IB_OUT, both charged from about 20 uA when PA_EN rose, so the wake-up time rose from 597 to 663 ns at tt, 647 to 728 ns at ss_cold, 613 to 663 ns at ss_hot, 557 to 614 ns at ff_hot and 597 to 708 ns at ff_cold (system, extracted core). At ss_cold the output then came within 1 dB about 28 ns after READY, and the model bench's settling runs at ss_cold and ff_cold ended before the output had settled. The pull-down of IB_OUT and the pull-up of PBIAS were moved to EN_BAL, so that both nodes settled with the balun two cycles before PA_EN, and only the replica's gate, held at VSS by its pull-down until PA_EN, is released at PA_EN. That pull-down is now 4 um wide, because it sinks the replica source's 220 uA while PA_EN is low and must keep the output device's gate within about 40 mV of VSS. The wake-up at ss_cold was then 642.6 ns and the model bench's core settling 148.6 ns there (system and model by `signoff sim`, extracted core).
+
+**READY before the settled output at 1.98 V and -40 C.** At ss with high passives, 1.98 V and -40 C, READY rose 38.2 ns before the output came within 1 dB of its final level (700.6 against 738.8 ns, the output 2.75 dB low at READY; system by `signoff sim`, every cell extracted). PBIAS was released at VGA_EN and slewed down from VDD on IB_OUT alone, which is least at high supply and cold, so 82 ns after PA_EN it still sat at 0.85 V against its final 0.68 V. The balun's turn-on step at VGA_EN had meanwhile pulled the output device's gate to -0.25 V through the coupling capacitor, and the gate began to charge through Rgate only once PBIAS arrived (node voltages from a copy of the same system deck with more nodes saved). The system bench ran at the five corners alone, where the output settled 50 ns or more before READY, and the move of PBIAS's pull-up to EN_BAL had been run at ss_cold only. The system bench now prints READY's time less the output's 1 dB settling (ready_margin_ns), held at zero or more at the five corners and at this crossing by rows of the project's own.
+
+The first repair gave the core an enable of its own for the output bias, with its own inverter, so that the pull-down of IB_OUT and the pull-up of PBIAS followed BIAS_EN. The output then settled 74.3 to 168.3 ns before READY at the ten crossings that were run (all but ff at 1.98 V), but the redrawn core's extraction listed its devices in another order, so the ten fixed-seed samples drew other mismatch: supply_current_mismatch read 10.46 mA against 10.10 mA, and tx's output power at tt read 1.18 against 1.19 dBm. That repair was left out. The balun's enable now takes BIAS_EN in `spice/incaster_path.spice`, so the balun and the output bias mirrors start with the reference. At the same crossing PBIAS then comes within 10 mV of its final value about 80 ns before PA_EN, and the output device's gate sits at 13 mV when PA_EN rises, because the balun's turn-on step has long decayed (the copy of the system deck with more nodes saved). The core's drawing and every bench with static enables are unchanged. The output now rises from a gate at VSS with the coupling capacitor's time constant, about 43 ns at ss with high passives.
+
+| Crossing, passives of the process corner | Output within 1 dB | READY after it | Output at READY |
+|---|---|---|---|
+| ss, 1.98 V, -40 C, before the repair | 738.8 ns | -38.2 ns | -2.75 dB |
+| ss, 1.98 V, -40 C | 613.1 ns | 87.4 ns | -0.13 dB |
+| ss, 1.62 V, -40 C (ss_cold) | 603.3 ns | 97.3 ns | -0.09 dB |
+| ss, 1.98 V, 85 C | 590.2 ns | 110.4 ns | -0.07 dB |
+| ss, 1.62 V, 85 C (ss_hot) | 579.2 ns | 121.4 ns | -0.05 dB |
+| tt, 1.98 V, -40 C | 579.2 ns | 121.3 ns | -0.03 dB |
+| tt, 1.62 V, -40 C | 573.8 ns | 126.8 ns | -0.02 dB |
+| tt, 1.98 V, 85 C | 560.7 ns | 139.9 ns | -0.02 dB |
+| tt, 1.62 V, 85 C | 553.0 ns | 147.6 ns | -0.01 dB |
+| ff, 1.98 V, -40 C (ff_cold) | 549.7 ns | 150.8 ns | -0.01 dB |
+| ff, 1.62 V, -40 C | 545.4 ns | 155.2 ns | 0.00 dB |
+| ff, 1.98 V, 85 C (ff_hot) | 534.4 ns | 166.1 ns | 0.00 dB |
+| ff, 1.62 V, 85 C | 529.0 ns | 171.6 ns | 0.00 dB |
+| ff with high passives, 1.98 V, -40 C, before the repair | 808.7 ns | -108.2 ns | -21.89 dB |
+| ff with high passives, 1.98 V, -40 C | 624.0 ns | 76.5 ns | -0.18 dB |
+
+Each row is one system run by `signoff sim` (every cell extracted), times from the EN edge, with READY at 700.5 to 700.6 ns throughout. The two rows before the repair are runs of the tree before it on the same bench. The last crossing, which no row binds, was run from `benches/incaster_skew.toml`.
 
 ## Reference (incaster_iref)
 
