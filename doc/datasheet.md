@@ -15,8 +15,11 @@ The carrier drives INP and INN from a 100 ohm differential source at 300 mV peak
 reference, the VGA and balun, and the output stage in that order, and raises READY 15 cycles after
 synchronisation, when the output is within 1 dB of its final level. GAIN[3:0] selects the gain and may
 change at any time while enabled. It takes effect three clock cycles later. Codes 9 to 15 give the gain of
-code 8. EN low turns every block off at once, with or without the clock, and leaves RFOUT as a light
-load for a receiver that shares the antenna pin.
+code 8. EN low turns every block off at once, with or without the clock. The chip's own conductance at
+RFOUT is then at most 0.33 mS, but with the feed coil fitted the match still presents the coil's loss at the
+antenna pin, so the powered-down driver is no light load for a receiver that shares the pin. EN must be
+low while VDD comes up, because the sequencer has no power-on reset. With EN high through the supply
+ramp, READY can rise before the clock has run.
 
 ```
                                                        VDD (board)
@@ -181,8 +184,10 @@ libraries with a 5% derate, and no routing violation (flow bench in the CI run, 
 ## Real-number model
 
 incaster_model (`model/incaster_model.sv`) models the transmit path on the complex envelope for a chip
-simulation. It contains incaster_ctrl itself, so its logic pins behave as the macro's. The analog pins are
-real numbers.
+simulation. It contains incaster_ctrl itself, so its logic pins behave as the macro's once EN has
+fallen. The model's flip-flops are cleared on EN's falling edge, so a testbench must take EN from unknown or
+high to low before raising it. With EN low from time zero and no edge, READY stays unknown and the output
+stays at zero. The analog pins are real numbers.
 
 | Port | Type | Description |
 |---|---|---|
