@@ -7,7 +7,7 @@ done in the output stage by an active balun, a degenerated NMOS pair into a PMOS
 drives a cascoded common-source output device. The drain is fed and matched by an off-chip coil, and
 on-chip MIM capacitors complete the L-match and keep DC off the antenna pin, which the receiver shares.
 A stepped-gain VGA sets the level in nine 2 dB steps, a beta-multiplier reference biases every block, and
-a synthesised sequencer brings up the bias, then the VGA and balun, then the output, and raises READY.
+a synthesised sequencer brings up the bias, the balun with it, then the VGA, then the output device, and raises READY.
 
 ```
                  GAIN[3:0]   EN    CLK (24 MHz)
@@ -51,10 +51,10 @@ signoff prints no row as met on the schematic.
 
 All are extracted. READY rises 700.5 to 700.6 ns after the enable edge at every corner. The stretch row
 of 0 dBm is met at all five corners, by 0.01 dB at ss_hot. The drawn cells cost 0.19 dB at tt and
-0.22 dB at ss_hot against the tree with only the core drawn (this CI run against the previous one, tx), most of it the VGA's output wiring, which
-lowers the chain's gain at code 8 by 0.31 dB (doc/failures.md, VGA). The output bias mirrors are enabled with the
-balun, two clock cycles before PA_EN, so only the replica's gate is released at PA_EN (doc/failures.md,
-output stage).
+0.22 dB at ss_hot against the tree with only the core drawn (the first CI run with every cell drawn against the one before it, tx), most of it the VGA's output wiring, which
+lowers the chain's gain at code 8 by 0.31 dB (doc/failures.md, VGA). The balun and the output bias mirrors are enabled
+with the reference at BIAS_EN, so that PBIAS has slewed from VDD and the balun's turn-on step has decayed
+by PA_EN, and only the replica's gate is released at PA_EN (doc/failures.md, output stage).
 
 ### Output power over the supply and temperature range
 

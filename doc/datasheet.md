@@ -12,14 +12,14 @@ in turn from one enable and flags READY.
 
 The carrier drives INP and INN from a 100 ohm differential source at 300 mV peak. With CLK running at
 24 MHz, EN high starts the wake-up. The sequencer synchronises EN in two clock cycles and then enables the
-reference, the VGA and balun, and the output stage in that order, and raises READY 15 cycles after
-synchronisation, when the output is within 1 dB of its final level. GAIN[3:0] selects the gain and may
-change at any time while enabled. It takes effect three clock cycles later. Codes 9 to 15 give the gain of
-code 8. EN low turns every block off at once, with or without the clock. The chip's own conductance at
-RFOUT is then at most 0.33 mS, but with the feed coil fitted the match still presents the coil's loss at the
-antenna pin, so the powered-down driver is no light load for a receiver that shares the pin. EN must be
-low while VDD comes up, because the sequencer has no power-on reset. With EN high through the supply
-ramp, READY can rise before the clock has run.
+reference together with the balun and the output stage's bias, then the VGA, then the output device, and
+raises READY 15 cycles after synchronisation, when the output is within 1 dB of its final level. GAIN[3:0]
+selects the gain and may change at any time while enabled. It takes effect three clock cycles later.
+Codes 9 to 15 give the gain of code 8. EN low turns every block off at once, with or without the clock.
+The chip's own conductance at RFOUT is then at most 0.33 mS, but with the feed coil fitted the match
+still presents the coil's loss at the antenna pin, so the powered-down driver is no light load for a
+receiver that shares the pin. EN must be low while VDD comes up, because the sequencer has no power-on
+reset. With EN high through the supply ramp, READY can rise before the clock has run.
 
 ```
                                                        VDD (board)
@@ -167,8 +167,8 @@ RTL. Times are for a 24 MHz clock (41.7 ns a cycle) and include up to two cycles
 
 | Event | Clock cycles after EN is synchronised | Latest time after the EN edge |
 |---|---|---|
-| BIAS_EN high, reference on | 0 | 83 ns |
-| VGA_EN high, VGA, balun and output bias on | 7 | 375 ns |
+| BIAS_EN high, reference, balun and output bias on | 0 | 83 ns |
+| VGA_EN high, VGA on | 7 | 375 ns |
 | PA_EN high, output device released | 9 | 458 ns |
 | READY high | 15 | 708 ns |
 
