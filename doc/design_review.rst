@@ -248,6 +248,12 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - Crossed corners outside CI, once each; the project's row bias_loop_supply at both supply ends of
        every corner in CI.
      - Closed. See the crossed corners below.
+   * - K2
+     - At ss, 1.98 V, -40 C with high passives READY rose 38 ns before the output settled.
+     - breaks READY
+     - The balun and the output bias start with the reference.
+     - Rows ready_after_settling; twelve crossings once.
+     - Closed: 87 ns or more.
    * - H1
      - Into VSWR 3 (reflection 0.5) at 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V
        at ss near 315 degrees and 1.94 V at tt (tx with the antenna replaced, extracted, outside CI).
@@ -276,7 +282,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
        1.62 V, 85 C). At sf, 1.98 V, -40 C tx withholds its figures, because the output device's current
        (5.30 mA) lies above its window there since the reference was drawn; with only the core drawn it
        gave a pair margin of 55 mV. tx, pdn and system, extracted: 0.01 dBm at ss_hot, 9.34 mA at tt,
-       0.792 uA at ff_hot, wake-up 650 ns at ss_cold.
+       0.791 uA at ff_hot, wake-up 603 ns at ss_cold.
    * - H3
      - No bench reported harmonics; the 3rd at ss_cold was -39.9 dBm, above the -41.2 dBm that restricted
        bands commonly allow without a board filter.

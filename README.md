@@ -42,19 +42,23 @@ signoff prints no row as met on the schematic.
 
 | Corner | Output power (tx) | Output power after READY (system) | Return loss, worst in band (s22) | Wake-up (system) | Core transconductance (core) |
 |---|---|---|---|---|---|
-| tt | 1.19 dBm | 1.19 dBm | 23.0 dB | 581 ns | 34.7 mS |
-| ss_cold | 1.45 dBm | 1.44 dBm | 14.8 dB | 650 ns | 38.4 mS |
-| ss_hot | 0.01 dBm | 0.01 dBm | 15.0 dB | 593 ns | 28.2 mS |
-| ff_hot | 0.25 dBm | 0.26 dBm | 14.6 dB | 541 ns | 32.5 mS |
-| ff_cold | 0.86 dBm | 0.86 dBm | 15.0 dB | 619 ns | 45.0 mS |
+| tt | 1.19 dBm | 1.19 dBm | 23.0 dB | 564 ns | 34.7 mS |
+| ss_cold | 1.45 dBm | 1.44 dBm | 14.8 dB | 603 ns | 38.4 mS |
+| ss_hot | 0.01 dBm | 0.01 dBm | 15.0 dB | 579 ns | 28.2 mS |
+| ff_hot | 0.25 dBm | 0.26 dBm | 14.6 dB | 534 ns | 32.5 mS |
+| ff_cold | 0.86 dBm | 0.86 dBm | 15.0 dB | 550 ns | 45.0 mS |
 | limit | at least -3 dBm (0 dBm stretch) | at least -3 dBm | at least 10 dB | at most 1000 ns | at least 16 mS |
 
-All are extracted. READY rises 700.5 to 700.6 ns after the enable edge at every corner. The stretch row
+All are extracted. READY rises 700.5 to 700.6 ns after the enable edge at every corner, 97 to 166 ns after
+the output has come within 1 dB of its final level (row ready_after_settling), and 87 ns after it at ss with
+high passives, 1.98 V and -40 C, where IB_OUT is least (row ready_after_settling_high_supply). The stretch row
 of 0 dBm is met at all five corners, by 0.01 dB at ss_hot. The drawn cells cost 0.19 dB at tt and
 0.22 dB at ss_hot against the tree with only the core drawn (the first CI run with every cell drawn against the one before it, tx), most of it the VGA's output wiring, which
 lowers the chain's gain at code 8 by 0.31 dB (doc/failures.md, VGA). The balun and the output bias mirrors are enabled
 with the reference at BIAS_EN, so that PBIAS has slewed from VDD and the balun's turn-on step has decayed
-by PA_EN, and only the replica's gate is released at PA_EN (doc/failures.md, output stage).
+by PA_EN, and only the replica's gate is released at PA_EN. At every crossing of 1.62 and 1.98 V and -40 and
+85 C with tt, ss and ff, READY follows the settled output by 87 to 172 ns (system by `signoff sim` at each
+crossing, extracted, outside CI; doc/failures.md, output stage).
 
 ### Output power over the supply and temperature range
 
@@ -127,14 +131,14 @@ raises the mean by more than it takes off three sigma (doc/failures.md, output s
 | Quiescent output current (row output_current) | 5.5 mA within 5% | 5.49 mA | tt | tx, extracted |
 | Gain range, code 8 less code 0 | at least 16 dB | 17.08 dB least | ff_cold | gain, extracted |
 | Largest step error from 2 dB | at most 0.5 dB | 0.209 dB; 0.232 dB over mismatch | ss_hot; tt sample 5 | gain, extracted |
-| Power-down current, clock and carrier running | at most 5 uA | 0.792 uA | ff_hot | pdn, extracted |
+| Power-down current, clock and carrier running | at most 5 uA | 0.791 uA | ff_hot | pdn, extracted |
 | Largest device voltage on an RF node, 1.62 and 1.98 V, -40 and 85 C (row device_stress) | at most 1.98 V | 1.767 V | ff, 1.98 V, -40 C | tx, extracted |
 | The die supply, VDD to VSS at the crest, across every device between the rails (row supply_stress) | at most 1.98 V | 1.9935 V, missed | tt, 1.98 V, 85 C | tx, extracted |
 | The balun output against VSS and VDD (the offset sink's and the mirror's drain-source voltages), in the same row | at most 1.98 V | 1.445 V and 0.981 V | ss, 1.98 V, 85 C and -40 C | tx, extracted |
 | The same into 25, 100, 40 + j30 and 40 - j30 ohm (row vswr_stress) | at most 1.98 V | 1.769 V | ff, 1.98 V, -40 C | vswr, extracted |
 | The same into eight loads of reflection 0.5 at 0 to 315 degrees (row vswr3_stress) | at most 1.98 V | 1.770 V | tt, 1.98 V, -40 C | vswr, extracted |
 | Least balun saturation margin at the crest, 1.62 and 1.98 V, -40 and 85 C (row balun_margin) | at least 0 V | 52.1 mV (mirror); pair 0.156 V at ss, 1.62 V, -40 C | ff, 1.62 V, 85 C | tx, extracted |
-| Reference start-up, enable edge to every output within 5% | at most 250 ns | 83.3 ns; 64.2 ns over mismatch | ss_cold; tt | startup, extracted |
+| Reference start-up, enable edge to every output within 5% | at most 250 ns | 83.8 ns; 64.6 ns over mismatch | ss_cold; tt | startup, extracted |
 | Return ratio of the reference loop, 1 kHz to 10 GHz, both supply ends | at most -3 dB | -6.85 dB, largest at 1 kHz | tt, 1.62 V | loop, extracted |
 | Antenna ringing 50 to 100 ns after a 2 pC kick | at most -40 dB | -184.4 dB | ss_hot | kick, extracted |
 | Chip's own conductance at RFOUT with every enable low (row shared_pin_load) | at most 0.5 mS | 0.331 mS | ss_hot | s22, extracted |
@@ -142,7 +146,8 @@ raises the mean by more than it takes off three sigma (doc/failures.md, output s
 The kick figure lies at the solver's floor: the ringing falls about 14 dB a nanosecond and is gone in about
 3 ns, so the figure is a bound. The gains of the nine codes at tt step by 2.0 to 2.2 dB (gain). The rows
 device_stress, supply_stress, vswr_stress, vswr3_stress, balun_margin, pout_range, pout_range_stretch, output_current,
-shared_pin_load, bias_loop_supply and supply_current_mismatch are the project's own, in
+shared_pin_load, bias_loop_supply, ready_after_settling, ready_after_settling_high_supply and
+supply_current_mismatch are the project's own, in
 `signoff/incaster.toml`; core_transconductance is the drawn core's own row, in
 `signoff/incaster_core.toml`, and each other drawn cell's row is in its own configuration (section Layout). The vswr bench runs its twelve antennas in one transient, each swapped in
 by `alter` at a pause.
@@ -370,7 +375,7 @@ machine image, and calls `make check`.
 `signoff run signoff/incaster.toml` ends SIGNOFF OPEN, and the five drawn cells' own configurations
 (`signoff/incaster_core.toml`, `incaster_iref.toml`, `incaster_vga.toml`, `incaster_match.toml` and
 `incaster_decap.toml`) each end SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. Of
-the 32 gating rows of `signoff/incaster.toml`, 30 pass at every corner. supply_current_mismatch misses
+the 34 gating rows of `signoff/incaster.toml`, 32 pass at every corner. supply_current_mismatch misses
 with 10.10 mA against 10 mA and supply_stress with 1.9935 V against 1.98 V, both listed in
 `signoff/pending`. Of the two stretch rows pout_stretch is met at
 all five corners, by 0.01 dB at ss_hot, and pout_range_stretch is printed as missed at ff, 1.62 V, 85 C
@@ -409,30 +414,34 @@ one-finger output device runs at 6.30 mA, and the late enables fail 146 checks o
 
 | Run | CPU time | Elapsed on 8 cores |
 |---|---|---|
-| whole `.ci/run` | 37.5 min (2,150 s user, 102 s system) | 8.2 min |
-| `signoff run signoff/incaster.toml` | 32.5 min | 5.5 min |
-| `signoff run signoff/incaster_vga.toml`, with its planted fault | 2.4 min | 0.8 min |
-| `signoff run` of the core, the reference, the match and the decap, together | 1.5 min | 0.7 min |
+| whole `.ci/run` | 74.9 min (4,370 s user, 122 s system) | 19.0 min |
+| `signoff run signoff/incaster.toml` | 67.4 min | 14.9 min |
+| `signoff run signoff/incaster_vga.toml`, with its planted fault | 3.8 min | 1.4 min |
+| `signoff run` of the core, the reference, the match and the decap, together | 2.0 min | 1.0 min |
 
-The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. Every simulation uses the
+The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. That machine was slower than
+the one of the CI run before: there the tree without the rows on READY, run alone, took 58.5 CPU minutes
+(3,423 s user, 85 s system) and 9.6 minutes for `signoff run signoff/incaster.toml`, against 32.5 and
+5.5 minutes on the earlier machine. Against that tree on the same machine the check costs 1.15 times the
+CPU, the difference being the one more system run, at ss with high passives, 1.98 V and -40 C. Every simulation uses the
 KLU solver (`[spice] options`), and every drawn cell is simulated from its merged extraction (section
 Layout). The elapsed time of the runs of `signoff/incaster.toml`, summed by bench from the run folders'
 file times, eight runs at once, is:
 
 | Bench | Runs | Minutes each | Minutes |
 |---|---|---|---|
-| system | 5 | 2.5 | 12.6 |
-| tx | 27 | 0.18 | 4.9 |
-| vswr | 6 | 0.36 | 2.2 |
-| pdn | 1 | 2.1 | 2.1 |
-| model | 5 | 0.39 | 2.0 |
-| flow, logic | 2 | | 1.7 |
-| startup, gain, kick, s22, loop | 55 | | 2.8 |
-| four faults of this configuration, whole | | | 1.5 elapsed |
+| system | 6 | 6.0 | 36.0 |
+| tx | 27 | 0.51 | 13.8 |
+| model | 5 | 0.95 | 4.8 |
+| vswr | 6 | 0.64 | 3.8 |
+| pdn | 1 | 3.4 | 3.4 |
+| flow, logic | 2 | | 2.9 |
+| startup, gain, kick, s22, loop | 55 | | 7.4 |
+| four faults of this configuration, whole | | | 1.9 elapsed |
 
 The budget's other part is a ratio on one machine: tx and system at tt, each run by `signoff sim ...
 --corner tt --samples 0 -j 1` (tx with its four supply and temperature ends), were run side by side, four
-at once, in this tree and in the tree before the reference, the VGA, the match and the decoupling were
+at once, in the first tree with every cell drawn and in the tree before the reference, the VGA, the match and the decoupling were
 drawn, in which only the core was drawn.
 
 | Bench at tt | Only the core drawn | Every cell drawn | Ratio |
@@ -441,13 +450,13 @@ drawn, in which only the core was drawn.
 | system | 146.3 s | 168.2 s | 1.15 |
 
 The pair was run before tx saved the die supply's one more vector. Two earlier side-by-side pairs gave 1.33 and 1.31 before the small couplings were moved to ground and
-1.37 and 1.27 after, so the pairs scatter by about 0.1. The new tree costs more, not the same, which
+1.37 and 1.27 after, so the pairs scatter by about 0.1. The tree with every cell drawn costs more, not the same, which
 stands in `signoff/pending`. About 14 s of each `signoff sim` is signoff extracting the four new cells
 again (18 s for all five drawn cells against 4 s for the core alone), the rest is simulation: in
 scratch copies of the system run's netlist, timed in ngspice alone, the new cells' parasitic capacitors
 took about 7% and the kit buffers from their extracted layouts about 7% (doc/failures.md, benches).
 The tree with only the core drawn ran at 0.43 and 0.48 times the compensated release in a side-by-side run
-of the previous CI run's machine, so chained, this tree costs about 0.53 and 0.55 times the compensated
+on an earlier CI run's machine, so chained, the tree with every cell drawn costs about 0.53 and 0.55 times the compensated
 release and less than the first release, which took 267.6 s and 617.5 s against the compensated
 release's 222.6 s and 467.6 s there.
 

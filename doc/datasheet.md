@@ -93,8 +93,9 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Gain step error | largest distance of a step from 2 dB | | | 0.209 (ss_hot) | dB | gain, extracted |
 | Gain step error over mismatch | ten fixed-seed samples, tt | | | 0.232 | dB | gain, extracted |
 | Output return loss | 902 to 928 MHz, transmitting | 14.6 (ff_hot) | 23.0 | | dB | s22, extracted |
-| Wake-up | EN edge to output within 1 dB of final | 541 (ff_hot) | 581 | 650 (ss_cold) | ns | system, extracted |
+| Wake-up | EN edge to output within 1 dB of final | 534 (ff_hot) | 564 | 603 (ss_cold) | ns | system, extracted |
 | READY | after the EN edge | | 700.5 | 700.6 | ns | system, extracted |
+| READY after the output is within 1 dB of final | five corners, and ss at 1.98 V, -40 C | 87 (ss, 1.98 V, -40 C) | 137 | | ns | system, extracted |
 | Supply current, chip and coil | tt, carrier on | | 9.34 | | mA | tx, extracted |
 | Supply current, chip and coil | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 6.87 (ss, 1.98 V, -40 C) | | 12.46 (ff, 1.62 V, 85 C) | mA | tx, extracted |
 | Supply current, chip and coil | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 7.16 (fs, 1.62 V, -40 C) | | 12.99 (sf, 1.98 V, 85 C) | mA | make skew, extracted, seven of eight points |
@@ -106,9 +107,9 @@ is the 50 ohm antenna with the board's coil, pads and bond wires.
 | Output device current over mismatch | 50 samples of seed 2, tt: sigma | | 0.277 | | mA | tx by `signoff sim --samples 50 --seed 2`, outside CI, extracted |
 | Balun saturation margin at the crest | 1.62 and 1.98 V, -40 and 85 C at tt, ss and ff | 52.1 (ff, 1.62 V, 85 C) | | | mV | tx, extracted |
 | Balun saturation margin at the crest | sf and fs, 1.62 and 1.98 V, -40 and 85 C | 67 (fs, 1.62 V, 85 C) | | | mV | make skew, extracted, seven of eight points |
-| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.792 | uA | pdn, extracted |
+| Power-down current | ff_hot, EN low, clock and carrier running | | | 0.791 | uA | pdn, extracted |
 | Conductance at RFOUT in power-down | chip alone, 915 MHz | | 0.32 | 0.331 (ss_hot) | mS | s22, extracted |
-| Reference start-up | BIAS_EN edge to every output within 5% | | | 83.3 (ss_cold) | ns | startup, extracted |
+| Reference start-up | BIAS_EN edge to every output within 5% | | | 83.8 (ss_cold) | ns | startup, extracted |
 | Largest device voltage on an RF node | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.767 | V | tx, extracted |
 | Die supply, VDD to VSS, at the crest | board supply 1.98 V, -40 and 85 C at tt, ss and ff | | | 1.9935 | V | tx, extracted |
 | Balun output to VSS and to VDD | 1.62 and 1.98 V, -40 and 85 C at each corner | | | 1.445 and 0.981 | V | tx, extracted |
@@ -177,7 +178,9 @@ stops every flip-flop while EN is low, so only the gate's own input sees the run
 during the wake-up, the sequence holds where it is with READY low, and goes on when the clock returns.
 
 In the whole-circuit runs READY rises 700.5 to 700.6 ns after the EN edge at every corner, and the output is within
-1 dB of its final level 541 to 650 ns after it (system bench in the CI run, extracted). The routed sequencer has 18.83 ns of
+1 dB of its final level 534 to 603 ns after it (system bench in the CI run, extracted). At every crossing of 1.62
+and 1.98 V and -40 and 85 C with tt, ss and ff, READY follows the settled output by 87 ns or more, least at ss,
+1.98 V, -40 C, where IB_OUT is least (system by `signoff sim` at each crossing, extracted). The routed sequencer has 18.83 ns of
 setup slack and 0.101 ns of hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 libraries with a 5% derate, and no routing violation (flow bench in the CI run, the kit's stock OpenROAD flow).
 
