@@ -253,7 +253,7 @@ holds. It stays open where a part of its run is not built yet or a figure misses
      - breaks READY
      - The balun and the output bias start with the reference.
      - Rows ready_after_settling; twelve crossings once.
-     - Closed: 87 ns or more.
+     - Closed. system, extracted: 87 ns or more.
    * - H1
      - Into VSWR 3 (reflection 0.5) at 1.98 V and -40 C the cascode's drain-source voltage reached 2.009 V
        at ss near 315 degrees and 1.94 V at tt (tx with the antenna replaced, extracted, outside CI).

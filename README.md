@@ -202,16 +202,23 @@ about 0.13 V at fs, 1.62 V, 85 C (a block run on the schematic), and it costs 0.
 current at tt before and after it was added, `signoff sim`, extracted). The skewed
 corners also give the largest supply current, 12.99 mA at sf, 1.98 V, 85 C.
 
-| Crossing | Start-up (startup) | Return ratio (loop) |
-|---|---|---|
-| ff, high passives, 1.62 V, -40 C | 66.2 ns | -7.20 dB |
-| ff, high passives, 1.98 V, -40 C | withheld | withheld |
-| ff, high passives, 1.62 V, 85 C | 65.3 ns | -7.26 dB |
-| ff, high passives, 1.98 V, 85 C | 51.7 ns | -7.32 dB |
-| ss, low passives, 1.62 V, -40 C | 77.5 ns | -6.65 dB |
-| ss, low passives, 1.98 V, -40 C | 58.6 ns | -6.73 dB |
-| ss, low passives, 1.62 V, 85 C | 77.2 ns | -6.58 dB |
-| ss, low passives, 1.98 V, 85 C | 55.8 ns | -6.61 dB |
+| Crossing | Start-up (startup) | Return ratio (loop) | READY after the settled output (system) |
+|---|---|---|---|
+| ff, high passives, 1.62 V, -40 C | 66.4 ns | -7.20 dB | 90.7 ns |
+| ff, high passives, 1.98 V, -40 C | withheld | withheld | 76.5 ns |
+| ff, high passives, 1.62 V, 85 C | 65.4 ns | -7.26 dB | 108.2 ns |
+| ff, high passives, 1.98 V, 85 C | 51.5 ns | -7.32 dB | 99.4 ns |
+| ss, low passives, 1.62 V, -40 C | 78.0 ns | -6.65 dB | 157.5 ns |
+| ss, low passives, 1.98 V, -40 C | 58.9 ns | -6.73 dB | 155.2 ns |
+| ss, low passives, 1.62 V, 85 C | 77.5 ns | -6.58 dB | 180.4 ns |
+| ss, low passives, 1.98 V, 85 C | 56.0 ns | -6.61 dB | 173.8 ns |
+
+Start-up and return ratio are from `make skew` on the submitted tree. The system runs are `signoff sim`
+runs of `benches/incaster_skew.toml` at the same crossings, outside `make skew`, and so are eight more at
+sf and fs, 1.62 V with high passives and 1.98 V with low passives, -40 and 85 C, where READY follows the
+settled output by 88.6 ns (fs, 1.62 V, -40 C) to 173.8 ns. Over five mismatch samples at ss with high
+passives, 1.98 V and -40 C it follows by 79.8 to 91.8 ns (a scratch configuration that includes
+`signoff/incaster.toml` and gives the row ready_after_settling_high_supply five samples). All are extracted.
 
 At ff with high passives, 1.98 V and -40 C both benches withhold their figures, because IB_OUT settles at
 6.77 uA, below its window of 7.01 to 11.68 uA, so `make skew` ends with an error. The window's separate
@@ -423,7 +430,17 @@ The check is budgeted at 100 CPU minutes on the 8-core machine of the CI run. Th
 the one of the CI run before: there the tree without the rows on READY, run alone, took 58.5 CPU minutes
 (3,423 s user, 85 s system) and 9.6 minutes for `signoff run signoff/incaster.toml`, against 32.5 and
 5.5 minutes on the earlier machine. Against that tree on the same machine the check costs 1.15 times the
-CPU, the difference being the one more system run, at ss with high passives, 1.98 V and -40 C. Every simulation uses the
+CPU, the difference being the one more system run, at ss with high passives, 1.98 V and -40 C. tx and
+system at tt, each run by `signoff sim signoff/incaster.toml BENCH --corner tt --samples 0 -j 1`, were
+also run side by side, four at once, in this tree and in the tree before it on the same machine:
+
+| Bench at tt | Tree before | This tree | Ratio |
+|---|---|---|---|
+| tx, five runs | 107.9 s | 122.2 s | 1.13 |
+| system | 302.8 s, one run | 571.6 s, two runs | 1.89, or 0.94 a run |
+
+tx runs the same decks in both trees, so its ratio is the pair's scatter. In this tree `--corner tt` also
+moves the row ready_after_settling_high_supply to tt, where it adds a second system run at 1.98 V. Every simulation uses the
 KLU solver (`[spice] options`), and every drawn cell is simulated from its merged extraction (section
 Layout). The elapsed time of the runs of `signoff/incaster.toml`, summed by bench from the run folders'
 file times, eight runs at once, is:

@@ -87,7 +87,7 @@ The first repair gave the core an enable of its own for the output bias, with it
 | ff with high passives, 1.98 V, -40 C, before the repair | 808.7 ns | -108.2 ns | -21.89 dB |
 | ff with high passives, 1.98 V, -40 C | 624.0 ns | 76.5 ns | -0.18 dB |
 
-Each row is one system run by `signoff sim` (every cell extracted), times from the EN edge, with READY at 700.5 to 700.6 ns throughout. The two rows before the repair are runs of the tree before it on the same bench. The last crossing, which no row binds, was run from `benches/incaster_skew.toml`.
+Each row is one system run by `signoff sim` (every cell extracted), times from the EN edge, with READY at 700.5 to 700.6 ns throughout. The two rows before the repair are runs of the tree before it on the same bench. The last crossing, which no row binds, was run from `benches/incaster_skew.toml`. The same file's sf and fs points (1.62 V with high passives and 1.98 V with low passives, -40 and 85 C) give 88.6 to 173.8 ns, the other crossed-passives points 90.7 to 180.4 ns, and five mismatch samples at ss, 1.98 V, -40 C give 79.8 to 91.8 ns (system by `signoff sim`, every cell extracted).
 
 ## Reference (incaster_iref)
 
